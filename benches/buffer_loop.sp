@@ -1,0 +1,55 @@
+* buffer loop gain
+.include ../cells/buffer.spice
+
+.param low_power=0
+.param vin=0.55
+
+* drive supply and controls
+VDD vdd 0 {vdd}
+VLP low_power_source 0 {low_power*vdd}
+RLP low_power_source low_power 1k
+REN vdd en 1k
+
+* feed the PTAT bias current
+BIB vdd ibias I={(8u*(1-low_power)+1u*low_power)*(temper+273.15)/300.15}
+
+* filter the reference input
+VIN vin_source 0 {vin}
+XRF vin_source inp 0 rhigh w=1e-6 l=1353e-6 b=0 m=1
+XCF inp 0 cap_cmim w=182.6e-6 l=182.6e-6 m=1
+
+* load the buffer with 10 pF
+XBUF vdd 0 en low_power inp inn out ibias buffer
+CL out 0 10p
+
+* break the loop
+* The inductor holds the loop closed at DC and opens it for AC. The test signal
+* enters at inn through the 1 F capacitor.
+LBREAK out inn 1G
+CINJECT inn inject 1
+VINJECT inject 0 dc 0 ac 1
+
+.control
+echo "operating point"
+op
+let pair_vds = min(v(xbuf.mirror)-v(xbuf.tail), v(xbuf.drive)-v(xbuf.tail))
+echo "pair_vds_v = $&pair_vds"
+
+echo "loop gain sweep"
+ac dec 50 10 1G
+let T = -v(out)/v(inn)
+let loop_mag = mag(T)
+meas ac ugf_hz when loop_mag=1 fall=1
+let ugf_mhz = ugf_hz/1e6
+echo "ugf_mhz = $&ugf_mhz"
+
+* write loop gain
+set wr_singlescale
+set wr_vecnames
+let loop_re = real(T)
+let loop_im = imag(T)
+wrdata loop.dat loop_re loop_im
+echo "loop gain written to loop.dat"
+.endc
+
+.end

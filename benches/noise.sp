@@ -1,0 +1,24 @@
+* lento_peak noise bench
+.include ../cells/lento_peak.spice
+
+Vsupply supply 0 {vdd} ac 1
+Rsupply supply vdd 1
+Vrange range_source 0 {low_power*vdd}
+Rrange range_source low_power 10k
+Ren vdd en 10k
+
+Xdut vdd 0 en low_power vout lento_peak
+Cload vout 0 10p
+
+.control
+op
+echo "operating point: vout $&v(vout) V"
+noise v(vout) vsupply dec 20 10 1e6
+
+* write the output density
+setplot noise1
+set wr_singlescale
+set wr_vecnames
+wrdata noise.dat onoise_spectrum
+.endc
+.end

@@ -1,0 +1,99 @@
+* output buffer
+.subckt buffer vdd vss en low_power inp inn out ibias
+
+* The low_power pin is left open because the bias current already scales by 8
+* between the ranges, and every current in the cell follows it.
+
+* make en_b locally
+XMI1 en_b en vdd vdd sg13_lv_pmos w=1e-6 l=0.13e-6 ng=1 m=1
+XMI2 en_b en vss vss sg13_lv_nmos w=0.5e-6 l=0.13e-6 ng=1 m=1
+
+* mirror accuracy: long L holds down the DIBL error of every copy
+XMBa ibias ibias vss vss sg13_lv_nmos w=4e-6 l=8e-6 ng=1 m=1
+XMBb ibias ibias vss vss sg13_lv_nmos w=4e-6 l=8e-6 ng=1 m=1
+
+* current: tail of eight units, 32 uA in the low-noise range
+XMTa tail ibias vss vss sg13_lv_nmos w=4e-6 l=8e-6 ng=1 m=1
+XMTb tail ibias vss vss sg13_lv_nmos w=4e-6 l=8e-6 ng=1 m=1
+XMTc tail ibias vss vss sg13_lv_nmos w=4e-6 l=8e-6 ng=1 m=1
+XMTd tail ibias vss vss sg13_lv_nmos w=4e-6 l=8e-6 ng=1 m=1
+XMTe tail ibias vss vss sg13_lv_nmos w=4e-6 l=8e-6 ng=1 m=1
+XMTf tail ibias vss vss sg13_lv_nmos w=4e-6 l=8e-6 ng=1 m=1
+XMTg tail ibias vss vss sg13_lv_nmos w=4e-6 l=8e-6 ng=1 m=1
+XMTh tail ibias vss vss sg13_lv_nmos w=4e-6 l=8e-6 ng=1 m=1
+
+* noise: ten 20/4 units a side give 800 um2 against 1/f noise
+* bandwidth: weak inversion, gm of the pair sets the unity-gain frequency
+XM1a mirror inn tail vss sg13_lv_nmos w=20e-6 l=4e-6 ng=1 m=1
+XM1b mirror inn tail vss sg13_lv_nmos w=20e-6 l=4e-6 ng=1 m=1
+XM1c mirror inn tail vss sg13_lv_nmos w=20e-6 l=4e-6 ng=1 m=1
+XM1d mirror inn tail vss sg13_lv_nmos w=20e-6 l=4e-6 ng=1 m=1
+XM1e mirror inn tail vss sg13_lv_nmos w=20e-6 l=4e-6 ng=1 m=1
+XM1f mirror inn tail vss sg13_lv_nmos w=20e-6 l=4e-6 ng=1 m=1
+XM1g mirror inn tail vss sg13_lv_nmos w=20e-6 l=4e-6 ng=1 m=1
+XM1h mirror inn tail vss sg13_lv_nmos w=20e-6 l=4e-6 ng=1 m=1
+XM1i mirror inn tail vss sg13_lv_nmos w=20e-6 l=4e-6 ng=1 m=1
+XM1j mirror inn tail vss sg13_lv_nmos w=20e-6 l=4e-6 ng=1 m=1
+XM2a drive inp tail vss sg13_lv_nmos w=20e-6 l=4e-6 ng=1 m=1
+XM2b drive inp tail vss sg13_lv_nmos w=20e-6 l=4e-6 ng=1 m=1
+XM2c drive inp tail vss sg13_lv_nmos w=20e-6 l=4e-6 ng=1 m=1
+XM2d drive inp tail vss sg13_lv_nmos w=20e-6 l=4e-6 ng=1 m=1
+XM2e drive inp tail vss sg13_lv_nmos w=20e-6 l=4e-6 ng=1 m=1
+XM2f drive inp tail vss sg13_lv_nmos w=20e-6 l=4e-6 ng=1 m=1
+XM2g drive inp tail vss sg13_lv_nmos w=20e-6 l=4e-6 ng=1 m=1
+XM2h drive inp tail vss sg13_lv_nmos w=20e-6 l=4e-6 ng=1 m=1
+XM2i drive inp tail vss sg13_lv_nmos w=20e-6 l=4e-6 ng=1 m=1
+XM2j drive inp tail vss sg13_lv_nmos w=20e-6 l=4e-6 ng=1 m=1
+
+* offset: load at the current density of the second stage, which gives both pair
+* devices the same drain voltage
+XM3a mirror mirror vdd vdd sg13_lv_pmos w=16e-6 l=2e-6 ng=2 m=1
+XM3b mirror mirror vdd vdd sg13_lv_pmos w=16e-6 l=2e-6 ng=2 m=1
+XM4a drive mirror vdd vdd sg13_lv_pmos w=16e-6 l=2e-6 ng=2 m=1
+XM4b drive mirror vdd vdd sg13_lv_pmos w=16e-6 l=2e-6 ng=2 m=1
+
+* second pole: short L keeps the drive node light for a given gm
+XM5a out drive vdd vdd sg13_lv_pmos w=20e-6 l=0.5e-6 ng=2 m=1
+XM5b out drive vdd vdd sg13_lv_pmos w=20e-6 l=0.5e-6 ng=2 m=1
+XM5c out drive vdd vdd sg13_lv_pmos w=20e-6 l=0.5e-6 ng=2 m=1
+XM5d out drive vdd vdd sg13_lv_pmos w=20e-6 l=0.5e-6 ng=2 m=1
+XM5e out drive vdd vdd sg13_lv_pmos w=20e-6 l=0.5e-6 ng=2 m=1
+
+* current: sink of 24 units, about 100 uA in the low-noise range
+XM6a out ibias vss vss sg13_lv_nmos w=4e-6 l=8e-6 ng=1 m=1
+XM6b out ibias vss vss sg13_lv_nmos w=4e-6 l=8e-6 ng=1 m=1
+XM6c out ibias vss vss sg13_lv_nmos w=4e-6 l=8e-6 ng=1 m=1
+XM6d out ibias vss vss sg13_lv_nmos w=4e-6 l=8e-6 ng=1 m=1
+XM6e out ibias vss vss sg13_lv_nmos w=4e-6 l=8e-6 ng=1 m=1
+XM6f out ibias vss vss sg13_lv_nmos w=4e-6 l=8e-6 ng=1 m=1
+XM6g out ibias vss vss sg13_lv_nmos w=4e-6 l=8e-6 ng=1 m=1
+XM6h out ibias vss vss sg13_lv_nmos w=4e-6 l=8e-6 ng=1 m=1
+XM6i out ibias vss vss sg13_lv_nmos w=4e-6 l=8e-6 ng=1 m=1
+XM6j out ibias vss vss sg13_lv_nmos w=4e-6 l=8e-6 ng=1 m=1
+XM6k out ibias vss vss sg13_lv_nmos w=4e-6 l=8e-6 ng=1 m=1
+XM6l out ibias vss vss sg13_lv_nmos w=4e-6 l=8e-6 ng=1 m=1
+XM6m out ibias vss vss sg13_lv_nmos w=4e-6 l=8e-6 ng=1 m=1
+XM6n out ibias vss vss sg13_lv_nmos w=4e-6 l=8e-6 ng=1 m=1
+XM6o out ibias vss vss sg13_lv_nmos w=4e-6 l=8e-6 ng=1 m=1
+XM6p out ibias vss vss sg13_lv_nmos w=4e-6 l=8e-6 ng=1 m=1
+XM6q out ibias vss vss sg13_lv_nmos w=4e-6 l=8e-6 ng=1 m=1
+XM6r out ibias vss vss sg13_lv_nmos w=4e-6 l=8e-6 ng=1 m=1
+XM6s out ibias vss vss sg13_lv_nmos w=4e-6 l=8e-6 ng=1 m=1
+XM6t out ibias vss vss sg13_lv_nmos w=4e-6 l=8e-6 ng=1 m=1
+XM6u out ibias vss vss sg13_lv_nmos w=4e-6 l=8e-6 ng=1 m=1
+XM6v out ibias vss vss sg13_lv_nmos w=4e-6 l=8e-6 ng=1 m=1
+XM6w out ibias vss vss sg13_lv_nmos w=4e-6 l=8e-6 ng=1 m=1
+XM6x out ibias vss vss sg13_lv_nmos w=4e-6 l=8e-6 ng=1 m=1
+
+* compensation: Cc of 10 pF with the bottom plate on the output
+* Rz (about 2.1 kOhm) is sized for the low-noise range. In the low-power range its
+* zero moves into the right half plane, far above the unity-gain frequency.
+XRZ drive miller vss rppd w=1e-6 l=8e-6 b=0 m=1
+XCC miller out cap_cmim w=81.6e-6 l=81.6e-6 m=1
+
+* stop the bias, turn off the second stage and discharge the output
+XMOFF1 ibias en_b vss vss sg13_lv_nmos w=1e-6 l=0.13e-6 ng=1 m=1
+XMOFF2 drive en vdd vdd sg13_lv_pmos w=1e-6 l=0.5e-6 ng=1 m=1
+XMOFF3 out en_b vss vss sg13_lv_nmos w=1e-6 l=0.13e-6 ng=1 m=1
+
+.ends buffer

@@ -1,0 +1,23 @@
+* noise_filter
+.subckt noise_filter vraw vfilt vss
+
+* 2 MOhm rhigh in eight segments
+XRF1 vraw mid1 vss rhigh w=1u l=183u b=0 m=1
+XRF2 mid1 mid2 vss rhigh w=1u l=183u b=0 m=1
+XRF3 mid2 mid3 vss rhigh w=1u l=183u b=0 m=1
+XRF4 mid3 mid4 vss rhigh w=1u l=183u b=0 m=1
+XRF5 mid4 mid5 vss rhigh w=1u l=183u b=0 m=1
+XRF6 mid5 mid6 vss rhigh w=1u l=183u b=0 m=1
+XRF7 mid6 mid7 vss rhigh w=1u l=183u b=0 m=1
+XRF8 mid7 vfilt vss rhigh w=1u l=183u b=0 m=1
+
+* 50 pF cap_cmim in eight plates
+XCF1 vfilt vss cap_cmim w=64.5u l=64.5u m=1
+XCF2 vfilt vss cap_cmim w=64.5u l=64.5u m=1
+XCF3 vfilt vss cap_cmim w=64.5u l=64.5u m=1
+XCF4 vfilt vss cap_cmim w=64.5u l=64.5u m=1
+XCF5 vfilt vss cap_cmim w=64.5u l=64.5u m=1
+XCF6 vfilt vss cap_cmim w=64.5u l=64.5u m=1
+XCF7 vfilt vss cap_cmim w=64.5u l=64.5u m=1
+XCF8 vfilt vss cap_cmim w=64.5u l=64.5u m=1
+.ends noise_filter

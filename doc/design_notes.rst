@@ -1,0 +1,196 @@
+Design notes
+============
+
+These notes record how the first cut was sized and each design failure met on the way, with its
+cause and fix. Figures name the run that made them. Runs named ``signoff sim ... BENCH --corner C``
+are the project's benches. Runs named "scratch" were plain ngspice decks on the same kit corners,
+outside the project, and are described here so that you can repeat them.
+
+Sizing
+------
+
+The ``vgs_sweep`` bench (``signoff sim signoff/lento_peak.toml vgs_sweep --corner C``) gives the
+gate-source voltage of diode-connected devices at 1 uA against length.
+
+.. list-table:: VGS against L at 1 uA (PMOS W/L 16, NMOS W/L 4)
+   :header-rows: 1
+
+   * - L (um)
+     - PMOS VSG fast_hot
+     - PMOS VSG slow_cold
+     - NMOS VGS fast_hot
+     - NMOS VGS slow_cold
+   * - 0.13
+     - 
+     - 
+     - 0.345
+     - 0.561
+   * - 0.5
+     - 0.237
+     - 0.439
+     - 0.167
+     - 0.371
+   * - 1
+     - 0.227
+     - 0.427
+     - 0.130
+     - 0.323
+   * - 2
+     - 0.221
+     - 0.421
+     - 0.101
+     - 0.284
+   * - 4
+     - 0.218
+     - 0.419
+     - 0.090
+     - 0.264
+   * - 8
+     - 0.217
+     - 0.418
+     - 
+     - 
+
+A long NMOS sits near 0.1 V at fast_hot, under the 5 VT (0.16 V) that M1 needs, which confirms the
+PMOS peaking pair. The PMOS stays above 0.21 V at any length, so its length is free for noise and
+matching. The pair unit is 32/2 um (W/L 16, 64 um2), which puts one slice near an inversion
+coefficient of 0.4 at 1.1 uA. The leg diode must be short to stay above 0.16 V at fast_hot and to
+extrapolate to a zero-tempco output near 0.52 V. An 8/0.15 um diode gives 0.187 V at fast_hot and
+105 C, and vraw of 0.516 V at typical and 0.567 V at slow_cold.
+
+The kit's NMOS VGS falls by only 0.6 to 0.9 mV/K, so R1/R came out at 5.4 (R 140 um and R1 760 um of
+1 um rppd) instead of the 7 to 11 of the plan. The lower ratio also lowers the gain from the pair's
+offset and noise to the output.
+
+Results on the schematic
+------------------------
+
+Every bench was run at the three corners in both ranges with ``signoff sim`` before the sign-off
+run. The mismatch run (``signoff sim signoff/lento_peak.toml mismatch --corner typical --at
+low_power=0,1 --samples 50``) gave a sigma over mean of 0.34 % in the low-noise range and 0.73 % in
+the low-power range, against the budget of 0.4 % and 1.0 %.
+
+The noise of each device group at fast_hot in the low-noise range (``make noise-table``) is below.
+The filter resistor's share (10.5 uVrms) agrees with kT/C at 105 C and 45 pF (10.8 uVrms), which
+shows that the rhigh model makes thermal noise in ``.noise``. M1 is over its budget line of
+15 uVrms, and the total is within the limit of 50 uVrms. M1 is the first device to grow if noise
+must fall.
+
+.. list-table:: Output noise by device group, 10 Hz to 1 MHz, fast_hot, low-noise range
+   :header-rows: 1
+
+   * - Device group
+     - uVrms
+   * - peaking diode M1 (``xref.xcore.xm1``)
+     - 19.21
+   * - leg copy (``xref.xleg.xmc``)
+     - 11.87
+   * - filter resistor (``xfilter.xrf``)
+     - 10.52
+   * - buffer load (``xbuf.xm4``, ``xbuf.xm3``)
+     - 8.34, 7.84
+   * - leg diode (``xref.xleg.xmd``)
+     - 7.25
+   * - buffer input pair (``xbuf.xm2``, ``xbuf.xm1``)
+     - 6.16, 5.89
+   * - core resistor R (``xref.xcore.xr``)
+     - 4.28
+   * - leg resistor R1 (``xref.xleg.xr1``)
+     - 1.35
+   * - buffer bias copy (``xref.xcore.xmb``)
+     - 1.19
+   * - peaking units M2 (``xref.xcore.xm2``)
+     - 0.56
+   * - forcing mirror (``xref.xcore.xmf1``, ``xmf2``)
+     - 0.16, 0.15
+   * - every other group
+     - under 0.7 each
+   * - total at vout
+     - 30.00
+
+Crossings
+---------
+
+Two crossings named by the design review were run once, outside CI, with ``make crossings``, which
+moves a bench's deck to the crossing with ``scripts/crossing.py``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Bench, range
+     - Result
+   * - ff, 1.08 V, 105 C, resistors and capacitors bcs
+     - tempco, both ranges
+     - least VSD of M1 5.47 VT, least leg diode VGS 0.186 V, tempco 87.5 and 46.9 ppm/C
+   * - ff, -40 C, 1.32 V, resistors and capacitors wcs
+     - settle, low-power
+     - injector VSG 8.0 mV, vout 0.457 V, settled in 0.87 ms, 16.9 uA
+   * - ff, 1.32 V, resistors and capacitors wcs, -40 to 105 C
+     - tempco, low-power
+     - injector VSG at most 8.0 mV, least VSD of M1 5.27 VT, tempco 18.6 ppm/C
+
+No block stopped working or missed a row there, so no row was added.
+
+Design failures
+---------------
+
+Wide single fingers
+   A 32/2 um PMOS with one finger carried a quarter of the current of four 8 um fingers, and a
+   96 um one a tenth (scratch: operating points of single devices at typical). The kit's PMOS model
+   loses current above about 14 um a finger, and its NMOS current per micron rises with finger
+   width. The first core therefore sourced 0.25 uA at ibias instead of 8.9 uA. Every device now
+   keeps a finger at or below 10 um (``FINGER_MAX`` in ``cells/slices.py``), and the buffer's PMOS
+   load and second stage use two fingers.
+
+Leg disable on the wrong phase
+   The pull-down of vraw took en instead of its complement, so it shorted vraw while the IP ran
+   (vraw 0.20 V at typical, scratch transient of ``reference``). It now takes the local en
+   complement, and vraw is 0.643 V with the first R1.
+
+Start-up injector left on at fast_hot
+   With four 0.15/10 um devices, the weak stack matched the replica at ff and -40 C, and the
+   injector VSG reached 0.45 V. The extra current raised the fast_hot tempco to 109 ppm/C
+   (scratch DC temperature sweep of ``reference``, low-noise range). Eight 0.15/25 um devices
+   bring the injector VSG under 7 mV at every corner.
+
+Off slices loading the buses
+   Each forcing-mirror device leaks about 1 nA through its gate at fast_hot, and an NMOS link that
+   is off with VGS = 0 leaks about 12 nA. In the low-power range seven off slices hung these on the
+   buses of the one live slice, and vraw differed between the ranges by 13 mV at 105 C (scratch DC
+   sweep at fast_hot). The forcing-mirror gates of a slice now sit behind a PMOS link and are held
+   at vss when the slice is off, and every switch that is off sees a negative gate drive. The
+   ranges now agree within 2 mV over the sweep.
+
+Gate links in the noise path
+   Holding the PMOS gates of off slices needed links between each slice and the pgate and pmirror
+   buses. Those links are weak at the high voltage of these nodes, and their thermal noise reached
+   the pair, at half of the 25.9 uVrms at vfilt (scratch ``.noise`` of ``reference`` and the
+   filter at typical). The PMOS gates are now wired to the buses, and off slices are cut only by
+   switches in their drains and strings. The same run gave 22.1 uVrms.
+
+M1 drain switch without drive at fast_hot
+   An NMOS drain switch for M1 sits near 1.1 V at fast_hot with 0.2 V of gate drive. The core ran
+   away and vraw rose to 1.23 V at 105 C (scratch DC sweep). The switch is now a transmission gate.
+
+R string switch over 1 %
+   An 80/1 um NMOS string switch took 5.0 % of its string at fast_hot, because the string sits near
+   vdd there (scratch operating point). The switch is now a transmission gate of a 120/1 um NMOS
+   and a 60/0.5 um PMOS, which takes 0.62 % at slow_cold and 0.43 % at fast_hot (switches bench).
+
+Noise analysis without an AC source
+   ``.noise`` of the whole circuit stopped with "Too many iterations without convergence" although
+   the operating point had converged. The input source of the analysis had no AC value. The noise
+   bench now gives the supply source ``ac 1``, and the analysis runs at every corner.
+
+Buffer offset and current
+   The first buffer had 3.5 mV of systematic offset, because the kit's NMOS has a gain of only 20
+   to 50 and the pair drains sat at different voltages. The load now runs at the current density
+   of the second stage, and the offset is about 0.2 mV. DIBL put the low-power buffer current 18 %
+   over its ratio, which a bias length of 8 um corrected. Rz was raised from 1.35 to 2.1 kOhm,
+   which took the low-power phase margin at fast_hot from 65 to 68 degrees (block bench
+   ``benches/buffer_loop.sp``).
+
+Post steps in a shell
+   The sign-off command runs a post step through bash, which refused the bare ``v(vout)`` column
+   name. The column is now quoted in ``signoff/lento_peak.toml``.

@@ -1,0 +1,1 @@
+"""Lento-peak design package"""

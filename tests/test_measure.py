@@ -1,0 +1,478 @@
+"""Measurement tests"""
+
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from lento_peak.measure import (
+    MeasureError,
+    box_tempco,
+    integrated_noise,
+    phase_margin,
+    settling_time,
+)
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path("tests") / "cases" / "measure"
+
+
+def run_cli(*arguments, signoff_dir=None):
+    environment = dict(os.environ)
+    environment.pop("SIGNOFF_DIR", None)
+    if signoff_dir is not None:
+        environment["SIGNOFF_DIR"] = str(signoff_dir)
+    return subprocess.run(
+        [sys.executable, "-m", "lento_peak.measure", *arguments],
+        cwd=ROOT,
+        env=environment,
+        capture_output=True,
+        text=True,
+        timeout=60,
+    )
+
+
+def write_table(path, names, columns):
+    rows = np.column_stack(columns)
+    with open(path, "w", encoding="utf-8") as handle:
+        handle.write(" " + "  ".join(f"{name:<15}" for name in names).rstrip() + "\n")
+        for row in rows:
+            handle.write(" " + "  ".join(f"{value:.8e}" for value in row) + "\n")
+
+
+# Settling
+
+
+def test_settle_first_order():
+    tau = 100e-6
+    time = np.linspace(0, 30 * tau, 30001)
+    value = 0.6 * (1 - np.exp(-time / tau))
+
+    got = settling_time(time, value, after=0.0, band=0.01)
+    expected = tau * math.log(100)
+    print(f"first order: {got * 1e6:.4f} us, expected {expected * 1e6:.4f} us")
+    assert got == pytest.approx(expected, rel=1e-4)
+
+
+def test_settle_ringing_takes_last_exit():
+    start = 0.2e-3
+    damping = 0.1
+    natural = 2 * math.pi * 5e3
+    damped = natural * math.sqrt(1 - damping**2)
+
+    def response(t):
+        t = np.maximum(np.asarray(t, dtype=float) - start, 0)
+        envelope = np.exp(-damping * natural * t)
+        ring = np.cos(damped * t) + damping / math.sqrt(1 - damping**2) * np.sin(damped * t)
+        return 0.6 * (1 - envelope * ring)
+
+    end = 5e-3
+    time = np.linspace(0, end, 20001)
+    got = settling_time(time, response(time), after=start, band=0.01)
+
+    # Find the last exit independently on a fine grid, then bisect
+    final = float(response(end))
+    limit = 0.01 * final
+    fine = np.linspace(start, end, 1_000_001)
+    excess = np.abs(response(fine) - final) - limit
+    last = np.nonzero(excess > 0)[0][-1]
+    left, right = fine[last], fine[last + 1]
+    for _ in range(60):
+        middle = 0.5 * (left + right)
+        if abs(float(response(middle)) - final) > limit:
+            left = middle
+        else:
+            right = middle
+    expected = 0.5 * (left + right) - start
+    first_entry = fine[np.nonzero(excess <= 0)[0][0]] - start
+
+    print(f"ringing: {got * 1e3:.5f} ms, expected {expected * 1e3:.5f} ms, "
+          f"first entry {first_entry * 1e3:.5f} ms")
+    assert first_entry < 0.2 * expected
+    assert got == pytest.approx(expected, rel=1e-3)
+
+
+def test_settle_from_above():
+    tau = 50e-6
+    time = np.linspace(0, 40 * tau, 40001)
+    value = 0.55 * (1 + 0.5 * np.exp(-time / tau))
+
+    got = settling_time(time, value, after=0.0, band=0.01)
+    expected = tau * math.log(50)
+    print(f"from above: {got * 1e6:.4f} us, expected {expected * 1e6:.4f} us")
+    assert got == pytest.approx(expected, rel=1e-4)
+
+
+def test_settle_counts_from_start_time():
+    start = 1e-3
+    tau = 200e-6
+    time = np.linspace(0, start + 30 * tau, 70001)
+    value = np.where(time < start, 0.0, 0.7 * (1 - np.exp(-(time - start) / tau)))
+
+    got = settling_time(time, value, after=start, band=0.01)
+    expected = tau * math.log(100)
+    print(f"start offset: {got * 1e3:.5f} ms, expected {expected * 1e3:.5f} ms")
+    assert got == pytest.approx(expected, rel=1e-4)
+
+
+def test_settle_window_ends_before_second_event():
+    # first step to 0.6 V from 0, then at 3 ms a drop to 0 and a second step to 0.5 V from 4 ms
+    tau = 100e-6
+    time = np.linspace(0, 7e-3, 70001)
+    first = 0.6 * (1 - np.exp(-time / tau))
+    second = np.where(time < 4e-3, 0.0, 0.5 * (1 - np.exp(-(time - 4e-3) / tau)))
+    value = np.where(time < 3e-3, first, second)
+
+    got_first = settling_time(time, value, after=0.0, until=3e-3 - 1e-7)
+    got_second = settling_time(time, value, after=4e-3)
+    expected = tau * math.log(100)
+    print(f"window: {got_first * 1e3:.5f} and {got_second * 1e3:.5f} ms, expected {expected * 1e3:.5f} ms")
+    assert got_first == pytest.approx(expected, rel=1e-3)
+    assert got_second == pytest.approx(expected, rel=1e-3)
+
+
+def test_settle_window_end_outside_record_fails():
+    time = np.linspace(0, 1e-3, 101)
+    value = np.full_like(time, 0.5)
+    with pytest.raises(MeasureError):
+        settling_time(time, value, after=0.0, until=2e-3)
+
+
+def test_settle_inside_band_gives_zero():
+    time = np.linspace(0, 1e-3, 1001)
+    value = np.where(time < 0.2e-3, 0.0, 0.6 * (1 + 0.001 * np.sin(2 * math.pi * 1e4 * time)))
+    value[-1] = 0.6
+
+    got = settling_time(time, value, after=0.3e-3)
+    print(f"already settled: {got}")
+    assert got == 0.0
+
+
+@pytest.mark.parametrize(
+    "case",
+    ["start_before", "start_after", "negative_final", "time_repeats", "still_moving"],
+)
+def test_settle_rejects(case):
+    time = np.linspace(0, 1e-3, 101)
+    value = 0.6 * (1 - np.exp(-time / 50e-6))
+    after = 0.0
+    if case == "start_before":
+        after = -1e-6
+    elif case == "start_after":
+        after = 2e-3
+    elif case == "negative_final":
+        value = -value
+    elif case == "time_repeats":
+        time[50] = time[49]
+    elif case == "still_moving":
+        value = np.linspace(0, 0.6, 101)
+
+    with pytest.raises(MeasureError) as error:
+        settling_time(time, value, after=after)
+    print(f"{case}: {error.value}")
+
+
+# Temperature coefficient
+
+
+def parabola(temperature):
+    return 0.6 * (1 - 2e-6 * (temperature - 40) ** 2)
+
+
+def test_tempco_parabola():
+    temperature = np.arange(-50.0, 115.5, 1.0)
+    got = box_tempco(temperature, parabola(temperature))
+
+    # Peak at 40 C, lowest point at -40 C (farther from the peak than 105 C)
+    expected = (parabola(40) - parabola(-40)) / (parabola(27) * 145) * 1e6
+    print(f"parabola: {got:.6f} ppm/C, expected {expected:.6f} ppm/C")
+    assert got == pytest.approx(expected, rel=1e-12)
+
+
+def test_tempco_linear_slope():
+    slope = -150e-6
+    temperature = np.arange(-40.0, 105.1, 2.5)
+    value = 0.7 + slope * (temperature - 27)
+
+    got = box_tempco(temperature, value)
+    expected = abs(slope) / 0.7 * 1e6
+    print(f"linear: {got:.6f} ppm/C, expected {expected:.6f} ppm/C")
+    assert got == pytest.approx(expected, rel=1e-10)
+
+
+def test_tempco_descending_sweep():
+    temperature = np.arange(115.0, -50.5, -1.0)
+    got = box_tempco(temperature, parabola(temperature))
+
+    expected = (parabola(40) - parabola(-40)) / (parabola(27) * 145) * 1e6
+    print(f"descending: {got:.6f} ppm/C, expected {expected:.6f} ppm/C")
+    assert got == pytest.approx(expected, rel=1e-12)
+
+
+def test_tempco_short_sweep_fails():
+    temperature = np.arange(-40.0, 100.5, 5.0)
+    with pytest.raises(MeasureError) as error:
+        box_tempco(temperature, parabola(temperature))
+    print(f"short sweep: {error.value}")
+    assert "105" in str(error.value)
+
+
+def test_tempco_nearly_full_sweep_passes():
+    temperature = np.linspace(-39.6, 104.6, 50)
+    got = box_tempco(temperature, parabola(temperature))
+    print(f"sweep within 0.5 C of the ends: {got:.4f} ppm/C")
+    assert got > 0
+
+
+def test_tempco_rejects_nonpositive_reference():
+    temperature = np.arange(-40.0, 106.0, 5.0)
+    with pytest.raises(MeasureError) as error:
+        box_tempco(temperature, -parabola(temperature))
+    print(f"negative reference value: {error.value}")
+
+
+# Phase margin
+
+
+def loop_response(frequency, gain, poles=(), zeros=(), resonances=()):
+    s = 2j * math.pi * np.asarray(frequency, dtype=float)
+    loop = gain * np.ones_like(s)
+    phase = np.zeros(s.shape)
+    for zero in zeros:
+        loop = loop * (1 + s / (2 * math.pi * zero))
+        phase += np.arctan(s.imag / (2 * math.pi * zero))
+    for pole in poles:
+        loop = loop / (1 + s / (2 * math.pi * pole))
+        phase -= np.arctan(s.imag / (2 * math.pi * pole))
+    for centre, quality in resonances:
+        ratio = s.imag / (2 * math.pi * centre)
+        loop = loop / (1 - ratio**2 + 1j * ratio / quality)
+        phase -= np.arctan2(ratio / quality, 1 - ratio**2)
+    return loop, np.degrees(phase)
+
+
+def crossings_by_search(**parameters):
+    # Bracket every downward crossing on a fine grid, then bisect in log frequency
+    fine = np.logspace(0, 10, 400_001)
+    loop, _ = loop_response(fine, **parameters)
+    magnitude = np.abs(loop)
+    results = []
+    for index in np.nonzero((magnitude[:-1] >= 1) & (magnitude[1:] < 1))[0]:
+        left, right = math.log(fine[index]), math.log(fine[index + 1])
+        for _ in range(80):
+            middle = 0.5 * (left + right)
+            if abs(loop_response([math.exp(middle)], **parameters)[0][0]) >= 1:
+                left = middle
+            else:
+                right = middle
+        crossing = math.exp(0.5 * (left + right))
+        phase = loop_response([crossing], **parameters)[1][0]
+        results.append((180 + phase, crossing))
+    return results
+
+
+def test_phase_margin_two_pole():
+    gain, first, second = 1000.0, 1e3, 1e6
+    frequency = np.logspace(1, 9, 801)
+    loop, _ = loop_response(frequency, gain, poles=(first, second))
+    margin, crossing = phase_margin(frequency, loop)
+
+    # Solve |T| = 1 for w^2 in closed form
+    p1, p2 = 2 * math.pi * first, 2 * math.pi * second
+    a = 1 / (p1 * p2) ** 2
+    b = 1 / p1**2 + 1 / p2**2
+    c = 1 - gain**2
+    omega = math.sqrt((-b + math.sqrt(b * b - 4 * a * c)) / (2 * a))
+    expected = 180 - math.degrees(math.atan(omega / p1) + math.atan(omega / p2))
+    expected_crossing = omega / (2 * math.pi)
+
+    print(f"two pole: {margin:.4f} deg at {crossing / 1e6:.5f} MHz, "
+          f"expected {expected:.4f} deg at {expected_crossing / 1e6:.5f} MHz")
+    assert margin == pytest.approx(expected, abs=0.02)
+    assert crossing == pytest.approx(expected_crossing, rel=1e-3)
+
+
+def test_phase_margin_coarse_grid_one_pole():
+    # Check the log-log crossing on 10 points a decade, where |T| falls as 1/f
+    gain, pole = 1e4, 137.0
+    frequency = np.logspace(0, 9, 91)
+    loop, _ = loop_response(frequency, gain, poles=(pole,))
+    margin, crossing = phase_margin(frequency, loop)
+
+    expected_crossing = pole * math.sqrt(gain**2 - 1)
+    expected = 180 - math.degrees(math.atan(expected_crossing / pole))
+    print(f"one pole, coarse grid: {margin:.4f} deg at {crossing / 1e6:.6f} MHz, "
+          f"expected {expected:.4f} deg at {expected_crossing / 1e6:.6f} MHz")
+    assert crossing == pytest.approx(expected_crossing, rel=1e-6)
+    assert margin == pytest.approx(expected, abs=1e-3)
+
+
+def test_phase_margin_worst_second_crossing():
+    parameters = dict(gain=100.0, poles=(1e3,), resonances=((1e6, 30.0),))
+    frequency = np.logspace(1, 9, 8001)
+    loop, _ = loop_response(frequency, **parameters)
+    margin, crossing = phase_margin(frequency, loop)
+
+    expected = crossings_by_search(**parameters)
+    print(f"worst second: {margin:.4f} deg at {crossing:.1f} Hz, crossings {expected}")
+    assert len(expected) == 2
+    assert expected[1][0] < expected[0][0] - 30
+    assert margin == pytest.approx(expected[1][0], abs=0.1)
+    assert crossing == pytest.approx(expected[1][1], rel=1e-3)
+
+
+def test_phase_margin_worst_first_crossing():
+    parameters = dict(gain=1e4, poles=(10.0, 10.0, 1e5, 1e5, 1e5, 1e5), zeros=(3e3, 3e3, 3e3))
+    frequency = np.logspace(0, 8, 2001)
+    loop, _ = loop_response(frequency, **parameters)
+    margin, crossing = phase_margin(frequency, loop)
+
+    expected = crossings_by_search(**parameters)
+    print(f"worst first: {margin:.4f} deg at {crossing:.1f} Hz, crossings {expected}")
+    assert len(expected) == 2
+    assert expected[0][0] < expected[1][0] - 30
+    assert margin == pytest.approx(expected[0][0], abs=0.05)
+    assert crossing == pytest.approx(expected[0][1], rel=1e-3)
+
+
+@pytest.mark.parametrize("case", ["wrong_sign", "below_one", "never_crosses", "rises_at_end"])
+def test_phase_margin_rejects(case):
+    frequency = np.logspace(1, 9, 801)
+    if case == "wrong_sign":
+        loop = -loop_response(frequency, 1000.0, poles=(1e3, 1e6))[0]
+    elif case == "below_one":
+        loop = loop_response(frequency, 0.5, poles=(1e3, 1e6))[0]
+    elif case == "never_crosses":
+        loop = loop_response(frequency, 1e8, poles=(1e3,))[0]
+    else:
+        loop = loop_response(frequency, 100.0, poles=(1e3,), zeros=(1e6, 1e6))[0]
+
+    with pytest.raises(MeasureError) as error:
+        phase_margin(frequency, loop)
+    print(f"{case}: {error.value}")
+
+
+# Integrated noise
+
+
+def test_noise_white():
+    density = 20e-9
+    frequency = np.logspace(0, 7, 71)
+    got = integrated_noise(frequency, np.full(frequency.shape, density), 10, 1e6)
+
+    expected = density * math.sqrt(1e6 - 10)
+    print(f"white: {got * 1e6:.6f} uVrms, expected {expected * 1e6:.6f} uVrms")
+    assert got == pytest.approx(expected, rel=1e-9)
+
+
+def test_noise_flicker():
+    power_at_1hz = (1e-6) ** 2
+    frequency = np.logspace(math.log10(3), math.log10(3e6), 43)
+    density = np.sqrt(power_at_1hz / frequency)
+    got = integrated_noise(frequency, density, 10, 1e6)
+
+    expected = math.sqrt(power_at_1hz * math.log(1e6 / 10))
+    print(f"flicker: {got * 1e6:.6f} uVrms, expected {expected * 1e6:.6f} uVrms")
+    assert got == pytest.approx(expected, rel=1e-9)
+
+
+def test_noise_flicker_corner():
+    white, corner = 30e-9, 2e3
+    frequency = np.logspace(0, 7, 701)
+    density = white * np.sqrt(1 + corner / frequency)
+    got = integrated_noise(frequency, density, 10, 1e6)
+
+    expected = white * math.sqrt(1e6 - 10 + corner * math.log(1e6 / 10))
+    print(f"flicker corner: {got * 1e6:.6f} uVrms, expected {expected * 1e6:.6f} uVrms")
+    assert got == pytest.approx(expected, rel=1e-4)
+
+
+@pytest.mark.parametrize("start, stop", [(20.0, 1e7), (1.0, 5e5)])
+def test_noise_short_span_fails(start, stop):
+    frequency = np.logspace(math.log10(start), math.log10(stop), 50)
+    with pytest.raises(MeasureError) as error:
+        integrated_noise(frequency, np.full(frequency.shape, 1e-8), 10, 1e6)
+    print(f"{start:g} to {stop:g} Hz: {error.value}")
+
+
+# Command line
+
+
+def test_cli_settle_small_file():
+    result = run_cli(
+        "settle", str(CASES / "settle_small.txt"),
+        "--signal", "v(vout)", "--after", "1e-3", "--band", "0.01", "--name", "settle_ms",
+    )
+    print(result.stdout, result.stderr)
+
+    # Exit between 0.610 V at 3 ms and 0.602 V at 4 ms crosses 0.606 V at 3.5 ms
+    assert result.returncode == 0
+    assert result.stdout == "settle_ms = 2.5\n"
+
+
+def test_cli_phase_margin_in_signoff_dir(tmp_path):
+    frequency = np.logspace(1, 9, 801)
+    loop, _ = loop_response(frequency, 1000.0, poles=(1e3, 1e6))
+    write_table(tmp_path / "loop.txt", ["frequency", "loop_re", "loop_im"],
+                [frequency, loop.real, loop.imag])
+    margin, crossing = phase_margin(frequency, loop)
+
+    result = run_cli("phase-margin", "loop.txt", "--name", "pm_deg", "--ugf-name", "ugf_mhz",
+                     signoff_dir=tmp_path)
+    print(result.stdout, result.stderr)
+    assert result.returncode == 0
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert list(figures) == ["pm_deg", "ugf_mhz"]
+    assert float(figures["pm_deg"]) == pytest.approx(margin, rel=1e-5)
+    assert float(figures["ugf_mhz"]) == pytest.approx(crossing / 1e6, rel=1e-5)
+
+
+def test_cli_tempco_and_noise(tmp_path):
+    temperature = np.arange(-40.0, 105.5, 1.0)
+    write_table(tmp_path / "temp.txt", ["temp-sweep", "v(vout)"],
+                [temperature, parabola(temperature)])
+    frequency = np.logspace(0, 7, 71)
+    write_table(tmp_path / "noise.txt", ["frequency", "onoise_spectrum"],
+                [frequency, np.full(frequency.shape, 20e-9)])
+
+    tempco = run_cli("tempco", str(tmp_path / "temp.txt"), "--signal", "v(vout)",
+                     "--name", "tc_ppm", "--low", "-40", "--high", "105", "--reference", "27")
+    noise = run_cli("noise", str(tmp_path / "noise.txt"), "--signal", "onoise_spectrum",
+                    "--low", "10", "--high", "1e6", "--name", "vn_uv")
+    print(tempco.stdout, tempco.stderr, noise.stdout, noise.stderr)
+
+    assert tempco.returncode == 0 and noise.returncode == 0
+    expected_tempco = (parabola(40) - parabola(-40)) / (parabola(27) * 145) * 1e6
+    assert float(tempco.stdout.split(" = ")[1]) == pytest.approx(expected_tempco, rel=1e-5)
+    assert float(noise.stdout.split(" = ")[1]) == pytest.approx(0.02 * math.sqrt(1e6 - 10), rel=1e-5)
+
+
+@pytest.mark.parametrize(
+    "arguments, message",
+    [
+        (["settle", "no_such_file.txt", "--signal", "v(vout)", "--after", "0"], "cannot read"),
+        (["settle", "settle_small.txt", "--signal", "v(out)", "--after", "0"],
+         "available: time, v(vout), vdd#branch"),
+        (["tempco", "settle_small.txt", "--signal", "v(vref)"], "available:"),
+        (["phase-margin", "settle_small.txt"], "'frequency'"),
+        (["settle", "garbled_row.txt", "--signal", "v(vout)", "--after", "0"], "line 5"),
+        (["settle", "empty.txt", "--signal", "v(vout)", "--after", "0"], "empty"),
+        (["noise", "header_only.txt", "--signal", "v(vout)"], "0 data rows"),
+        (["settle", "nan_row.txt", "--signal", "v(vout)", "--after", "0"], "NaN"),
+    ],
+    ids=["missing_file", "missing_column", "tempco_column", "no_frequency",
+         "garbled_row", "empty_file", "header_only", "nan"],
+)
+def test_cli_bad_input_fails(arguments, message):
+    command, file_name, *options = arguments
+    result = run_cli(command, str(CASES / file_name), *options, "--name", "figure")
+    print(f"exit {result.returncode}: {result.stderr.strip()}")
+
+    assert result.returncode == 2
+    assert " = " not in result.stdout
+    assert len(result.stderr.strip().splitlines()) == 1
+    assert message in result.stderr

@@ -1,0 +1,105 @@
+# lento-peak
+
+lento-peak is a buffered sub-1 V voltage reference for the IHP SG13G2 process, built from sg13_lv
+MOS devices, rppd and rhigh resistors and cap_cmim capacitors. It runs from 1.08 to 1.32 V over
+-40 to 105 C and biases the receiver front end and the clock-recovery ADC of an optical link. Its
+main figure is the integrated output noise from 10 Hz to 1 MHz, at most 50 uVrms in the low-noise
+range.
+
+A self-biased peaking current mirror in weak inversion (a PMOS pair with a ratio of 3 and an NMOS
+forcing mirror) makes a PTAT current I = n VT ln(3) / R. A copy of I flows through R1 into a
+diode-connected NMOS, so the rising drop across R1 cancels the falling gate-source voltage of the
+diode. An RC filter of 2 MOhm and 50 pF removes the core's noise above a few kilohertz, and a
+two-stage Miller OTA buffers the filtered voltage into 10 pF. The core and the output leg are eight
+identical slices. The `low_power` pin switches seven of them off, so both ranges run at the same
+current densities and share one tempco.
+
+```
+                 en, low_power (static pins, to every block that switches)
+                       |
+  +----------------------------- reference -----------------------------------+
+  |  startup --inject--> ngate   ptat_core   pmirror --> output_leg --vraw------+--> noise_filter --vfilt--> buffer --+--> vout
+  |     ^                         |      \                                      |     2 MOhm rhigh       (inp)     |   10 pF
+  |     +-------sense (pgate)-----+       +-- ibias (PTAT copy) ----------------+---------------------------> ibias  |
+  +-----------------------------------------------------------------------------+                          inn <-----+
+```
+
+## Pins
+
+| Pin | Function |
+|---|---|
+| vdd, vss | Supply, 1.08 to 1.32 V |
+| en | High to run. Low stops every current, disables the start-up and pulls vout to vss. |
+| low_power | High selects the low-power range (one slice of eight), low the low-noise range. Static. |
+| vout | Buffered reference into 10 pF and no DC load |
+
+## Results
+
+The table holds every row of the specification and the project's own rows from the design review.
+Every figure comes from one run of `signoff run signoff/lento_peak.toml` on this revision, on the
+schematic of every block (the reference cell is not drawn yet), at the typical, slow_cold and
+fast_hot corners in both ranges. The verdict of that run is SIGNOFF OPEN, because the model row has
+no bench yet.
+
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| Integrated output noise, 10 Hz to 1 MHz, low-noise range | at most 50 uVrms | 30.0 uVrms | fast_hot | met on the schematic |
+| Box tempco, -40 to 105 C, low-noise range | at most 200 ppm/C | 106.3 ppm/C | fast_hot | met on the schematic |
+| Box tempco, -40 to 105 C, low-power range | at most 200 ppm/C | 75.5 ppm/C | fast_hot | met on the schematic |
+| Output sigma over mean, low-noise range, 50 seeds | at most 1.5 % | 0.34 % | typical | met on the schematic |
+| Output sigma over mean, low-power range, 50 seeds | at most 1.5 % | 0.73 % | typical | met on the schematic |
+| Buffer phase margin with 10 pF, both ranges | at least 55 deg | 68.9 deg | fast_hot, low-power | met on the schematic |
+| Settling after a 10 us supply ramp, both ranges | at most 2 ms | 0.88 ms | slow_cold, low-power | met on the schematic |
+| Supply current, low-noise range | at most 240 uA | 179.7 uA | typical | met on the schematic |
+| Supply current, low-power range | at most 30 uA | 24.1 uA | typical | met on the schematic |
+| Output after start-up at typical, both ranges | 0.45 to 0.9 V | 0.515 to 0.516 V | typical | met on the schematic |
+| Output after start-up at every corner, both ranges | 0.4 to 0.95 V | 0.474 to 0.565 V | fast_hot to slow_cold | met on the schematic |
+| Settling after the end of a 1 ms supply ramp | at most 2 ms | 0.51 ms | slow_cold, low-power | met on the schematic |
+| Settling after en rises again | at most 2 ms | 0.88 ms | slow_cold, low-power | met on the schematic |
+| Range switch on-resistance, share of its segment | at most 1 % | 0.62 % | slow_cold | met on the schematic |
+| Model against transistors, -40 to 105 C | at most 2 mV | | | pending: no model yet |
+| Supply rejection at 100 kHz (stretch) | at least 40 dB | 19.1 dB | slow_cold, low-power | missed, pending |
+| Box tempco at typical, low-noise range (stretch) | at most 100 ppm/C | 33.0 ppm/C | typical | met on the schematic |
+| Box tempco at typical, low-power range (stretch) | at most 100 ppm/C | 20.9 ppm/C | typical | met on the schematic |
+| Least VSD of M1 over the sweep (own) | at least 5 VT | 5.51 VT | fast_hot | met on the schematic |
+| Least leg diode VGS over the sweep (own) | at least 0.16 V | 0.187 V | fast_hot | met on the schematic |
+| Largest injector VSG over the sweep (own) | at most 0.1 V | 6.5 mV | fast_hot | met on the schematic |
+| Injector VSG after settling (own) | at most 0.1 V | 3.8 mV | slow_cold | met on the schematic |
+| Least drain-source voltage of the buffer input pair (own) | at least 0.1 V | 0.252 V | slow_cold | met on the schematic |
+
+What is not built yet, and every row not met, is listed in `signoff/pending`, which CI prints.
+
+## Getting started
+
+You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45, Python 3.11, GNU make and the sign-off
+command `signoff`, which this project uses but does not contain. `signoff` runs the benches at every
+corner and judges each figure. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means
+that every failing item is listed in `signoff/pending`.
+
+On a fresh machine, these two commands set everything up. The first runs the whole circuit at
+typical and prints vout, the supply current and the settling time in both ranges. The second runs
+the measurement tests and the whole sign-off.
+
+```
+make typical
+make test
+```
+
+Both install the Python packages pinned in `requirements.txt` (numpy and pytest). scipy and
+matplotlib come with the model and the datasheet, which need them.
+
+## Layout of the project
+
+| Path | Contents |
+|---|---|
+| `cells/` | One block a file. `ptat_core.spice` and `output_leg.spice` are typed out by `cells/slices.py`, and the others are hand-written. |
+| `benches/` | ngspice decks, one a bench |
+| `lento_peak/measure.py` | Settling time, box tempco, phase margin and integrated noise, run as the post step of a bench |
+| `tests/` | pytest tests of the measurement code, with their inputs in `tests/cases/` |
+| `scripts/` | The noise table by device group, and reruns of a bench at a crossing corner |
+| `signoff/` | The sign-off configuration, the locked limits and the pending list |
+| `doc/` | The design review and the design notes |
+
+Other make targets run outside CI: `make corners` runs every bench at the three corners,
+`make crossings` reruns the tempco and settle benches at two crossing corners, and
+`make noise-table` lists the output noise by device group.
