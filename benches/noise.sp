@@ -12,13 +12,20 @@ Cload vout 0 10p
 
 .control
 op
-echo "operating point: vout $&v(vout) V"
-noise v(vout) vsupply dec 20 10 1e6
+let core = v(xdut.xref.pmirror)-v(xdut.xref.xcore.rbottom_0)
 
-* write the output density
-setplot noise1
-set wr_singlescale
-set wr_vecnames
-wrdata noise.dat onoise_spectrum
+* An operating point of a self-biased core can land at zero current, so nothing
+* is measured unless the core conducts.
+if core > 0.01
+  noise v(vout) vsupply dec 20 10 1e6
+
+  * write the output density
+  setplot noise1
+  set wr_singlescale
+  set wr_vecnames
+  wrdata noise.dat onoise_spectrum
+else
+  echo "core does not conduct: drop across R is $&core V"
+end
 .endc
 .end

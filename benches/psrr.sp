@@ -11,9 +11,18 @@ Xdut vdd 0 en low_power vout lento_peak
 Cload vout 0 10p
 
 .control
-ac dec 20 100 10meg
-meas ac gain_db find vdb(vout) at=100k
-let psrr = -gain_db
-echo "psrr_db = $&psrr"
+op
+let core = v(xdut.xref.pmirror)-v(xdut.xref.xcore.rbottom_0)
+
+* An operating point of a self-biased core can land at zero current, so nothing
+* is measured unless the core conducts.
+if core > 0.01
+  ac dec 20 100 10meg
+  meas ac gain_db find vdb(vout) at=100k
+  let psrr = -gain_db
+  echo "psrr_db = $&psrr"
+else
+  echo "core does not conduct: drop across R is $&core V"
+end
 .endc
 .end

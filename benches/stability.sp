@@ -25,17 +25,25 @@ Vinject inject 0 dc 0 ac 1
 
 .control
 op
-let pair_vds = min(v(xbuf.mirror)-v(xbuf.tail), v(xbuf.drive)-v(xbuf.tail))
-echo "pair_vds_v = $&pair_vds"
+let core = v(xref.pmirror)-v(xref.xcore.rbottom_0)
 
-ac dec 50 10 1G
-let loop = -v(vout)/v(inn)
-let loop_re = real(loop)
-let loop_im = imag(loop)
+* An operating point of a self-biased core can land at zero current, so nothing
+* is measured unless the core conducts.
+if core > 0.01
+  let pair_vds = min(v(xbuf.mirror)-v(xbuf.tail), v(xbuf.drive)-v(xbuf.tail))
+  echo "pair_vds_v = $&pair_vds"
 
-* write the loop gain for the phase margin
-set wr_singlescale
-set wr_vecnames
-wrdata loop.dat loop_re loop_im
+  ac dec 50 10 1G
+  let loop = -v(vout)/v(inn)
+  let loop_re = real(loop)
+  let loop_im = imag(loop)
+
+  * write the loop gain for the phase margin
+  set wr_singlescale
+  set wr_vecnames
+  wrdata loop.dat loop_re loop_im
+else
+  echo "core does not conduct: drop across R is $&core V"
+end
 .endc
 .end

@@ -19,7 +19,7 @@ XNG ngate enb vss vss sg13_lv_nmos w=0.3u l=2u ng=1 m=1
 * slice 0
 XSNG_0 ngate vss ngate_0 vdd sg13_lv_pmos w=2u l=1u ng=1 m=1  $ gate link
 XHNG_0 ngate_0 vss vss vss sg13_lv_nmos w=0.3u l=1u ng=1 m=1  $ holds the gates off, so their leakage does not load the bus
-XM1_0 drain1_0 pgate vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=1  $ peaking diode unit, IC about 0.4
+XM1_0 drain1_0 pgate vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=1  $ peaking diode unit, IC about 0.25
 XSAN_0 drain1_0 vdd pmirror vss sg13_lv_nmos w=10u l=1u ng=1 m=1  $ drain switch, conducts at slow_cold
 XSAP_0 drain1_0 vss pmirror vdd sg13_lv_pmos w=4u l=2u ng=1 m=1  $ drain switch, conducts at fast_hot, long to leak little when off
 XR_0 pmirror rbottom_0 vss rppd w=1u l=140u b=0 m=1  $ sets I = n VT ln3 / R
@@ -40,7 +40,7 @@ XSB_0 bias_0 vdd ibias vss sg13_lv_nmos w=2u l=0.5u ng=1 m=1  $ drain switch
 * slice 1
 XSNG_1 ngate off ngate_1 vdd sg13_lv_pmos w=2u l=1u ng=1 m=1  $ gate link
 XHNG_1 ngate_1 off vss vss sg13_lv_nmos w=0.3u l=1u ng=1 m=1  $ holds the gates off, so their leakage does not load the bus
-XM1_1 drain1_1 pgate vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=1  $ peaking diode unit, IC about 0.4
+XM1_1 drain1_1 pgate vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=1  $ peaking diode unit, IC about 0.25
 XSAN_1 drain1_1 on pmirror vss sg13_lv_nmos w=10u l=1u ng=1 m=1  $ drain switch, conducts at slow_cold
 XSAP_1 drain1_1 off pmirror vdd sg13_lv_pmos w=4u l=2u ng=1 m=1  $ drain switch, conducts at fast_hot, long to leak little when off
 XR_1 pmirror rbottom_1 vss rppd w=1u l=140u b=0 m=1  $ sets I = n VT ln3 / R
@@ -61,7 +61,7 @@ XSB_1 bias_1 on ibias vss sg13_lv_nmos w=2u l=0.5u ng=1 m=1  $ drain switch
 * slice 2
 XSNG_2 ngate off ngate_2 vdd sg13_lv_pmos w=2u l=1u ng=1 m=1  $ gate link
 XHNG_2 ngate_2 off vss vss sg13_lv_nmos w=0.3u l=1u ng=1 m=1  $ holds the gates off, so their leakage does not load the bus
-XM1_2 drain1_2 pgate vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=1  $ peaking diode unit, IC about 0.4
+XM1_2 drain1_2 pgate vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=1  $ peaking diode unit, IC about 0.25
 XSAN_2 drain1_2 on pmirror vss sg13_lv_nmos w=10u l=1u ng=1 m=1  $ drain switch, conducts at slow_cold
 XSAP_2 drain1_2 off pmirror vdd sg13_lv_pmos w=4u l=2u ng=1 m=1  $ drain switch, conducts at fast_hot, long to leak little when off
 XR_2 pmirror rbottom_2 vss rppd w=1u l=140u b=0 m=1  $ sets I = n VT ln3 / R
@@ -82,7 +82,7 @@ XSB_2 bias_2 on ibias vss sg13_lv_nmos w=2u l=0.5u ng=1 m=1  $ drain switch
 * slice 3
 XSNG_3 ngate off ngate_3 vdd sg13_lv_pmos w=2u l=1u ng=1 m=1  $ gate link
 XHNG_3 ngate_3 off vss vss sg13_lv_nmos w=0.3u l=1u ng=1 m=1  $ holds the gates off, so their leakage does not load the bus
-XM1_3 drain1_3 pgate vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=1  $ peaking diode unit, IC about 0.4
+XM1_3 drain1_3 pgate vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=1  $ peaking diode unit, IC about 0.25
 XSAN_3 drain1_3 on pmirror vss sg13_lv_nmos w=10u l=1u ng=1 m=1  $ drain switch, conducts at slow_cold
 XSAP_3 drain1_3 off pmirror vdd sg13_lv_pmos w=4u l=2u ng=1 m=1  $ drain switch, conducts at fast_hot, long to leak little when off
 XR_3 pmirror rbottom_3 vss rppd w=1u l=140u b=0 m=1  $ sets I = n VT ln3 / R
@@ -103,7 +103,7 @@ XSB_3 bias_3 on ibias vss sg13_lv_nmos w=2u l=0.5u ng=1 m=1  $ drain switch
 * slice 4
 XSNG_4 ngate off ngate_4 vdd sg13_lv_pmos w=2u l=1u ng=1 m=1  $ gate link
 XHNG_4 ngate_4 off vss vss sg13_lv_nmos w=0.3u l=1u ng=1 m=1  $ holds the gates off, so their leakage does not load the bus
-XM1_4 drain1_4 pgate vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=1  $ peaking diode unit, IC about 0.4
+XM1_4 drain1_4 pgate vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=1  $ peaking diode unit, IC about 0.25
 XSAN_4 drain1_4 on pmirror vss sg13_lv_nmos w=10u l=1u ng=1 m=1  $ drain switch, conducts at slow_cold
 XSAP_4 drain1_4 off pmirror vdd sg13_lv_pmos w=4u l=2u ng=1 m=1  $ drain switch, conducts at fast_hot, long to leak little when off
 XR_4 pmirror rbottom_4 vss rppd w=1u l=140u b=0 m=1  $ sets I = n VT ln3 / R
@@ -124,7 +124,7 @@ XSB_4 bias_4 on ibias vss sg13_lv_nmos w=2u l=0.5u ng=1 m=1  $ drain switch
 * slice 5
 XSNG_5 ngate off ngate_5 vdd sg13_lv_pmos w=2u l=1u ng=1 m=1  $ gate link
 XHNG_5 ngate_5 off vss vss sg13_lv_nmos w=0.3u l=1u ng=1 m=1  $ holds the gates off, so their leakage does not load the bus
-XM1_5 drain1_5 pgate vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=1  $ peaking diode unit, IC about 0.4
+XM1_5 drain1_5 pgate vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=1  $ peaking diode unit, IC about 0.25
 XSAN_5 drain1_5 on pmirror vss sg13_lv_nmos w=10u l=1u ng=1 m=1  $ drain switch, conducts at slow_cold
 XSAP_5 drain1_5 off pmirror vdd sg13_lv_pmos w=4u l=2u ng=1 m=1  $ drain switch, conducts at fast_hot, long to leak little when off
 XR_5 pmirror rbottom_5 vss rppd w=1u l=140u b=0 m=1  $ sets I = n VT ln3 / R
@@ -145,7 +145,7 @@ XSB_5 bias_5 on ibias vss sg13_lv_nmos w=2u l=0.5u ng=1 m=1  $ drain switch
 * slice 6
 XSNG_6 ngate off ngate_6 vdd sg13_lv_pmos w=2u l=1u ng=1 m=1  $ gate link
 XHNG_6 ngate_6 off vss vss sg13_lv_nmos w=0.3u l=1u ng=1 m=1  $ holds the gates off, so their leakage does not load the bus
-XM1_6 drain1_6 pgate vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=1  $ peaking diode unit, IC about 0.4
+XM1_6 drain1_6 pgate vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=1  $ peaking diode unit, IC about 0.25
 XSAN_6 drain1_6 on pmirror vss sg13_lv_nmos w=10u l=1u ng=1 m=1  $ drain switch, conducts at slow_cold
 XSAP_6 drain1_6 off pmirror vdd sg13_lv_pmos w=4u l=2u ng=1 m=1  $ drain switch, conducts at fast_hot, long to leak little when off
 XR_6 pmirror rbottom_6 vss rppd w=1u l=140u b=0 m=1  $ sets I = n VT ln3 / R
@@ -166,7 +166,7 @@ XSB_6 bias_6 on ibias vss sg13_lv_nmos w=2u l=0.5u ng=1 m=1  $ drain switch
 * slice 7
 XSNG_7 ngate off ngate_7 vdd sg13_lv_pmos w=2u l=1u ng=1 m=1  $ gate link
 XHNG_7 ngate_7 off vss vss sg13_lv_nmos w=0.3u l=1u ng=1 m=1  $ holds the gates off, so their leakage does not load the bus
-XM1_7 drain1_7 pgate vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=1  $ peaking diode unit, IC about 0.4
+XM1_7 drain1_7 pgate vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=1  $ peaking diode unit, IC about 0.25
 XSAN_7 drain1_7 on pmirror vss sg13_lv_nmos w=10u l=1u ng=1 m=1  $ drain switch, conducts at slow_cold
 XSAP_7 drain1_7 off pmirror vdd sg13_lv_pmos w=4u l=2u ng=1 m=1  $ drain switch, conducts at fast_hot, long to leak little when off
 XR_7 pmirror rbottom_7 vss rppd w=1u l=140u b=0 m=1  $ sets I = n VT ln3 / R

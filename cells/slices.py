@@ -78,7 +78,7 @@ def core_slice(k):
     lines = [f"* slice {k}"]
     lines += gate_hold(f"NG_{k}", "ngate", f"ngate_{k}", gate, off)
     lines.append(pmos(f"M1_{k}", f"drain1_{k}", "pgate", "vdd", UNIT_W, UNIT_L,
-                      "peaking diode unit, IC about 0.4"))
+                      "peaking diode unit, IC about 0.25"))
     lines.append(nmos(f"SAN_{k}", f"drain1_{k}", gate, "pmirror", SWA_W, SWA_L,
                       "drain switch, conducts at slow_cold"))
     lines.append(pmos(f"SAP_{k}", f"drain1_{k}", off, "pmirror", SWAP_W, SWAP_L,
@@ -129,12 +129,23 @@ def inverter(name, a, y, w_n=0.5, w_p=1, l=0.5):
     ]
 
 
-def write_core():
+def write_cell(name, ports, preamble, slice_lines):
     lines = [
-        "* ptat_core",
+        f"* {name}",
         "* Typed out by cells/slices.py; edit there and run it again.",
-        ".subckt ptat_core vdd vss en low_power pgate pmirror ngate ibias",
+        f".subckt {name} {ports}",
         "",
+        *preamble,
+        "",
+    ]
+    for k in range(SLICES):
+        lines += slice_lines(k) + [""]
+    lines.append(f".ends {name}")
+    (HERE / f"{name}.spice").write_text("\n".join(lines) + "\n")
+
+
+def write_core():
+    preamble = [
         "* local complements",
         *inverter("IL", "low_power", "on"),
         *inverter("IO", "on", "off"),
@@ -145,32 +156,20 @@ def write_core():
         "XPM pmirror en vdd vdd sg13_lv_pmos w=0.3u l=2u ng=1 m=1",
         "XPB ibias enb vss vss sg13_lv_nmos w=0.3u l=2u ng=1 m=1",
         "XNG ngate enb vss vss sg13_lv_nmos w=0.3u l=2u ng=1 m=1",
-        "",
     ]
-    for k in range(SLICES):
-        lines += core_slice(k) + [""]
-    lines.append(".ends ptat_core")
-    (HERE / "ptat_core.spice").write_text("\n".join(lines) + "\n")
+    write_cell("ptat_core", "vdd vss en low_power pgate pmirror ngate ibias", preamble, core_slice)
 
 
 def write_leg():
-    lines = [
-        "* output_leg",
-        "* Typed out by cells/slices.py; edit there and run it again.",
-        ".subckt output_leg vdd vss en low_power pmirror vraw",
-        "",
+    preamble = [
         "* local complements",
         *inverter("IL", "low_power", "on"),
         *inverter("IE", "en", "enb"),
         "",
         "* disable",
         "XPV vraw enb vss vss sg13_lv_nmos w=0.3u l=2u ng=1 m=1",
-        "",
     ]
-    for k in range(SLICES):
-        lines += leg_slice(k) + [""]
-    lines.append(".ends output_leg")
-    (HERE / "output_leg.spice").write_text("\n".join(lines) + "\n")
+    write_cell("output_leg", "vdd vss en low_power pmirror vraw", preamble, leg_slice)
 
 
 if __name__ == "__main__":

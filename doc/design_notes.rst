@@ -53,14 +53,30 @@ gate-source voltage of diode-connected devices at 1 uA against length.
 
 A long NMOS sits near 0.1 V at fast_hot, under the 5 VT (0.16 V) that M1 needs, which confirms the
 PMOS peaking pair. The PMOS stays above 0.21 V at any length, so its length is free for noise and
-matching. The pair unit is 32/2 um (W/L 16, 64 um2), which puts one slice near an inversion
-coefficient of 0.4 at 1.1 uA. The leg diode must be short to stay above 0.16 V at fast_hot and to
+matching. The pair unit is 32/2 um (W/L 16, 64 um2). At 1.15 uA its gm/ID is 25 /V at typical, an inversion
+coefficient near 0.25, and the M2 units run at a third of that. The leg diode must be short to stay above 0.16 V at fast_hot and to
 extrapolate to a zero-tempco output near 0.52 V. An 8/0.15 um diode gives 0.187 V at fast_hot and
 105 C, and vraw of 0.516 V at typical and 0.567 V at slow_cold.
 
 The kit's NMOS VGS falls by only 0.6 to 0.9 mV/K, so R1/R came out at 5.4 (R 140 um and R1 760 um of
 1 um rppd) instead of the 7 to 11 of the plan. The lower ratio also lowers the gain from the pair's
 offset and noise to the output.
+
+Departures from the plan
+------------------------
+
+Three details of the slices differ from the plan, each for a failure recorded below.
+
+* Only the forcing-mirror gates of an off slice are held at their rail. The PMOS gates stay on the
+  pgate and pmirror buses, and an off slice is cut by switches in its drains and strings, so no
+  switch sits between the peaking pair and its bus.
+* The M1 drain switch, the forcing-mirror drain switch and the R string switch are transmission
+  gates, because these nodes sit near 0.55 V at slow_cold and near 1.1 V at fast_hot.
+* Every switch that is off sees a negative gate drive, which keeps the leakage of seven off slices
+  off the buses at fast_hot.
+
+With en low the supply current is 0.12 uA at typical and 1.8 uA at fast_hot (scratch operating
+point of the tempco deck with en tied low), which is leakage.
 
 Results on the schematic
 ------------------------

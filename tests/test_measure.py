@@ -311,32 +311,25 @@ def test_phase_margin_coarse_grid_one_pole():
     assert margin == pytest.approx(expected, abs=1e-3)
 
 
-def test_phase_margin_worst_second_crossing():
-    parameters = dict(gain=100.0, poles=(1e3,), resonances=((1e6, 30.0),))
-    frequency = np.logspace(1, 9, 8001)
+WORST_CROSSING_CASES = {
+    "second": (1, dict(gain=100.0, poles=(1e3,), resonances=((1e6, 30.0),)), np.logspace(1, 9, 8001), 0.1),
+    "first": (0, dict(gain=1e4, poles=(10.0, 10.0, 1e5, 1e5, 1e5, 1e5), zeros=(3e3, 3e3, 3e3)),
+              np.logspace(0, 8, 2001), 0.05),
+}
+
+
+@pytest.mark.parametrize("case", sorted(WORST_CROSSING_CASES))
+def test_phase_margin_takes_worst_crossing(case):
+    worst, parameters, frequency, tolerance = WORST_CROSSING_CASES[case]
     loop, _ = loop_response(frequency, **parameters)
     margin, crossing = phase_margin(frequency, loop)
 
     expected = crossings_by_search(**parameters)
-    print(f"worst second: {margin:.4f} deg at {crossing:.1f} Hz, crossings {expected}")
+    print(f"worst {case}: {margin:.4f} deg at {crossing:.1f} Hz, crossings {expected}")
     assert len(expected) == 2
-    assert expected[1][0] < expected[0][0] - 30
-    assert margin == pytest.approx(expected[1][0], abs=0.1)
-    assert crossing == pytest.approx(expected[1][1], rel=1e-3)
-
-
-def test_phase_margin_worst_first_crossing():
-    parameters = dict(gain=1e4, poles=(10.0, 10.0, 1e5, 1e5, 1e5, 1e5), zeros=(3e3, 3e3, 3e3))
-    frequency = np.logspace(0, 8, 2001)
-    loop, _ = loop_response(frequency, **parameters)
-    margin, crossing = phase_margin(frequency, loop)
-
-    expected = crossings_by_search(**parameters)
-    print(f"worst first: {margin:.4f} deg at {crossing:.1f} Hz, crossings {expected}")
-    assert len(expected) == 2
-    assert expected[0][0] < expected[1][0] - 30
-    assert margin == pytest.approx(expected[0][0], abs=0.05)
-    assert crossing == pytest.approx(expected[0][1], rel=1e-3)
+    assert expected[worst][0] < expected[1 - worst][0] - 30
+    assert margin == pytest.approx(expected[worst][0], abs=tolerance)
+    assert crossing == pytest.approx(expected[worst][1], rel=1e-3)
 
 
 @pytest.mark.parametrize("case", ["wrong_sign", "below_one", "never_crosses", "rises_at_end"])
