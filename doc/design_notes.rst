@@ -53,8 +53,9 @@ gate-source voltage of diode-connected devices at 1 uA against length.
 
 A long NMOS sits near 0.1 V at fast_hot, under the 5 VT (0.16 V) that M1 needs, which confirms the
 PMOS peaking pair. The PMOS stays above 0.21 V at any length, so its length is free for noise and
-matching. The pair unit is 32/2 um (W/L 16, 64 um2). At 1.15 uA its gm/ID is 25 /V at typical, an inversion
-coefficient near 0.25, and the M2 units run at a third of that. The leg diode must be short to stay above 0.16 V at fast_hot and to
+matching. The pair unit is 32/2 um (W/L 16, 64 um2). At 1.15 uA its gm/ID is 25 /V at typical
+(scratch operating point of ``reference``), an inversion coefficient near 0.25, and the M2 units
+run at a third of that. The leg diode must be short to stay above 0.16 V at fast_hot and to
 extrapolate to a zero-tempco output near 0.52 V. An 8/0.15 um diode gives 0.187 V at fast_hot and
 105 C, and vraw of 0.516 V at typical and 0.567 V at slow_cold.
 
