@@ -16,7 +16,7 @@ cells:
 
 # check that the committed cells are what the generator types
 check-cells: cells
-	git diff --exit-code -- cells/ptat_core.spice cells/output_leg.spice
+	git diff --exit-code -- cells/startup.spice cells/ptat_core.spice cells/output_leg.spice
 
 # whole circuit at typical, both ranges
 typical: setup

@@ -10,7 +10,7 @@ XIOP off on vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 m=1
 XIEN enb en vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 m=1
 XIEP enb en vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 m=1
 
-* disable, long and narrow to leak little when en is high
+* disable
 XPG pgate en vdd vdd sg13_lv_pmos w=0.3u l=2u ng=1 m=1
 XPM pmirror en vdd vdd sg13_lv_pmos w=0.3u l=2u ng=1 m=1
 XPB ibias enb vss vss sg13_lv_nmos w=0.3u l=2u ng=1 m=1
@@ -22,10 +22,16 @@ XHNG_0 ngate_0 vss vss vss sg13_lv_nmos w=0.3u l=1u ng=1 m=1  $ holds the gates 
 XM1_0 drain1_0 pgate vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=1  $ peaking diode unit, IC about 0.25
 XSAN_0 drain1_0 vdd pmirror vss sg13_lv_nmos w=10u l=1u ng=1 m=1  $ drain switch, conducts at slow_cold
 XSAP_0 drain1_0 vss pmirror vdd sg13_lv_pmos w=4u l=2u ng=1 m=1  $ drain switch, conducts at fast_hot, long to leak little when off
-XR_0 pmirror rbottom_0 vss rppd w=1u l=140u b=0 m=1  $ sets I = n VT ln3 / R
+XR_0_0 pmirror r_0_1 vss rppd w=1u l=20u b=0 m=1  $ sets I = n VT ln3 / R
+XR_0_1 r_0_1 r_0_2 vss rppd w=1u l=20u b=0 m=1
+XR_0_2 r_0_2 r_0_3 vss rppd w=1u l=20u b=0 m=1
+XR_0_3 r_0_3 r_0_4 vss rppd w=1u l=20u b=0 m=1
+XR_0_4 r_0_4 r_0_5 vss rppd w=1u l=20u b=0 m=1
+XR_0_5 r_0_5 r_0_6 vss rppd w=1u l=20u b=0 m=1
+XR_0_6 r_0_6 rbottom_0 vss rppd w=1u l=20u b=0 m=1
 XSRN_0 rbottom_0 vdd pgate vss sg13_lv_nmos w=120u l=1u ng=12 m=1  $ string switch, below 1 % of R at slow_cold
 XSRP_0 rbottom_0 vss pgate vdd sg13_lv_pmos w=60u l=0.5u ng=6 m=1  $ string switch, below 1 % of R at fast_hot
-XMF1_0 force1_0 ngate_0 vss vss sg13_lv_nmos w=2u l=30u ng=1 m=1  $ forcing mirror, strong inversion for noise and matching
+XMF1_0 force1_0 ngate_0 vss vss sg13_lv_nmos w=2u l=30u ng=1 m=1  $ forcing mirror
 XSCN_0 force1_0 vdd pgate vss sg13_lv_nmos w=10u l=1u ng=1 m=1  $ drain switch
 XSCP_0 force1_0 vss pgate vdd sg13_lv_pmos w=4u l=2u ng=1 m=1  $ drain switch
 XM2_0_0 drain2_0 pmirror vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=1  $ peaking unit, K = 3 a slice
@@ -34,7 +40,9 @@ XM2_0_2 drain2_0 pmirror vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=1  $ peaking uni
 XSD_0 drain2_0 vdd ngate vss sg13_lv_nmos w=2u l=0.5u ng=1 m=1  $ drain switch
 XMF2_0 force2_0 ngate_0 vss vss sg13_lv_nmos w=2u l=30u ng=1 m=1  $ forcing mirror diode
 XSE_0 force2_0 vdd ngate vss sg13_lv_nmos w=2u l=0.5u ng=1 m=1  $ drain switch
-XMB_0 bias_0 pmirror vdd vdd sg13_lv_pmos w=96u l=2u ng=10 m=1  $ PTAT copy for the buffer, 1 uA a slice
+XMB_0_0 bias_0 pmirror vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=1  $ PTAT copy for the buffer, 1 uA a slice
+XMB_0_1 bias_0 pmirror vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=1  $ PTAT copy for the buffer, 1 uA a slice
+XMB_0_2 bias_0 pmirror vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=1  $ PTAT copy for the buffer, 1 uA a slice
 XSB_0 bias_0 vdd ibias vss sg13_lv_nmos w=2u l=0.5u ng=1 m=1  $ drain switch
 
 * slice 1
@@ -43,10 +51,16 @@ XHNG_1 ngate_1 off vss vss sg13_lv_nmos w=0.3u l=1u ng=1 m=1  $ holds the gates 
 XM1_1 drain1_1 pgate vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=1  $ peaking diode unit, IC about 0.25
 XSAN_1 drain1_1 on pmirror vss sg13_lv_nmos w=10u l=1u ng=1 m=1  $ drain switch, conducts at slow_cold
 XSAP_1 drain1_1 off pmirror vdd sg13_lv_pmos w=4u l=2u ng=1 m=1  $ drain switch, conducts at fast_hot, long to leak little when off
-XR_1 pmirror rbottom_1 vss rppd w=1u l=140u b=0 m=1  $ sets I = n VT ln3 / R
+XR_1_0 pmirror r_1_1 vss rppd w=1u l=20u b=0 m=1  $ sets I = n VT ln3 / R
+XR_1_1 r_1_1 r_1_2 vss rppd w=1u l=20u b=0 m=1
+XR_1_2 r_1_2 r_1_3 vss rppd w=1u l=20u b=0 m=1
+XR_1_3 r_1_3 r_1_4 vss rppd w=1u l=20u b=0 m=1
+XR_1_4 r_1_4 r_1_5 vss rppd w=1u l=20u b=0 m=1
+XR_1_5 r_1_5 r_1_6 vss rppd w=1u l=20u b=0 m=1
+XR_1_6 r_1_6 rbottom_1 vss rppd w=1u l=20u b=0 m=1
 XSRN_1 rbottom_1 on pgate vss sg13_lv_nmos w=120u l=1u ng=12 m=1  $ string switch, below 1 % of R at slow_cold
 XSRP_1 rbottom_1 off pgate vdd sg13_lv_pmos w=60u l=0.5u ng=6 m=1  $ string switch, below 1 % of R at fast_hot
-XMF1_1 force1_1 ngate_1 vss vss sg13_lv_nmos w=2u l=30u ng=1 m=1  $ forcing mirror, strong inversion for noise and matching
+XMF1_1 force1_1 ngate_1 vss vss sg13_lv_nmos w=2u l=30u ng=1 m=1  $ forcing mirror
 XSCN_1 force1_1 on pgate vss sg13_lv_nmos w=10u l=1u ng=1 m=1  $ drain switch
 XSCP_1 force1_1 off pgate vdd sg13_lv_pmos w=4u l=2u ng=1 m=1  $ drain switch
 XM2_1_0 drain2_1 pmirror vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=1  $ peaking unit, K = 3 a slice
@@ -55,7 +69,9 @@ XM2_1_2 drain2_1 pmirror vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=1  $ peaking uni
 XSD_1 drain2_1 on ngate vss sg13_lv_nmos w=2u l=0.5u ng=1 m=1  $ drain switch
 XMF2_1 force2_1 ngate_1 vss vss sg13_lv_nmos w=2u l=30u ng=1 m=1  $ forcing mirror diode
 XSE_1 force2_1 on ngate vss sg13_lv_nmos w=2u l=0.5u ng=1 m=1  $ drain switch
-XMB_1 bias_1 pmirror vdd vdd sg13_lv_pmos w=96u l=2u ng=10 m=1  $ PTAT copy for the buffer, 1 uA a slice
+XMB_1_0 bias_1 pmirror vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=1  $ PTAT copy for the buffer, 1 uA a slice
+XMB_1_1 bias_1 pmirror vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=1  $ PTAT copy for the buffer, 1 uA a slice
+XMB_1_2 bias_1 pmirror vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=1  $ PTAT copy for the buffer, 1 uA a slice
 XSB_1 bias_1 on ibias vss sg13_lv_nmos w=2u l=0.5u ng=1 m=1  $ drain switch
 
 * slice 2
@@ -64,10 +80,16 @@ XHNG_2 ngate_2 off vss vss sg13_lv_nmos w=0.3u l=1u ng=1 m=1  $ holds the gates 
 XM1_2 drain1_2 pgate vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=1  $ peaking diode unit, IC about 0.25
 XSAN_2 drain1_2 on pmirror vss sg13_lv_nmos w=10u l=1u ng=1 m=1  $ drain switch, conducts at slow_cold
 XSAP_2 drain1_2 off pmirror vdd sg13_lv_pmos w=4u l=2u ng=1 m=1  $ drain switch, conducts at fast_hot, long to leak little when off
-XR_2 pmirror rbottom_2 vss rppd w=1u l=140u b=0 m=1  $ sets I = n VT ln3 / R
+XR_2_0 pmirror r_2_1 vss rppd w=1u l=20u b=0 m=1  $ sets I = n VT ln3 / R
+XR_2_1 r_2_1 r_2_2 vss rppd w=1u l=20u b=0 m=1
+XR_2_2 r_2_2 r_2_3 vss rppd w=1u l=20u b=0 m=1
+XR_2_3 r_2_3 r_2_4 vss rppd w=1u l=20u b=0 m=1
+XR_2_4 r_2_4 r_2_5 vss rppd w=1u l=20u b=0 m=1
+XR_2_5 r_2_5 r_2_6 vss rppd w=1u l=20u b=0 m=1
+XR_2_6 r_2_6 rbottom_2 vss rppd w=1u l=20u b=0 m=1
 XSRN_2 rbottom_2 on pgate vss sg13_lv_nmos w=120u l=1u ng=12 m=1  $ string switch, below 1 % of R at slow_cold
 XSRP_2 rbottom_2 off pgate vdd sg13_lv_pmos w=60u l=0.5u ng=6 m=1  $ string switch, below 1 % of R at fast_hot
-XMF1_2 force1_2 ngate_2 vss vss sg13_lv_nmos w=2u l=30u ng=1 m=1  $ forcing mirror, strong inversion for noise and matching
+XMF1_2 force1_2 ngate_2 vss vss sg13_lv_nmos w=2u l=30u ng=1 m=1  $ forcing mirror
 XSCN_2 force1_2 on pgate vss sg13_lv_nmos w=10u l=1u ng=1 m=1  $ drain switch
 XSCP_2 force1_2 off pgate vdd sg13_lv_pmos w=4u l=2u ng=1 m=1  $ drain switch
 XM2_2_0 drain2_2 pmirror vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=1  $ peaking unit, K = 3 a slice
@@ -76,7 +98,9 @@ XM2_2_2 drain2_2 pmirror vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=1  $ peaking uni
 XSD_2 drain2_2 on ngate vss sg13_lv_nmos w=2u l=0.5u ng=1 m=1  $ drain switch
 XMF2_2 force2_2 ngate_2 vss vss sg13_lv_nmos w=2u l=30u ng=1 m=1  $ forcing mirror diode
 XSE_2 force2_2 on ngate vss sg13_lv_nmos w=2u l=0.5u ng=1 m=1  $ drain switch
-XMB_2 bias_2 pmirror vdd vdd sg13_lv_pmos w=96u l=2u ng=10 m=1  $ PTAT copy for the buffer, 1 uA a slice
+XMB_2_0 bias_2 pmirror vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=1  $ PTAT copy for the buffer, 1 uA a slice
+XMB_2_1 bias_2 pmirror vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=1  $ PTAT copy for the buffer, 1 uA a slice
+XMB_2_2 bias_2 pmirror vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=1  $ PTAT copy for the buffer, 1 uA a slice
 XSB_2 bias_2 on ibias vss sg13_lv_nmos w=2u l=0.5u ng=1 m=1  $ drain switch
 
 * slice 3
@@ -85,10 +109,16 @@ XHNG_3 ngate_3 off vss vss sg13_lv_nmos w=0.3u l=1u ng=1 m=1  $ holds the gates 
 XM1_3 drain1_3 pgate vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=1  $ peaking diode unit, IC about 0.25
 XSAN_3 drain1_3 on pmirror vss sg13_lv_nmos w=10u l=1u ng=1 m=1  $ drain switch, conducts at slow_cold
 XSAP_3 drain1_3 off pmirror vdd sg13_lv_pmos w=4u l=2u ng=1 m=1  $ drain switch, conducts at fast_hot, long to leak little when off
-XR_3 pmirror rbottom_3 vss rppd w=1u l=140u b=0 m=1  $ sets I = n VT ln3 / R
+XR_3_0 pmirror r_3_1 vss rppd w=1u l=20u b=0 m=1  $ sets I = n VT ln3 / R
+XR_3_1 r_3_1 r_3_2 vss rppd w=1u l=20u b=0 m=1
+XR_3_2 r_3_2 r_3_3 vss rppd w=1u l=20u b=0 m=1
+XR_3_3 r_3_3 r_3_4 vss rppd w=1u l=20u b=0 m=1
+XR_3_4 r_3_4 r_3_5 vss rppd w=1u l=20u b=0 m=1
+XR_3_5 r_3_5 r_3_6 vss rppd w=1u l=20u b=0 m=1
+XR_3_6 r_3_6 rbottom_3 vss rppd w=1u l=20u b=0 m=1
 XSRN_3 rbottom_3 on pgate vss sg13_lv_nmos w=120u l=1u ng=12 m=1  $ string switch, below 1 % of R at slow_cold
 XSRP_3 rbottom_3 off pgate vdd sg13_lv_pmos w=60u l=0.5u ng=6 m=1  $ string switch, below 1 % of R at fast_hot
-XMF1_3 force1_3 ngate_3 vss vss sg13_lv_nmos w=2u l=30u ng=1 m=1  $ forcing mirror, strong inversion for noise and matching
+XMF1_3 force1_3 ngate_3 vss vss sg13_lv_nmos w=2u l=30u ng=1 m=1  $ forcing mirror
 XSCN_3 force1_3 on pgate vss sg13_lv_nmos w=10u l=1u ng=1 m=1  $ drain switch
 XSCP_3 force1_3 off pgate vdd sg13_lv_pmos w=4u l=2u ng=1 m=1  $ drain switch
 XM2_3_0 drain2_3 pmirror vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=1  $ peaking unit, K = 3 a slice
@@ -97,7 +127,9 @@ XM2_3_2 drain2_3 pmirror vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=1  $ peaking uni
 XSD_3 drain2_3 on ngate vss sg13_lv_nmos w=2u l=0.5u ng=1 m=1  $ drain switch
 XMF2_3 force2_3 ngate_3 vss vss sg13_lv_nmos w=2u l=30u ng=1 m=1  $ forcing mirror diode
 XSE_3 force2_3 on ngate vss sg13_lv_nmos w=2u l=0.5u ng=1 m=1  $ drain switch
-XMB_3 bias_3 pmirror vdd vdd sg13_lv_pmos w=96u l=2u ng=10 m=1  $ PTAT copy for the buffer, 1 uA a slice
+XMB_3_0 bias_3 pmirror vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=1  $ PTAT copy for the buffer, 1 uA a slice
+XMB_3_1 bias_3 pmirror vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=1  $ PTAT copy for the buffer, 1 uA a slice
+XMB_3_2 bias_3 pmirror vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=1  $ PTAT copy for the buffer, 1 uA a slice
 XSB_3 bias_3 on ibias vss sg13_lv_nmos w=2u l=0.5u ng=1 m=1  $ drain switch
 
 * slice 4
@@ -106,10 +138,16 @@ XHNG_4 ngate_4 off vss vss sg13_lv_nmos w=0.3u l=1u ng=1 m=1  $ holds the gates 
 XM1_4 drain1_4 pgate vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=1  $ peaking diode unit, IC about 0.25
 XSAN_4 drain1_4 on pmirror vss sg13_lv_nmos w=10u l=1u ng=1 m=1  $ drain switch, conducts at slow_cold
 XSAP_4 drain1_4 off pmirror vdd sg13_lv_pmos w=4u l=2u ng=1 m=1  $ drain switch, conducts at fast_hot, long to leak little when off
-XR_4 pmirror rbottom_4 vss rppd w=1u l=140u b=0 m=1  $ sets I = n VT ln3 / R
+XR_4_0 pmirror r_4_1 vss rppd w=1u l=20u b=0 m=1  $ sets I = n VT ln3 / R
+XR_4_1 r_4_1 r_4_2 vss rppd w=1u l=20u b=0 m=1
+XR_4_2 r_4_2 r_4_3 vss rppd w=1u l=20u b=0 m=1
+XR_4_3 r_4_3 r_4_4 vss rppd w=1u l=20u b=0 m=1
+XR_4_4 r_4_4 r_4_5 vss rppd w=1u l=20u b=0 m=1
+XR_4_5 r_4_5 r_4_6 vss rppd w=1u l=20u b=0 m=1
+XR_4_6 r_4_6 rbottom_4 vss rppd w=1u l=20u b=0 m=1
 XSRN_4 rbottom_4 on pgate vss sg13_lv_nmos w=120u l=1u ng=12 m=1  $ string switch, below 1 % of R at slow_cold
 XSRP_4 rbottom_4 off pgate vdd sg13_lv_pmos w=60u l=0.5u ng=6 m=1  $ string switch, below 1 % of R at fast_hot
-XMF1_4 force1_4 ngate_4 vss vss sg13_lv_nmos w=2u l=30u ng=1 m=1  $ forcing mirror, strong inversion for noise and matching
+XMF1_4 force1_4 ngate_4 vss vss sg13_lv_nmos w=2u l=30u ng=1 m=1  $ forcing mirror
 XSCN_4 force1_4 on pgate vss sg13_lv_nmos w=10u l=1u ng=1 m=1  $ drain switch
 XSCP_4 force1_4 off pgate vdd sg13_lv_pmos w=4u l=2u ng=1 m=1  $ drain switch
 XM2_4_0 drain2_4 pmirror vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=1  $ peaking unit, K = 3 a slice
@@ -118,7 +156,9 @@ XM2_4_2 drain2_4 pmirror vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=1  $ peaking uni
 XSD_4 drain2_4 on ngate vss sg13_lv_nmos w=2u l=0.5u ng=1 m=1  $ drain switch
 XMF2_4 force2_4 ngate_4 vss vss sg13_lv_nmos w=2u l=30u ng=1 m=1  $ forcing mirror diode
 XSE_4 force2_4 on ngate vss sg13_lv_nmos w=2u l=0.5u ng=1 m=1  $ drain switch
-XMB_4 bias_4 pmirror vdd vdd sg13_lv_pmos w=96u l=2u ng=10 m=1  $ PTAT copy for the buffer, 1 uA a slice
+XMB_4_0 bias_4 pmirror vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=1  $ PTAT copy for the buffer, 1 uA a slice
+XMB_4_1 bias_4 pmirror vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=1  $ PTAT copy for the buffer, 1 uA a slice
+XMB_4_2 bias_4 pmirror vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=1  $ PTAT copy for the buffer, 1 uA a slice
 XSB_4 bias_4 on ibias vss sg13_lv_nmos w=2u l=0.5u ng=1 m=1  $ drain switch
 
 * slice 5
@@ -127,10 +167,16 @@ XHNG_5 ngate_5 off vss vss sg13_lv_nmos w=0.3u l=1u ng=1 m=1  $ holds the gates 
 XM1_5 drain1_5 pgate vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=1  $ peaking diode unit, IC about 0.25
 XSAN_5 drain1_5 on pmirror vss sg13_lv_nmos w=10u l=1u ng=1 m=1  $ drain switch, conducts at slow_cold
 XSAP_5 drain1_5 off pmirror vdd sg13_lv_pmos w=4u l=2u ng=1 m=1  $ drain switch, conducts at fast_hot, long to leak little when off
-XR_5 pmirror rbottom_5 vss rppd w=1u l=140u b=0 m=1  $ sets I = n VT ln3 / R
+XR_5_0 pmirror r_5_1 vss rppd w=1u l=20u b=0 m=1  $ sets I = n VT ln3 / R
+XR_5_1 r_5_1 r_5_2 vss rppd w=1u l=20u b=0 m=1
+XR_5_2 r_5_2 r_5_3 vss rppd w=1u l=20u b=0 m=1
+XR_5_3 r_5_3 r_5_4 vss rppd w=1u l=20u b=0 m=1
+XR_5_4 r_5_4 r_5_5 vss rppd w=1u l=20u b=0 m=1
+XR_5_5 r_5_5 r_5_6 vss rppd w=1u l=20u b=0 m=1
+XR_5_6 r_5_6 rbottom_5 vss rppd w=1u l=20u b=0 m=1
 XSRN_5 rbottom_5 on pgate vss sg13_lv_nmos w=120u l=1u ng=12 m=1  $ string switch, below 1 % of R at slow_cold
 XSRP_5 rbottom_5 off pgate vdd sg13_lv_pmos w=60u l=0.5u ng=6 m=1  $ string switch, below 1 % of R at fast_hot
-XMF1_5 force1_5 ngate_5 vss vss sg13_lv_nmos w=2u l=30u ng=1 m=1  $ forcing mirror, strong inversion for noise and matching
+XMF1_5 force1_5 ngate_5 vss vss sg13_lv_nmos w=2u l=30u ng=1 m=1  $ forcing mirror
 XSCN_5 force1_5 on pgate vss sg13_lv_nmos w=10u l=1u ng=1 m=1  $ drain switch
 XSCP_5 force1_5 off pgate vdd sg13_lv_pmos w=4u l=2u ng=1 m=1  $ drain switch
 XM2_5_0 drain2_5 pmirror vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=1  $ peaking unit, K = 3 a slice
@@ -139,7 +185,9 @@ XM2_5_2 drain2_5 pmirror vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=1  $ peaking uni
 XSD_5 drain2_5 on ngate vss sg13_lv_nmos w=2u l=0.5u ng=1 m=1  $ drain switch
 XMF2_5 force2_5 ngate_5 vss vss sg13_lv_nmos w=2u l=30u ng=1 m=1  $ forcing mirror diode
 XSE_5 force2_5 on ngate vss sg13_lv_nmos w=2u l=0.5u ng=1 m=1  $ drain switch
-XMB_5 bias_5 pmirror vdd vdd sg13_lv_pmos w=96u l=2u ng=10 m=1  $ PTAT copy for the buffer, 1 uA a slice
+XMB_5_0 bias_5 pmirror vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=1  $ PTAT copy for the buffer, 1 uA a slice
+XMB_5_1 bias_5 pmirror vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=1  $ PTAT copy for the buffer, 1 uA a slice
+XMB_5_2 bias_5 pmirror vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=1  $ PTAT copy for the buffer, 1 uA a slice
 XSB_5 bias_5 on ibias vss sg13_lv_nmos w=2u l=0.5u ng=1 m=1  $ drain switch
 
 * slice 6
@@ -148,10 +196,16 @@ XHNG_6 ngate_6 off vss vss sg13_lv_nmos w=0.3u l=1u ng=1 m=1  $ holds the gates 
 XM1_6 drain1_6 pgate vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=1  $ peaking diode unit, IC about 0.25
 XSAN_6 drain1_6 on pmirror vss sg13_lv_nmos w=10u l=1u ng=1 m=1  $ drain switch, conducts at slow_cold
 XSAP_6 drain1_6 off pmirror vdd sg13_lv_pmos w=4u l=2u ng=1 m=1  $ drain switch, conducts at fast_hot, long to leak little when off
-XR_6 pmirror rbottom_6 vss rppd w=1u l=140u b=0 m=1  $ sets I = n VT ln3 / R
+XR_6_0 pmirror r_6_1 vss rppd w=1u l=20u b=0 m=1  $ sets I = n VT ln3 / R
+XR_6_1 r_6_1 r_6_2 vss rppd w=1u l=20u b=0 m=1
+XR_6_2 r_6_2 r_6_3 vss rppd w=1u l=20u b=0 m=1
+XR_6_3 r_6_3 r_6_4 vss rppd w=1u l=20u b=0 m=1
+XR_6_4 r_6_4 r_6_5 vss rppd w=1u l=20u b=0 m=1
+XR_6_5 r_6_5 r_6_6 vss rppd w=1u l=20u b=0 m=1
+XR_6_6 r_6_6 rbottom_6 vss rppd w=1u l=20u b=0 m=1
 XSRN_6 rbottom_6 on pgate vss sg13_lv_nmos w=120u l=1u ng=12 m=1  $ string switch, below 1 % of R at slow_cold
 XSRP_6 rbottom_6 off pgate vdd sg13_lv_pmos w=60u l=0.5u ng=6 m=1  $ string switch, below 1 % of R at fast_hot
-XMF1_6 force1_6 ngate_6 vss vss sg13_lv_nmos w=2u l=30u ng=1 m=1  $ forcing mirror, strong inversion for noise and matching
+XMF1_6 force1_6 ngate_6 vss vss sg13_lv_nmos w=2u l=30u ng=1 m=1  $ forcing mirror
 XSCN_6 force1_6 on pgate vss sg13_lv_nmos w=10u l=1u ng=1 m=1  $ drain switch
 XSCP_6 force1_6 off pgate vdd sg13_lv_pmos w=4u l=2u ng=1 m=1  $ drain switch
 XM2_6_0 drain2_6 pmirror vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=1  $ peaking unit, K = 3 a slice
@@ -160,7 +214,9 @@ XM2_6_2 drain2_6 pmirror vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=1  $ peaking uni
 XSD_6 drain2_6 on ngate vss sg13_lv_nmos w=2u l=0.5u ng=1 m=1  $ drain switch
 XMF2_6 force2_6 ngate_6 vss vss sg13_lv_nmos w=2u l=30u ng=1 m=1  $ forcing mirror diode
 XSE_6 force2_6 on ngate vss sg13_lv_nmos w=2u l=0.5u ng=1 m=1  $ drain switch
-XMB_6 bias_6 pmirror vdd vdd sg13_lv_pmos w=96u l=2u ng=10 m=1  $ PTAT copy for the buffer, 1 uA a slice
+XMB_6_0 bias_6 pmirror vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=1  $ PTAT copy for the buffer, 1 uA a slice
+XMB_6_1 bias_6 pmirror vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=1  $ PTAT copy for the buffer, 1 uA a slice
+XMB_6_2 bias_6 pmirror vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=1  $ PTAT copy for the buffer, 1 uA a slice
 XSB_6 bias_6 on ibias vss sg13_lv_nmos w=2u l=0.5u ng=1 m=1  $ drain switch
 
 * slice 7
@@ -169,10 +225,16 @@ XHNG_7 ngate_7 off vss vss sg13_lv_nmos w=0.3u l=1u ng=1 m=1  $ holds the gates 
 XM1_7 drain1_7 pgate vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=1  $ peaking diode unit, IC about 0.25
 XSAN_7 drain1_7 on pmirror vss sg13_lv_nmos w=10u l=1u ng=1 m=1  $ drain switch, conducts at slow_cold
 XSAP_7 drain1_7 off pmirror vdd sg13_lv_pmos w=4u l=2u ng=1 m=1  $ drain switch, conducts at fast_hot, long to leak little when off
-XR_7 pmirror rbottom_7 vss rppd w=1u l=140u b=0 m=1  $ sets I = n VT ln3 / R
+XR_7_0 pmirror r_7_1 vss rppd w=1u l=20u b=0 m=1  $ sets I = n VT ln3 / R
+XR_7_1 r_7_1 r_7_2 vss rppd w=1u l=20u b=0 m=1
+XR_7_2 r_7_2 r_7_3 vss rppd w=1u l=20u b=0 m=1
+XR_7_3 r_7_3 r_7_4 vss rppd w=1u l=20u b=0 m=1
+XR_7_4 r_7_4 r_7_5 vss rppd w=1u l=20u b=0 m=1
+XR_7_5 r_7_5 r_7_6 vss rppd w=1u l=20u b=0 m=1
+XR_7_6 r_7_6 rbottom_7 vss rppd w=1u l=20u b=0 m=1
 XSRN_7 rbottom_7 on pgate vss sg13_lv_nmos w=120u l=1u ng=12 m=1  $ string switch, below 1 % of R at slow_cold
 XSRP_7 rbottom_7 off pgate vdd sg13_lv_pmos w=60u l=0.5u ng=6 m=1  $ string switch, below 1 % of R at fast_hot
-XMF1_7 force1_7 ngate_7 vss vss sg13_lv_nmos w=2u l=30u ng=1 m=1  $ forcing mirror, strong inversion for noise and matching
+XMF1_7 force1_7 ngate_7 vss vss sg13_lv_nmos w=2u l=30u ng=1 m=1  $ forcing mirror
 XSCN_7 force1_7 on pgate vss sg13_lv_nmos w=10u l=1u ng=1 m=1  $ drain switch
 XSCP_7 force1_7 off pgate vdd sg13_lv_pmos w=4u l=2u ng=1 m=1  $ drain switch
 XM2_7_0 drain2_7 pmirror vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=1  $ peaking unit, K = 3 a slice
@@ -181,7 +243,9 @@ XM2_7_2 drain2_7 pmirror vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=1  $ peaking uni
 XSD_7 drain2_7 on ngate vss sg13_lv_nmos w=2u l=0.5u ng=1 m=1  $ drain switch
 XMF2_7 force2_7 ngate_7 vss vss sg13_lv_nmos w=2u l=30u ng=1 m=1  $ forcing mirror diode
 XSE_7 force2_7 on ngate vss sg13_lv_nmos w=2u l=0.5u ng=1 m=1  $ drain switch
-XMB_7 bias_7 pmirror vdd vdd sg13_lv_pmos w=96u l=2u ng=10 m=1  $ PTAT copy for the buffer, 1 uA a slice
+XMB_7_0 bias_7 pmirror vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=1  $ PTAT copy for the buffer, 1 uA a slice
+XMB_7_1 bias_7 pmirror vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=1  $ PTAT copy for the buffer, 1 uA a slice
+XMB_7_2 bias_7 pmirror vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=1  $ PTAT copy for the buffer, 1 uA a slice
 XSB_7 bias_7 on ibias vss sg13_lv_nmos w=2u l=0.5u ng=1 m=1  $ drain switch
 
 .ends ptat_core

@@ -1,35 +1,59 @@
 #!/usr/bin/env python3
-"""Slice netlister for the core and the output leg."""
+"""Sizes and netlister of the reference cell"""
 
-import math
+from collections import namedtuple
 from pathlib import Path
 
-SLICES = 8
-FINGER_MAX = 10
+Mos = namedtuple("Mos", "w l ng")
 
-# peaking pair unit
-UNIT_W, UNIT_L = 32, 2
+SLICES = 8
 PAIR_RATIO = 3
 
-# forcing mirror
-FORCE_W, FORCE_L = 2, 30
+# The kit's PMOS model loses current per micron above about 14 um a finger (finger_sweep
+# bench), so no finger is drawn wider than 10 um.
+FINGER_MAX = 10
 
-# resistors, rppd 1 um wide
-R_LENGTH = 140
-R1_LENGTH = 760
+# one rppd unit, 1 um wide, so R1/R is a count of units
+RES_W, RES_L = 1, 20
+R_UNITS = 7
+R1_UNITS = 38
 
-# leg diode
-DIODE_W, DIODE_L = 8, 0.15
+# sizes in um, shared by the schematic and the layout
+MOS = {
+    # peaking pair, bias copy and leg copy, all one unit
+    "unit": Mos(32, 2, 4),
 
-# switches
-RSW_W, RSW_L = 120, 1
-RSWP_W, RSWP_L = 60, 0.5
-R1SW_W, R1SW_L = 30, 0.5
-LINK_W, LINK_L = 2, 1
-DRAIN_W, DRAIN_L = 2, 0.5
-SWA_W, SWA_L = 10, 1
-SWAP_W, SWAP_L = 4, 2
-HOLD_W, HOLD_L = 0.3, 1
+    # forcing mirror, strong inversion for noise and matching
+    "force": Mos(2, 30, 1),
+
+    # leg diode, VGS above 0.16 V at fast_hot
+    "diode": Mos(8, 0.15, 1),
+
+    # string switches: R below 1 %, R1 below 0.1 % of the string
+    "r_switch_n": Mos(120, 1, 12),
+    "r_switch_p": Mos(60, 0.5, 6),
+    "r1_switch": Mos(30, 0.5, 3),
+
+    # drain switches
+    "drain_n": Mos(10, 1, 1),
+    "drain_p": Mos(4, 2, 1),
+    "drain_small": Mos(2, 0.5, 1),
+
+    # links with no DC current, and the off-slice hold
+    "link": Mos(2, 1, 1),
+    "hold": Mos(0.3, 1, 1),
+
+    # local inverters and the disable pulls, long and narrow to leak little
+    "inverter_n": Mos(0.5, 0.5, 1),
+    "inverter_p": Mos(1, 0.5, 1),
+    "disable": Mos(0.3, 2, 1),
+
+    # start-up: weak stack at most a fifth of the sense unit at ff and -40 C
+    "weak": Mos(0.15, 25, 1),
+    "start_hold": Mos(0.5, 0.5, 1),
+    "injector": Mos(0.5, 2, 1),
+}
+WEAK_STACK = 8
 
 HERE = Path(__file__).resolve().parent
 
@@ -38,24 +62,38 @@ def um(value):
     return f"{value:g}u"
 
 
-def fingers(w):
-    # the kit's MOS models go wrong above about 16 um a finger
-    return max(1, math.ceil(w / FINGER_MAX - 1e-9))
+def check_fingers():
+    for name, size in MOS.items():
+        if size.w / size.ng > FINGER_MAX + 1e-9:
+            raise SystemExit(f"slices: {name} has {size.w / size.ng:g} um fingers")
 
 
-def pmos(name, d, g, s, w, l, note=""):
-    line = f"X{name} {d} {g} {s} vdd sg13_lv_pmos w={um(w)} l={um(l)} ng={fingers(w)} m=1"
+def mos(kind, name, d, g, s, size, note=""):
+    body = "vdd" if kind == "pmos" else "vss"
+    size = MOS[size]
+    line = (f"X{name} {d} {g} {s} {body} sg13_lv_{kind} "
+            f"w={um(size.w)} l={um(size.l)} ng={size.ng} m=1")
     return line + (f"  $ {note}" if note else "")
 
 
-def nmos(name, d, g, s, w, l, note=""):
-    line = f"X{name} {d} {g} {s} vss sg13_lv_nmos w={um(w)} l={um(l)} ng={fingers(w)} m=1"
-    return line + (f"  $ {note}" if note else "")
+def pmos(name, d, g, s, size, note=""):
+    return mos("pmos", name, d, g, s, size, note)
 
 
-def rppd(name, a, b, length, note=""):
-    line = f"X{name} {a} {b} vss rppd w=1u l={um(length)} b=0 m=1"
-    return line + (f"  $ {note}" if note else "")
+def nmos(name, d, g, s, size, note=""):
+    return mos("nmos", name, d, g, s, size, note)
+
+
+def string(name, top, bottom, units, note=""):
+    """Series string of rppd units, with its inner nodes named after the string."""
+    nodes = [top] + [f"{name.lower()}_{unit}" for unit in range(1, units)] + [bottom]
+    lines = [
+        f"X{name}_{unit} {nodes[unit]} {nodes[unit + 1]} vss rppd w={um(RES_W)} l={um(RES_L)} b=0 m=1"
+        for unit in range(units)
+    ]
+    if note:
+        lines[0] += f"  $ {note}"
+    return lines
 
 
 def switch_gates(k):
@@ -63,46 +101,47 @@ def switch_gates(k):
     return ("vdd", "vss") if k == 0 else ("on", "off")
 
 
-def gate_hold(name, bus, local, on, off):
-    """Link a slice's forcing-mirror gates to the bus, and hold them at vss when the slice is off."""
-    # a PMOS link, because an NMOS one would sit at VGS = 0 when off and leak off the bus at fast_hot
-    return [
-        pmos(f"S{name}", bus, off, local, LINK_W, LINK_L, "gate link"),
-        nmos(f"H{name}", local, off, "vss", HOLD_W, HOLD_L,
-             "holds the gates off, so their leakage does not load the bus"),
-    ]
-
-
 def core_slice(k):
     gate, off = switch_gates(k)
     lines = [f"* slice {k}"]
-    lines += gate_hold(f"NG_{k}", "ngate", f"ngate_{k}", gate, off)
-    lines.append(pmos(f"M1_{k}", f"drain1_{k}", "pgate", "vdd", UNIT_W, UNIT_L,
+
+    # forcing-mirror gates behind a link, held at vss when off
+    # A PMOS link, because an NMOS one would sit at VGS = 0 when off and leak off the bus at
+    # fast_hot.
+    lines.append(pmos(f"SNG_{k}", "ngate", off, f"ngate_{k}", "link", "gate link"))
+    lines.append(nmos(f"HNG_{k}", f"ngate_{k}", off, "vss", "hold",
+                      "holds the gates off, so their leakage does not load the bus"))
+
+    # peaking diode and its string
+    lines.append(pmos(f"M1_{k}", f"drain1_{k}", "pgate", "vdd", "unit",
                       "peaking diode unit, IC about 0.25"))
-    lines.append(nmos(f"SAN_{k}", f"drain1_{k}", gate, "pmirror", SWA_W, SWA_L,
+    lines.append(nmos(f"SAN_{k}", f"drain1_{k}", gate, "pmirror", "drain_n",
                       "drain switch, conducts at slow_cold"))
-    lines.append(pmos(f"SAP_{k}", f"drain1_{k}", off, "pmirror", SWAP_W, SWAP_L,
+    lines.append(pmos(f"SAP_{k}", f"drain1_{k}", off, "pmirror", "drain_p",
                       "drain switch, conducts at fast_hot, long to leak little when off"))
-    lines.append(rppd(f"R_{k}", "pmirror", f"rbottom_{k}", R_LENGTH,
-                      "sets I = n VT ln3 / R"))
-    lines.append(nmos(f"SRN_{k}", f"rbottom_{k}", gate, "pgate", RSW_W, RSW_L,
+    lines += string(f"R_{k}", "pmirror", f"rbottom_{k}", R_UNITS, "sets I = n VT ln3 / R")
+    lines.append(nmos(f"SRN_{k}", f"rbottom_{k}", gate, "pgate", "r_switch_n",
                       "string switch, below 1 % of R at slow_cold"))
-    lines.append(pmos(f"SRP_{k}", f"rbottom_{k}", off, "pgate", RSWP_W, RSWP_L,
+    lines.append(pmos(f"SRP_{k}", f"rbottom_{k}", off, "pgate", "r_switch_p",
                       "string switch, below 1 % of R at fast_hot"))
-    lines.append(nmos(f"MF1_{k}", f"force1_{k}", f"ngate_{k}", "vss", FORCE_W, FORCE_L,
-                      "forcing mirror, strong inversion for noise and matching"))
-    lines.append(nmos(f"SCN_{k}", f"force1_{k}", gate, "pgate", SWA_W, SWA_L, "drain switch"))
-    lines.append(pmos(f"SCP_{k}", f"force1_{k}", off, "pgate", SWAP_W, SWAP_L, "drain switch"))
+
+    # forcing mirror
+    lines.append(nmos(f"MF1_{k}", f"force1_{k}", f"ngate_{k}", "vss", "force", "forcing mirror"))
+    lines.append(nmos(f"SCN_{k}", f"force1_{k}", gate, "pgate", "drain_n", "drain switch"))
+    lines.append(pmos(f"SCP_{k}", f"force1_{k}", off, "pgate", "drain_p", "drain switch"))
     for unit in range(PAIR_RATIO):
-        lines.append(pmos(f"M2_{k}_{unit}", f"drain2_{k}", "pmirror", "vdd", UNIT_W, UNIT_L,
+        lines.append(pmos(f"M2_{k}_{unit}", f"drain2_{k}", "pmirror", "vdd", "unit",
                           "peaking unit, K = 3 a slice"))
-    lines.append(nmos(f"SD_{k}", f"drain2_{k}", gate, "ngate", DRAIN_W, DRAIN_L, "drain switch"))
-    lines.append(nmos(f"MF2_{k}", f"force2_{k}", f"ngate_{k}", "vss", FORCE_W, FORCE_L,
+    lines.append(nmos(f"SD_{k}", f"drain2_{k}", gate, "ngate", "drain_small", "drain switch"))
+    lines.append(nmos(f"MF2_{k}", f"force2_{k}", f"ngate_{k}", "vss", "force",
                       "forcing mirror diode"))
-    lines.append(nmos(f"SE_{k}", f"force2_{k}", gate, "ngate", DRAIN_W, DRAIN_L, "drain switch"))
-    lines.append(pmos(f"MB_{k}", f"bias_{k}", "pmirror", "vdd", PAIR_RATIO * UNIT_W, UNIT_L,
-                      "PTAT copy for the buffer, 1 uA a slice"))
-    lines.append(nmos(f"SB_{k}", f"bias_{k}", gate, "ibias", DRAIN_W, DRAIN_L, "drain switch"))
+    lines.append(nmos(f"SE_{k}", f"force2_{k}", gate, "ngate", "drain_small", "drain switch"))
+
+    # bias copy, three units as drawn
+    for unit in range(PAIR_RATIO):
+        lines.append(pmos(f"MB_{k}_{unit}", f"bias_{k}", "pmirror", "vdd", "unit",
+                          "PTAT copy for the buffer, 1 uA a slice"))
+    lines.append(nmos(f"SB_{k}", f"bias_{k}", gate, "ibias", "drain_small", "drain switch"))
     return lines
 
 
@@ -110,26 +149,22 @@ def leg_slice(k):
     gate, off = switch_gates(k)
     lines = [f"* slice {k}"]
     for unit in range(PAIR_RATIO):
-        lines.append(pmos(f"MC_{k}_{unit}", f"top_{k}", "pmirror", "vdd", UNIT_W, UNIT_L,
+        lines.append(pmos(f"MC_{k}_{unit}", f"top_{k}", "pmirror", "vdd", "unit",
                           "copy of an M2 unit, same size"))
-    lines.append(rppd(f"R1_{k}", f"top_{k}", f"r1bottom_{k}", R1_LENGTH,
-                      "R1/R cancels the diode's falling VGS"))
-    lines.append(nmos(f"SF_{k}", f"r1bottom_{k}", gate, f"diode_{k}", R1SW_W, R1SW_L,
+    lines += string(f"R1_{k}", f"top_{k}", f"r1bottom_{k}", R1_UNITS,
+                    "R1/R cancels the diode's falling VGS")
+    lines.append(nmos(f"SF_{k}", f"r1bottom_{k}", gate, f"diode_{k}", "r1_switch",
                       "string switch, below 0.1 % of R1"))
-    lines.append(nmos(f"MD_{k}", f"diode_{k}", f"diode_{k}", "vss", DIODE_W, DIODE_L,
-                      "leg diode unit, VGS above 0.16 V at fast_hot"))
-    lines.append(nmos(f"SG_{k}", f"top_{k}", gate, "vraw", LINK_W, LINK_L, "link, no DC current"))
+    lines.append(nmos(f"MD_{k}", f"diode_{k}", f"diode_{k}", "vss", "diode", "leg diode unit"))
+    lines.append(nmos(f"SG_{k}", f"top_{k}", gate, "vraw", "link", "link, no DC current"))
     return lines
 
 
-def inverter(name, a, y, w_n=0.5, w_p=1, l=0.5):
-    return [
-        f"X{name}N {y} {a} vss vss sg13_lv_nmos w={um(w_n)} l={um(l)} ng=1 m=1",
-        f"X{name}P {y} {a} vdd vdd sg13_lv_pmos w={um(w_p)} l={um(l)} ng=1 m=1",
-    ]
+def inverter(name, a, y):
+    return [nmos(f"{name}N", y, a, "vss", "inverter_n"), pmos(f"{name}P", y, a, "vdd", "inverter_p")]
 
 
-def write_cell(name, ports, preamble, slice_lines):
+def write_cell(name, ports, preamble, slice_lines=None):
     lines = [
         f"* {name}",
         "* Typed out by cells/slices.py; edit there and run it again.",
@@ -138,8 +173,9 @@ def write_cell(name, ports, preamble, slice_lines):
         *preamble,
         "",
     ]
-    for k in range(SLICES):
-        lines += slice_lines(k) + [""]
+    if slice_lines:
+        for k in range(SLICES):
+            lines += slice_lines(k) + [""]
     lines.append(f".ends {name}")
     (HERE / f"{name}.spice").write_text("\n".join(lines) + "\n")
 
@@ -151,11 +187,11 @@ def write_core():
         *inverter("IO", "on", "off"),
         *inverter("IE", "en", "enb"),
         "",
-        "* disable, long and narrow to leak little when en is high",
-        "XPG pgate en vdd vdd sg13_lv_pmos w=0.3u l=2u ng=1 m=1",
-        "XPM pmirror en vdd vdd sg13_lv_pmos w=0.3u l=2u ng=1 m=1",
-        "XPB ibias enb vss vss sg13_lv_nmos w=0.3u l=2u ng=1 m=1",
-        "XNG ngate enb vss vss sg13_lv_nmos w=0.3u l=2u ng=1 m=1",
+        "* disable",
+        pmos("PG", "pgate", "en", "vdd", "disable"),
+        pmos("PM", "pmirror", "en", "vdd", "disable"),
+        nmos("PB", "ibias", "enb", "vss", "disable"),
+        nmos("NG", "ngate", "enb", "vss", "disable"),
     ]
     write_cell("ptat_core", "vdd vss en low_power pgate pmirror ngate ibias", preamble, core_slice)
 
@@ -167,12 +203,36 @@ def write_leg():
         *inverter("IE", "en", "enb"),
         "",
         "* disable",
-        "XPV vraw enb vss vss sg13_lv_nmos w=0.3u l=2u ng=1 m=1",
+        nmos("PV", "vraw", "enb", "vss", "disable"),
     ]
     write_cell("output_leg", "vdd vss en low_power pmirror vraw", preamble, leg_slice)
 
 
+def write_startup():
+    stack = ["sense"] + [f"stack{index}" for index in range(1, WEAK_STACK)] + ["vss"]
+    preamble = [
+        "* local complement",
+        *inverter("IE", "en", "enb"),
+        "",
+        "* sense, one M1 unit at pgate",
+        pmos("MS", "sense", "pgate", "vdd", "unit"),
+        "",
+        "* weak stack",
+        *[nmos(f"MK{index + 1}", stack[index], "en", stack[index + 1], "weak")
+          for index in range(WEAK_STACK)],
+        "",
+        "* hold the injector off while disabled",
+        pmos("MH", "sense", "en", "vdd", "start_hold"),
+        "",
+        "* injector into the forcing mirror, current limited by its length",
+        pmos("MI", "ngate", "sense", "vdd", "injector"),
+    ]
+    write_cell("startup", "vdd vss en pgate ngate", preamble)
+
+
 if __name__ == "__main__":
+    check_fingers()
+    write_startup()
     write_core()
     write_leg()
-    print("wrote ptat_core.spice and output_leg.spice")
+    print("wrote startup.spice, ptat_core.spice and output_leg.spice")

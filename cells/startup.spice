@@ -1,4 +1,5 @@
 * startup
+* Typed out by cells/slices.py; edit there and run it again.
 .subckt startup vdd vss en pgate ngate
 
 * local complement
@@ -8,7 +9,7 @@ XIEP enb en vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 m=1
 * sense, one M1 unit at pgate
 XMS sense pgate vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=1
 
-* weak stack, at most a fifth of the sense current at ff and -40 C
+* weak stack
 XMK1 sense en stack1 vss sg13_lv_nmos w=0.15u l=25u ng=1 m=1
 XMK2 stack1 en stack2 vss sg13_lv_nmos w=0.15u l=25u ng=1 m=1
 XMK3 stack2 en stack3 vss sg13_lv_nmos w=0.15u l=25u ng=1 m=1
@@ -23,4 +24,5 @@ XMH sense en vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 m=1
 
 * injector into the forcing mirror, current limited by its length
 XMI ngate sense vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1 m=1
+
 .ends startup

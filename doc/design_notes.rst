@@ -79,6 +79,37 @@ Three details of the slices differ from the plan, each for a failure recorded be
 With en low the supply current is 0.12 uA at typical and 1.8 uA at fast_hot (scratch operating
 point of the tempco deck with en tied low), which is leakage.
 
+One table of sizes
+------------------
+
+Every W, L, finger count and resistor length of ``reference``, the start-up's included, sits in the
+tables of ``cells/slices.py``, which types out ``startup.spice``, ``ptat_core.spice`` and
+``output_leg.spice`` and which the layout script imports. R and R1 are series strings of one rppd
+unit of 1 by 20 um, 7 and 38 units a slice, so that R1/R is the count 38/7. The bias copy MB of a
+slice is written as the three 32/2 um units that the array draws, in place of one 96/2 um device of
+ten fingers.
+
+The strings add the head resistance of each unit, and the three MB units have 12 fingers where the
+one device had 10. The runs below, at typical after the change, give:
+
+.. list-table:: Typical corner after the change to unit strings
+   :header-rows: 1
+
+   * - Bench (``signoff sim signoff/lento_peak.toml BENCH --corner typical``)
+     - Low-noise range
+     - Low-power range
+   * - settle: settle time, vout, supply current
+     - 0.514 ms, 0.5156 V, 178.7 uA
+     - 0.563 ms, 0.5149 V, 23.9 uA
+   * - tempco: box tempco, least VSD of M1, least leg diode VGS
+     - 31.9 ppm/C, 6.84 VT, 0.232 V
+     - 20.3 ppm/C, 6.84 VT, 0.232 V
+   * - switches (``--at low_power=0``): worst switch share of its string
+     - 0.47 %
+     - not judged (one slice)
+
+The settle bench at this corner gave 0.88 ms before the change, and vout moved by under 1 mV.
+
 Results on the schematic
 ------------------------
 
@@ -158,7 +189,47 @@ Wide single fingers
    loses current above about 14 um a finger, and its NMOS current per micron rises with finger
    width. The first core therefore sourced 0.25 uA at ibias instead of 8.9 uA. Every device now
    keeps a finger at or below 10 um (``FINGER_MAX`` in ``cells/slices.py``), and the buffer's PMOS
-   load and second stage use two fingers.
+   load and second stage use two fingers. The ``finger_sweep`` bench (``signoff sim
+   signoff/lento_peak.toml finger_sweep --corner C``, one finger at l = 2 um and VSG = 0.45 V)
+   gives the PMOS current per micron below. Against an 8 um finger, a 14 um one loses 2.1 %, 1.9 %
+   and 2.4 % at typical, fast_hot and slow_cold, a 16 um one 3.8 %, 3.2 % and 5.3 %, and a 20 um one
+   17 %, 12 % and 27 %.
+
+   .. list-table:: PMOS current per micron of finger width (nA/um), finger_sweep bench
+      :header-rows: 1
+
+      * - Finger (um)
+        - typical
+        - fast_hot
+        - slow_cold
+      * - 2
+        - 327
+        - 819
+        - 78.4
+      * - 8
+        - 300
+        - 750
+        - 72.1
+      * - 10
+        - 298
+        - 744
+        - 71.5
+      * - 14
+        - 294
+        - 736
+        - 70.4
+      * - 16
+        - 289
+        - 726
+        - 68.3
+      * - 20
+        - 250
+        - 662
+        - 52.8
+      * - 32
+        - 68
+        - 302
+        - 4.5
 
 Leg disable on the wrong phase
    The pull-down of vraw took en instead of its complement, so it shorted vraw while the IP ran
@@ -207,6 +278,17 @@ Buffer offset and current
    over its ratio, which a bias length of 8 um corrected. Rz was raised from 1.35 to 2.1 kOhm,
    which took the low-power phase margin at fast_hot from 65 to 68 degrees (block bench
    ``benches/buffer_loop.sp``).
+
+Operating point lost in the resistor strings
+   With R and R1 as strings of 20 um units the reference has 360 resistor instances, and the first
+   Newton solve of the DC temperature sweep was singular at -40 C in the low-noise range (typical,
+   ``signoff sim signoff/lento_peak.toml tempco --corner typical``). Gmin and source stepping
+   failed, and ngspice's transient operating point stopped with vfilt at 0.05 V while vraw sat at
+   0.51 V, a state with current in the filter and so no DC solution. That point set the box
+   tempco to 6115 ppm/C. The ``[spice]`` options now add ``rshunt=1e12``, 1 pS from every node to
+   ground, the size of the gmin that ngspice already puts across every junction. The same run then
+   converged at every point and gave 31.9 ppm/C. The largest current rshunt adds is 1.3 pA, at the
+   supply-side nodes, against at least 100 nA a slice.
 
 Post steps in a shell
    The sign-off command runs a post step through bash, which refused the bare ``v(vout)`` column
