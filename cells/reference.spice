@@ -8,9 +8,4 @@ Xstart vdd vss en pgate ngate startup
 Xcore vdd vss en low_power pgate pmirror ngate ibias ptat_core
 Xleg vdd vss en low_power pmirror vraw output_leg
 
-* wire loads, estimated until the cell is drawn
-Cwire_pgate pgate vss 20f
-Cwire_pmirror pmirror vss 40f
-Cwire_ngate ngate vss 20f
-Cwire_vraw vraw vss 20f
 .ends reference

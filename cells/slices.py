@@ -164,24 +164,8 @@ def inverter(name, a, y):
     return [nmos(f"{name}N", y, a, "vss", "inverter_n"), pmos(f"{name}P", y, a, "vdd", "inverter_p")]
 
 
-def write_cell(name, ports, preamble, slice_lines=None):
+def core_lines():
     lines = [
-        f"* {name}",
-        "* Typed out by cells/slices.py; edit there and run it again.",
-        f".subckt {name} {ports}",
-        "",
-        *preamble,
-        "",
-    ]
-    if slice_lines:
-        for k in range(SLICES):
-            lines += slice_lines(k) + [""]
-    lines.append(f".ends {name}")
-    (HERE / f"{name}.spice").write_text("\n".join(lines) + "\n")
-
-
-def write_core():
-    preamble = [
         "* local complements",
         *inverter("IL", "low_power", "on"),
         *inverter("IO", "on", "off"),
@@ -192,25 +176,31 @@ def write_core():
         pmos("PM", "pmirror", "en", "vdd", "disable"),
         nmos("PB", "ibias", "enb", "vss", "disable"),
         nmos("NG", "ngate", "enb", "vss", "disable"),
+        "",
     ]
-    write_cell("ptat_core", "vdd vss en low_power pgate pmirror ngate ibias", preamble, core_slice)
+    for k in range(SLICES):
+        lines += core_slice(k) + [""]
+    return lines
 
 
-def write_leg():
-    preamble = [
+def leg_lines():
+    lines = [
         "* local complements",
         *inverter("IL", "low_power", "on"),
         *inverter("IE", "en", "enb"),
         "",
         "* disable",
         nmos("PV", "vraw", "enb", "vss", "disable"),
+        "",
     ]
-    write_cell("output_leg", "vdd vss en low_power pmirror vraw", preamble, leg_slice)
+    for k in range(SLICES):
+        lines += leg_slice(k) + [""]
+    return lines
 
 
-def write_startup():
+def startup_lines():
     stack = ["sense"] + [f"stack{index}" for index in range(1, WEAK_STACK)] + ["vss"]
-    preamble = [
+    return [
         "* local complement",
         *inverter("IE", "en", "enb"),
         "",
@@ -226,13 +216,25 @@ def write_startup():
         "",
         "* injector into the forcing mirror, current limited by its length",
         pmos("MI", "ngate", "sense", "vdd", "injector"),
+        "",
     ]
-    write_cell("startup", "vdd vss en pgate ngate", preamble)
+
+
+def write_cell(name, ports, body):
+    lines = [
+        f"* {name}",
+        "* Typed out by cells/slices.py; edit there and run it again.",
+        f".subckt {name} {ports}",
+        "",
+        *body,
+        f".ends {name}",
+    ]
+    (HERE / f"{name}.spice").write_text("\n".join(lines) + "\n")
 
 
 if __name__ == "__main__":
     check_fingers()
-    write_startup()
-    write_core()
-    write_leg()
+    write_cell("startup", "vdd vss en pgate ngate", startup_lines())
+    write_cell("ptat_core", "vdd vss en low_power pgate pmirror ngate ibias", core_lines())
+    write_cell("output_leg", "vdd vss en low_power pmirror vraw", leg_lines())
     print("wrote startup.spice, ptat_core.spice and output_leg.spice")
