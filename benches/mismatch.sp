@@ -15,7 +15,7 @@ op
 
 * An operating point of a self-biased core can land at zero current, so print
 * nothing unless the core conducts.
-let core = v(xdut.xref.pmirror)-v(xdut.xref.xcore.rbottom_0)
+let core = v(xdut.xref.pmirror)-v(xdut.xref.xcore_rbottom_0)
 if core > 0.01
   echo "vout_v = $&v(vout)"
 else

@@ -12,7 +12,7 @@ Cload vout 0 10p
 
 .control
 op
-let core = v(xdut.xref.pmirror)-v(xdut.xref.xcore.rbottom_0)
+let core = v(xdut.xref.pmirror)-v(xdut.xref.xcore_rbottom_0)
 
 * An operating point of a self-biased core can land at zero current, so nothing
 * is measured unless the core conducts.

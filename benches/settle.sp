@@ -14,13 +14,13 @@ Xdut vdd 0 en low_power vout lento_peak
 Cload vout 0 10p
 
 .control
-save v(vout) v(vdd) i(vsupply) v(xdut.xref.xstart.sense)
+save v(vout) v(vdd) i(vsupply) v(xdut.xref.xstart_sense)
 tran 2u 4m 0 5u
 
 * read the end of the record
 meas tran vout_end find v(vout) at=3.99m
 meas tran supply_avg avg i(vsupply) from=3.5m to=4m
-meas tran sense_end find v(xdut.xref.xstart.sense) at=3.99m
+meas tran sense_end find v(xdut.xref.xstart_sense) at=3.99m
 meas tran vdd_end find v(vdd) at=3.99m
 let idd = -supply_avg*1e6
 let injector = vdd_end-sense_end

@@ -25,7 +25,7 @@ Vinject inject 0 dc 0 ac 1
 
 .control
 op
-let core = v(xref.pmirror)-v(xref.xcore.rbottom_0)
+let core = v(xref.pmirror)-v(xref.xcore_rbottom_0)
 
 * An operating point of a self-biased core can land at zero current, so nothing
 * is measured unless the core conducts.

@@ -17,12 +17,12 @@ let weakest = 1
 
 * compare each string switch with its string, slice by slice
 foreach slice 0 1 2 3 4 5 6 7
-  let string = v(xdut.xref.pmirror)-v(xdut.xref.xcore.rbottom_$slice)
-  let switch = v(xdut.xref.xcore.rbottom_$slice)-v(xdut.xref.pgate)
+  let string = v(xdut.xref.pmirror)-v(xdut.xref.xcore_rbottom_$slice)
+  let switch = v(xdut.xref.xcore_rbottom_$slice)-v(xdut.xref.pgate)
   let weakest = min(weakest, string)
   let worst = max(worst, 100*switch/string)
-  let string = v(xdut.xref.xleg.top_$slice)-v(xdut.xref.xleg.r1bottom_$slice)
-  let switch = v(xdut.xref.xleg.r1bottom_$slice)-v(xdut.xref.xleg.diode_$slice)
+  let string = v(xdut.xref.xleg_top_$slice)-v(xdut.xref.xleg_r1bottom_$slice)
+  let switch = v(xdut.xref.xleg_r1bottom_$slice)-v(xdut.xref.xleg_diode_$slice)
   let weakest = min(weakest, string)
   let worst = max(worst, 100*switch/string)
 end

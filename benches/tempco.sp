@@ -16,13 +16,13 @@ dc temp -40 105 5
 * headroom of M1, in thermal voltages
 let kelvin = "temp-sweep"+273.15
 let thermal = 8.617333e-5*kelvin
-let vsd_vt = (v(vdd)-v(xdut.xref.xcore.drain1_0))/thermal
+let vsd_vt = (v(vdd)-v(xdut.xref.xcore_drain1_0))/thermal
 let vsd_vt_min = vecmin(vsd_vt)
 echo "vsd_vt_min = $&vsd_vt_min"
 
 * leg diode and injector drive
-let diode_vgs_min = vecmin(v(xdut.xref.xleg.diode_0))
-let injector = v(vdd)-v(xdut.xref.xstart.sense)
+let diode_vgs_min = vecmin(v(xdut.xref.xleg_diode_0))
+let injector = v(vdd)-v(xdut.xref.xstart_sense)
 let injector_vsg_max = vecmax(injector)
 echo "diode_vgs_min = $&diode_vgs_min"
 echo "injector_vsg_max_v = $&injector_vsg_max"
