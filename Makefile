@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/lento_peak.toml
 
-.PHONY: setup cells check-cells typical test pytest signoff corners crossings noise-table clean
+.PHONY: setup cells check-cells gds typical test pytest signoff corners crossings noise-table clean
 
 # install the Python packages
 setup:
@@ -18,18 +18,28 @@ cells:
 check-cells: cells
 	git diff --exit-code -- cells/startup.spice cells/ptat_core.spice cells/output_leg.spice
 
+# draw the reference cell
+gds:
+	$(PYTHON) layout/reference.py
+
 # whole circuit at typical, both ranges
 typical: setup
 	$(SIGNOFF) sim $(CONFIG) settle --corner typical --at low_power=0,1 --samples 0
 
-# measurement tests, then the whole sign-off
-test: setup check-cells pytest signoff
+# layout and measurement tests, then the whole sign-off
+test: setup check-cells gds pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -v tests
 
 signoff:
-	$(SIGNOFF) run $(CONFIG)
+	status=0; \
+	for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  echo "signoff run $$config"; \
+	  $(SIGNOFF) run $$config || status=1; \
+	done; \
+	exit $$status
 
 # every bench at the three corners, outside CI
 corners:

@@ -21,7 +21,7 @@ LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "NWell": (31, 0), "pSD": (14, 0),
     "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0),
     "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0),
-    "Metal1.pin": (8, 2), "Metal3.text": (30, 25), "Metal4.pin": (50, 2),
+    "Metal1.pin": (8, 2), "Metal1.text": (8, 25), "Metal3.text": (30, 25), "Metal4.pin": (50, 2),
 }
 CUT = 0.19       # every via
 PAD = 0.40       # metal around a single via
@@ -461,6 +461,7 @@ def weak_stack(draw, band, devices, x, y):
         lower, upper = stack[level], stack[level + 1]
         b = lower.strips[1] if level % 2 == 0 else lower.strips[0]
         draw.box("Metal1", b.left, b.bottom, b.right, upper.bottom_strip + 0.26)
+        draw.text("Metal1.text", f"xstart_stack{count - 1 - level}", b.center().x, upper.bottom_strip)
     top = stack[-1]
     sense = top.strips[0] if (count - 1) % 2 == 1 else top.strips[1]
     band.starts.append(("xstart_sense", sense.center().x, top.y_pad))
@@ -601,14 +602,15 @@ def main():
             x = columns[net]
             draw.box("Metal4.pin", x - WIRE / 2, height - 1.0, x + WIRE / 2, height)
             draw.text("Metal4.pin", net, x, height - 0.5)
-    for net in PROBED:
-        for band in bands:
-            if net in band.spans:
-                x1, _ = band.spans[net]
+    labelled = set()
+    for band in bands:
+        for net, (x1, _) in band.spans.items():
+            if net not in labelled and net not in PORTS:
                 draw.text("Metal3.text", net, x1, band.track(net))
-                break
-        else:
-            raise SystemExit(f"layout: probed net {net} is drawn nowhere")
+                labelled.add(net)
+    missing = [net for net in PROBED if net not in labelled]
+    if missing:
+        raise SystemExit(f"layout: probed nets drawn nowhere: {missing}")
 
     # short check of the risers
     for index, (box_a, net_a) in enumerate(draw.metal2):

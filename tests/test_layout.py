@@ -1,0 +1,108 @@
+"""Layout tests"""
+
+import re
+import subprocess
+import sys
+from collections import Counter
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "cells"))
+import slices  # noqa: E402
+
+# rppd sheet resistance at typical (kit process specification)
+RPPD_OHM_SQ = 260.0
+LINK_SHARE = 0.001
+
+CHILDREN = [("xstart", slices.startup_lines(), {"vdd", "vss", "en", "pgate", "ngate"}),
+            ("xcore", slices.core_lines(),
+             {"vdd", "vss", "en", "low_power", "pgate", "pmirror", "ngate", "ibias"}),
+            ("xleg", slices.leg_lines(), {"vdd", "vss", "en", "low_power", "pmirror", "vraw"})]
+
+
+def size(field):
+    return float(re.sub(r"u$", "", field))
+
+
+@pytest.fixture(scope="module")
+def drawing():
+    print("layout: running layout/reference.py")
+    result = subprocess.run([sys.executable, "layout/reference.py"], cwd=ROOT,
+                            capture_output=True, text=True, timeout=600)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return result.stdout
+
+
+@pytest.fixture(scope="module")
+def extracted(drawing):
+    print("layout: running signoff extract signoff/reference.toml reference")
+    result = subprocess.run(["signoff", "extract", "signoff/reference.toml", "reference"], cwd=ROOT,
+                            capture_output=True, text=True, timeout=1200)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return (ROOT / "build/extracted/reference.spice").read_text()
+
+
+def schematic_mos():
+    """Every MOS of the reference as (drain, gate, source, finger width, length, fingers)."""
+    devices = []
+    for child, lines, ports in CHILDREN:
+        for line in lines:
+            if not line.startswith("X") or "rppd" in line:
+                continue
+            fields = line.split("$")[0].split()
+            params = dict(field.split("=") for field in fields if "=" in field)
+            nets = [net if net in ports else f"{child}_{net}" for net in fields[1:4]]
+            fingers = int(params["ng"])
+            devices.append((*nets, size(params["w"]) / fingers, size(params["l"]), fingers))
+    return devices
+
+
+def extracted_mos(text):
+    devices = []
+    for line in text.splitlines():
+        fields = line.split()
+        if not fields or not fields[0].startswith("X") or not re.search(r"sg13_lv_[np]mos", line):
+            continue
+        params = dict(field.split("=") for field in fields if "=" in field)
+        fingers = int(params.get("ng", params.get("nf", "1")))
+        devices.append((*fields[1:4], size(params["w"]) / fingers, size(params["l"]), fingers))
+    return devices
+
+
+def terminals(drain, gate, source):
+    return (frozenset((drain, source)), gate)
+
+
+def test_link_resistance_within_budget(drawing):
+    found = re.findall(r"links of (R1?) of slice (\d+): ([0-9.]+) Ohm", drawing)
+    assert len(found) == 2 * slices.SLICES, drawing
+    for string, slice_index, ohms in found:
+        units = slices.R_UNITS if string == "R" else slices.R1_UNITS
+        budget = LINK_SHARE * units * RPPD_OHM_SQ * slices.RES_L / slices.RES_W
+        print(f"layout: {string} of slice {slice_index}: links {float(ohms):.1f} Ohm, budget {budget:.1f} Ohm")
+        assert float(ohms) <= budget
+
+
+def test_every_probed_net_is_labelled(extracted):
+    for net in ["xstart_sense", "pgate", "pmirror", "ngate"] + [
+            f"{name}_{k}" for k in range(slices.SLICES)
+            for name in ("xcore_drain1", "xcore_rbottom", "xleg_r1bottom", "xleg_top", "xleg_diode")]:
+        assert re.search(rf"\s{net}\s", extracted), net
+
+
+def test_fingers_match_the_schematic(extracted):
+    """The sign-off's LVS compares summed width and length only, so compare the fingers here."""
+    wanted = Counter()
+    for drain, gate, source, finger, length, fingers in schematic_mos():
+        wanted[(terminals(drain, gate, source), round(finger, 3), round(length, 3))] += fingers
+    drawn = Counter()
+    for drain, gate, source, finger, length, fingers in extracted_mos(extracted):
+        if drain == gate == source:
+            continue
+        drawn[(terminals(drain, gate, source), round(finger, 3), round(length, 3))] += fingers
+    print(f"layout: {sum(wanted.values())} fingers in the schematic, {sum(drawn.values())} drawn")
+    missing = wanted - drawn
+    extra = drawn - wanted
+    assert not missing and not extra, f"missing {dict(missing)}, extra {dict(extra)}"
