@@ -42,18 +42,42 @@ corners:
 clean:
 	rm -rf build spec .pytest_cache
 
-# crossings of the corners, outside CI
+# each block's shortest bench at the crossings, outside CI
+# signoff sim judges every row at the corner and ranges it is given, even a row kept to
+# typical or to one range, so its exit status is not used. A run fails when it prints
+# anything but figures, or when an operating point needed the transient fallback or met a
+# singular matrix. The switches bench prints none in the low-power range, where seven
+# strings are off, so it runs in the low-noise range alone.
+CROSSING_CONFIG := crossings/crossings.toml
+CROSSINGS := ss_cold_high_supply ff_hot_low_supply ss_hot_low_supply \
+  ff_cold_wcs_passives ff_hot_wcs_passives ss_cold_bcs_passives
+FIGURES := [A-Za-z_0-9]+=[-+.0-9eE]+
+
 crossings:
-	$(SIGNOFF) sim $(CONFIG) tempco --corner fast_hot --at low_power=0,1 --samples 0
-	for range in 0.0 1.0; do \
-	  $(PYTHON) scripts/crossing.py build/signoff/lento_peak.sim.tempco/spec/tempco/fast_hot_low_power_$$range \
-	    build/crossings/ff_1v08_105_$$range --process ff --res bcs --cap bcs --temp 105 --vdd 1.08 \
-	    --post "$(PYTHON) -m lento_peak.measure tempco tempco.dat --signal 'v(vout)' --name tc_ppm" || exit 1; \
-	done
-	$(SIGNOFF) sim $(CONFIG) settle --corner fast_hot --at low_power=1 --samples 0
-	$(PYTHON) scripts/crossing.py build/signoff/lento_peak.sim.settle/spec/settle/fast_hot_low_power_1.0 \
-	  build/crossings/ff_1v32_m40_wcs_1.0 --process ff --res wcs --cap wcs --temp -40 --vdd 1.32 \
-	  --post "$(PYTHON) -m lento_peak.measure settle settle.dat --signal 'v(vout)' --after 10e-6 --name settle_ms"
+	rm -rf build/crossings
+	mkdir -p build/crossings
+	failed=0; \
+	for corner in $(CROSSINGS); do \
+	  for bench in settle tempco noise stability switches; do \
+	    ranges=0,1; runs=2; \
+	    if [ $$bench = switches ]; then ranges=0; runs=1; fi; \
+	    echo "crossing $$corner, bench $$bench, low_power=$$ranges"; \
+	    out=build/crossings/$$corner.$$bench; \
+	    $(SIGNOFF) sim $(CROSSING_CONFIG) $$bench --corner $$corner --at low_power=$$ranges --samples 0 \
+	      --out $$out > $$out.log 2>&1; \
+	    status=$$?; \
+	    cat $$out.log; \
+	    good=$$(grep -Ec "^$$bench $$corner low_power=[0-9.]+: $(FIGURES)(, $(FIGURES))*$$" $$out.log); \
+	    if [ $$status -gt 1 ] || [ $$good -ne $$runs ]; then \
+	      echo "crossing $$corner, bench $$bench: a run failed"; failed=$$((failed + 1)); \
+	    elif grep -Eil "transient op|singular" $$out/spec/$$bench/*/run.log; then \
+	      echo "crossing $$corner, bench $$bench: an operating point did not converge directly"; \
+	      failed=$$((failed + 1)); \
+	    fi; \
+	  done; \
+	done; \
+	echo "crossings: $$failed failed"; \
+	[ $$failed -eq 0 ]
 
 # noise of each device group, low-noise range at fast_hot
 noise-table:

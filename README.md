@@ -96,10 +96,11 @@ matplotlib come with the model and the datasheet, which need them.
 | `benches/` | ngspice decks, one a bench |
 | `lento_peak/measure.py` | Settling time, box tempco, phase margin and integrated noise, run as the post step of a bench |
 | `tests/` | pytest tests of the measurement code, with their inputs in `tests/cases/` |
-| `scripts/` | The noise table by device group, and reruns of a bench at a crossing corner |
+| `scripts/` | The noise table by device group |
 | `signoff/` | The sign-off configuration, the locked limits and the pending list |
+| `crossings/` | The configuration of the crossing corners, with the benches of the sign-off |
 | `doc/` | The design review and the design notes |
 
 Other make targets run outside CI: `make corners` runs every bench at the three corners,
-`make crossings` reruns the tempco and settle benches at two crossing corners, and
-`make noise-table` lists the output noise by device group.
+`make crossings` runs the settle, tempco, noise, stability and switches benches at six crossing
+corners, and `make noise-table` lists the output noise by device group.
