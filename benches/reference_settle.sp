@@ -1,4 +1,6 @@
 * reference settle bench
+.include ../cells/noise_filter.spice
+.include ../cells/buffer.spice
 .include ../cells/lento_peak.spice
 
 * supply ramp, 10 us
