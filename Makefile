@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/lento_peak.toml
 
-.PHONY: setup cells check-cells gds typical test pytest signoff corners crossings noise-table clean
+.PHONY: setup cells check-cells gds picture typical test pytest signoff corners crossings noise-table clean
 
 # install the Python packages
 setup:
@@ -22,8 +22,12 @@ check-cells: cells
 gds:
 	$(PYTHON) layout/reference.py
 
+# picture of the drawn reference for the README
+picture: gds
+	$(PYTHON) layout/picture.py
+
 # whole circuit at typical, both ranges
-typical: setup
+typical: setup gds
 	$(SIGNOFF) sim $(CONFIG) settle --corner typical --at low_power=0,1 --samples 0
 
 # layout and measurement tests, then the whole sign-off
@@ -42,7 +46,7 @@ signoff:
 	exit $$status
 
 # every bench at the three corners, outside CI
-corners:
+corners: gds
 	for bench in settle tempco noise stability startup switches psrr; do \
 	  for corner in typical slow_cold fast_hot; do \
 	    $(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner --at low_power=0,1 --samples 0 || exit 1; \
@@ -63,7 +67,7 @@ CROSSINGS := ss_cold_high_supply ff_hot_low_supply ss_hot_low_supply \
   ff_cold_wcs_passives ff_hot_wcs_passives ss_cold_bcs_passives
 FIGURES := [A-Za-z_0-9]+=[-+.0-9eE]+
 
-crossings:
+crossings: gds
 	rm -rf build/crossings
 	mkdir -p build/crossings
 	failed=0; \
@@ -90,6 +94,6 @@ crossings:
 	[ $$failed -eq 0 ]
 
 # noise of each device group, low-noise range at fast_hot
-noise-table:
+noise-table: gds
 	$(SIGNOFF) sim $(CONFIG) noise --corner fast_hot --at low_power=0 --samples 0
 	$(PYTHON) scripts/noise_contributions.py build/signoff/lento_peak.sim.noise/spec/noise/fast_hot_low_power_0.0

@@ -110,6 +110,44 @@ one device had 10. The runs below, at typical after the change, give:
 
 The settle bench at this corner gave 0.88 ms before the change, and vout moved by under 1 mV.
 
+Layout of the reference
+-----------------------
+
+``layout/reference.py`` draws ``reference`` (start-up, core and leg) with the kit's PCells, and
+``make gds`` writes ``build/gds/reference.gds``. The script reads every device, size and net from
+the tables of ``cells/slices.py``, so schematic and layout change together.
+
+.. image:: reference_layout.png
+   :width: 600
+
+The cell is 226.7 by 176.0 um (39,904 um2, ``signoff run signoff/reference.toml``). From the
+bottom up it holds the resistor block, eight slice bands and one band of start-up and control
+devices.
+
+* Each slice band carries one row of twelve PMOS units (a dummy at each end), then the slice's
+  PMOS switches, NMOS switches, forcing mirror and leg devices. The units follow the order
+  D B C D A B B C C D (A = M1, B = M2, C = bias copy, D = leg copy), so M1 and the three M2 units
+  of a slice share a centroid. The bands run slice 7, 5, 3, 1, 0, 2, 4, 6 from the bottom, and the
+  upper four rows are mirrored, so each pair of slices r and 7 - r is symmetric about the
+  array's centre in both axes.
+* The forcing-mirror devices of a slice are stacked between two dummies, with the sources joined
+  down one end.
+* The resistor block holds 360 rppd units of 1 by 20 um in two rows, with two dummies at each
+  row end. Each slice is a group of 45 units, with its 7 R units spread evenly among its 38 R1
+  units. R1 neighbours are linked on Metal1, a step over an R unit on Metal2, and the R units on
+  Metal1 lanes beyond the heads.
+* Wiring is straight: a Metal2 riser from each terminal to a Metal3 track of its net across the
+  band, and a Metal4 column for each net that leaves its band. A tap row under every band holds
+  ntap1 ties in the N-well and ptap1 ties elsewhere, every 5 um, so each N+ area is within 20 um of
+  a substrate tie.
+
+Extraction is capacitance only, so the script sums the metal and vias of each string's links at
+typical (110 mOhm/sq on Metal1, 88 mOhm/sq above, 9 Ohm a via, from the kit's extraction rules).
+The links add 18.3 Ohm to each R string against a budget of 36.4 Ohm (0.1 % of 36.4 kOhm), and
+62.1 Ohm to each R1 string against 197.6 Ohm (``tests/test_layout.py``). The same tests compare the
+623 fingers of the extracted MOS devices with the schematic's finger width and length, which the
+lvs check of signoff does not compare.
+
 Results on the schematic
 ------------------------
 

@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before any circuit was designed, by readers who had no part in it and saw only
 the specification and the plan. Each finding below is a failing case worked by hand from the kit's
 process data, then checked against the first-cut simulations. The plan was corrected, and no limit
-was eased. A second reading of the plan and the specification added case 10.
+was eased. A second reading of the plan and the specification added case 10. The review of the
+first cut, before the reference was drawn, added cases 11 to 15 (one reader, the netlists and
+benches of the first cut, no simulation).
 
 .. list-table::
    :header-rows: 1
@@ -24,8 +26,8 @@ was eased. A second reading of the plan and the specification added case 10.
        density is the same in both ranges. The VGS-against-L sweep (``vgs_sweep`` bench) sets the
        sizes.
      - Rows ``core_headroom`` (least VSD of M1 at least 5 VT) and ``leg_diode_vgs`` (at least
-       0.16 V) over the tempco sweep, both ranges, every corner. Crossing ff, 1.08 V, 105 C run once
-       (``make crossings``).
+       0.16 V) over the tempco sweep, both ranges, every corner. The same rows at the six crossing
+       corners of ``make crossings``, run outside CI (design notes, "Crossings").
    * - 2
      - The ratio I·R/(n·VT) depends on the inversion coefficient, so with the density cut by eight
        one R1/R leaves 115 to 360 ppm/C in one of the ranges.
@@ -39,8 +41,9 @@ was eased. A second reading of the plan and the specification added case 10.
      - high
      - The replica is one M1 unit at pgate, whose current is the same in both ranges, and the weak
        side is a stack of eight 0.15/25 um NMOS devices.
-     - Rows ``injector_off_sweep`` and ``injector_off_settled`` (injector VSG at most 0.1 V). Crossing
-       ff, -40 C, 1.32 V, resistors and capacitors at wcs, low-power range, run once.
+     - Rows ``injector_off_sweep`` and ``injector_off_settled`` (injector VSG at most 0.1 V), also
+       at the six crossing corners of ``make crossings`` (design notes, "Crossings"). Fault
+       ``strong_weak_stack`` puts the weak first stack back and is caught.
    * - 4
      - The PMOS mirror and leg copy, sized for matching only, give about 40 uVrms at fast_hot, and
        the noise table used the typical filter pole.
@@ -75,7 +78,7 @@ was eased. A second reading of the plan and the specification added case 10.
      - The area budget counted only the filter capacitor.
      - medium
      - Area budgeted block by block, about 0.1 mm2.
-     - An area row on ``reference`` once it is drawn, pending until then.
+     - Row ``reference_area`` (at most 40,000 um2) in ``signoff/reference.toml``, on the drawn cell.
    * - 10
      - A model that takes the drop across R1 from the whole circuit and adds the leg VGS and the
        buffer offset reproduces vout by Kirchhoff's law, so a 5 % copy-ratio error (about 15 mV)
@@ -86,6 +89,50 @@ was eased. A second reading of the plan and the specification added case 10.
        taken from the whole circuit. Not built yet.
      - Row ``model_agreement`` and a model test with a known 5 % copy error, pending until the model
        lands.
+
+   * - 11
+     - Once the reference is drawn, every bench simulates the netlist extracted from the GDS. A
+       circuit fault planted as a patch to a spice file no longer reaches any simulated row, and only
+       lvs fails, as it would for any schematic edit.
+     - high
+     - One table of sizes, ``cells/slices.py``, types out the start-up, core and leg netlists and is
+       imported by ``layout/reference.py``. A circuit fault is one patch to that table, which
+       changes schematic and layout alike.
+     - Fault ``strong_weak_stack`` of ``signoff/lento_peak.toml`` (``build = "make cells gds"``),
+       caught by row ``injector_off_sweep`` on the extracted core. The model fault is not built yet.
+   * - 12
+     - The lvs check sums W over parallel MOS and never compares the finger count, while the kit's
+       PMOS model loses current above about 14 um a finger. The bias copy was one 96/2 um device of
+       ten fingers in the schematic and three units in the planned array.
+     - high
+     - The bias copy is written as the three 32/2 um units that the array draws, and every MOS is
+       drawn with the schematic's own w, l and ng.
+     - ``test_fingers_match_the_schematic`` in ``tests/test_layout.py`` on the netlist of
+       ``signoff extract``, and the 'tool:' row ``lvs_fingers`` in ``signoff/pending``.
+   * - 13
+     - Under a planted layout fault, benches can probe only nets labelled in the top cell, and an
+       unlabelled probe voids the run.
+     - medium
+     - Every net on a track is labelled in the top cell under its flat name (``xcore_drain1_0``),
+       and the benches probe those names. The layout fault is aimed at lvs.
+     - ``test_every_probed_net_is_labelled`` in ``tests/test_layout.py``, and fault
+       ``missing_gate_contact`` of ``signoff/reference.toml``, caught by lvs.
+   * - 14
+     - Extraction is capacitance only, so the metal links of the R and R1 strings carry no
+       resistance in any simulation, and a few hundred microns of narrow Metal1 would spend the
+       margin of the switch row.
+     - medium
+     - Each string's links are held to 0.1 % of the string at typical. The layout script sums the
+       squares and vias it draws in each string's links and prints the resistance.
+     - ``test_link_resistance_within_budget`` in ``tests/test_layout.py``.
+   * - 15
+     - ``signoff/reference.toml`` as first planned had no bench for ``reference_function`` and no
+       ``[spice]`` options.
+     - medium
+     - It has the bench ``reference_settle`` (10 us ramp, vraw loaded by the filter and the
+       buffer's bias input, both ranges) and the ``[spice]`` options of ``lento_peak.toml``.
+     - Row ``reference_function`` at three corners in both ranges on the extracted cell
+       (``signoff run signoff/reference.toml``).
 
 The reviewers also found sound: the supply current sums, the sign and size of the peaking loop gain,
 the absence of a zero-current state, filter settling at slow_cold, the on-resistance of the R and

@@ -2,7 +2,6 @@
 """Layout of the reference cell"""
 
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -196,8 +195,9 @@ class Mos:
     def __init__(self, draw, device, x, y, gate="side", swap=False, tie=None):
         self.draw = draw
         size = {key: device.params[key] for key in ("w", "l", "ng")}
-        probe = draw.device_cell(device.kind, size)
-        activ = db.Region(probe.begin_shapes_rec(draw.layers["Activ"])).bbox().to_dtype(0.001)
+        # place the Activ's left edge at x
+        device_cell = draw.device_cell(device.kind, size)
+        activ = db.Region(device_cell.begin_shapes_rec(draw.layers["Activ"])).bbox().to_dtype(0.001)
         cell, trans = draw.pcell(device.kind, size, x - activ.left, y)
         self.box = trans * cell.dbbox()
         self.strips = sorted(draw.shapes(cell, trans, "Metal1"), key=lambda b: b.center().x)
@@ -230,7 +230,6 @@ class Mos:
             self.x_gate = xs[-1] if len(xs) % 2 == 1 and len(xs) > 2 else xs[-1] + 0.65
             strap = (min(contacts) - 0.13, max(self.x_gate + 0.2, max(contacts) + 0.13))
         self.right = max(self.box.right, strap[1])
-        self.left = min(self.box.left, xs[0] - PAD / 2)
 
         # sources joined under the Activ
         if len(sources) > 1:
@@ -620,7 +619,8 @@ def main():
 
     for string, ohms in sorted(draw.links.items()):
         print(f"layout: links of {string}: {ohms:.1f} Ohm")
-    print(f"layout: {width:.1f} by {height:.1f} um, {width * height:.0f} um2")
+    bbox = draw.top.dbbox()
+    print(f"layout: {bbox.width():.1f} by {bbox.height():.1f} um, {bbox.area():.0f} um2")
     OUT.parent.mkdir(parents=True, exist_ok=True)
     draw.layout.write(str(OUT))
     print(f"layout: wrote {OUT.relative_to(ROOT)}")
