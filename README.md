@@ -36,38 +36,53 @@ current densities and share one tempco.
 ## Results
 
 The table holds every row of the specification and the project's own rows from the design review.
-Every figure comes from one run of `signoff run signoff/lento_peak.toml` on this revision, on the
-schematic of every block (the reference cell is not drawn yet), at the typical, slow_cold and
-fast_hot corners in both ranges. The verdict of that run is SIGNOFF OPEN, because the model row has
-no bench yet.
+Every figure comes from one run of `signoff run signoff/lento_peak.toml` on this revision, at the
+typical, slow_cold and fast_hot corners in both ranges. In that run the reference cell (start-up,
+core and output leg) is the netlist extracted from its layout, and the noise filter and the buffer
+are simulated from their schematics, which are not drawn yet. The verdict of that run is SIGNOFF
+OPEN, because the model row has no bench yet.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Integrated output noise, 10 Hz to 1 MHz, low-noise range | at most 50 uVrms | 30.0 uVrms | fast_hot | met on the schematic |
-| Box tempco, -40 to 105 C, low-noise range | at most 200 ppm/C | 106.3 ppm/C | fast_hot | met on the schematic |
-| Box tempco, -40 to 105 C, low-power range | at most 200 ppm/C | 75.5 ppm/C | fast_hot | met on the schematic |
-| Output sigma over mean, low-noise range, 50 seeds | at most 1.5 % | 0.34 % | typical | met on the schematic |
-| Output sigma over mean, low-power range, 50 seeds | at most 1.5 % | 0.73 % | typical | met on the schematic |
-| Buffer phase margin with 10 pF, both ranges | at least 55 deg | 68.9 deg | fast_hot, low-power | met on the schematic |
-| Settling after a 10 us supply ramp, both ranges | at most 2 ms | 0.88 ms | slow_cold, low-power | met on the schematic |
-| Supply current, low-noise range | at most 240 uA | 179.7 uA | typical | met on the schematic |
-| Supply current, low-power range | at most 30 uA | 24.1 uA | typical | met on the schematic |
-| Output after start-up at typical, both ranges | 0.45 to 0.9 V | 0.515 to 0.516 V | typical | met on the schematic |
-| Output after start-up at every corner, both ranges | 0.4 to 0.95 V | 0.474 to 0.565 V | fast_hot to slow_cold | met on the schematic |
-| Settling after the end of a 1 ms supply ramp | at most 2 ms | 0.51 ms | slow_cold, low-power | met on the schematic |
-| Settling after en rises again | at most 2 ms | 0.88 ms | slow_cold, low-power | met on the schematic |
-| Range switch on-resistance, share of its segment | at most 1 % | 0.62 % | slow_cold | met on the schematic |
+| Integrated output noise, 10 Hz to 1 MHz, low-noise range | at most 50 uVrms | 30.0 uVrms | fast_hot | met, reference extracted |
+| Box tempco, -40 to 105 C, low-noise range | at most 200 ppm/C | 104.9 ppm/C | fast_hot | met, reference extracted |
+| Box tempco, -40 to 105 C, low-power range | at most 200 ppm/C | 70.6 ppm/C | fast_hot | met, reference extracted |
+| Output sigma over mean, low-noise range, 50 seeds | at most 1.5 % | 0.29 % | typical | met, reference extracted |
+| Output sigma over mean, low-power range, 50 seeds | at most 1.5 % | 0.95 % | typical | met, reference extracted |
+| Buffer phase margin with 10 pF, both ranges | at least 55 deg | 68.9 deg | fast_hot, low-power | met, reference extracted |
+| Settling after a 10 us supply ramp, both ranges | at most 2 ms | 0.88 ms | slow_cold, low-power | met, reference extracted |
+| Supply current, low-noise range | at most 240 uA | 178.7 uA | typical | met, reference extracted |
+| Supply current, low-power range | at most 30 uA | 23.9 uA | typical | met, reference extracted |
+| Output after start-up at typical, both ranges | 0.45 to 0.9 V | 0.515 to 0.516 V | typical | met, reference extracted |
+| Output after start-up at every corner, both ranges | 0.4 to 0.95 V | 0.473 to 0.565 V | fast_hot to slow_cold | met, reference extracted |
+| Settling after the end of a 1 ms supply ramp | at most 2 ms | 0.51 ms | slow_cold, low-power | met, reference extracted |
+| Settling after en rises again | at most 2 ms | 0.88 ms | slow_cold, low-power | met, reference extracted |
+| Range switch on-resistance, share of its segment | at most 1 % | 0.62 % | slow_cold | met, reference extracted |
 | Model against transistors, -40 to 105 C | at most 2 mV | | | pending: no model yet |
-| Supply rejection at 100 kHz (stretch) | at least 40 dB | 19.1 dB | slow_cold, low-power | missed, pending |
-| Box tempco at typical, low-noise range (stretch) | at most 100 ppm/C | 33.0 ppm/C | typical | met on the schematic |
-| Box tempco at typical, low-power range (stretch) | at most 100 ppm/C | 20.9 ppm/C | typical | met on the schematic |
-| Least VSD of M1 over the sweep (own) | at least 5 VT | 5.51 VT | fast_hot | met on the schematic |
-| Least leg diode VGS over the sweep (own) | at least 0.16 V | 0.187 V | fast_hot | met on the schematic |
-| Largest injector VSG over the sweep (own) | at most 0.1 V | 6.5 mV | fast_hot | met on the schematic |
-| Injector VSG after settling (own) | at most 0.1 V | 3.8 mV | slow_cold | met on the schematic |
-| Least drain-source voltage of the buffer input pair (own) | at least 0.1 V | 0.252 V | slow_cold | met on the schematic |
+| Supply rejection at 100 kHz (stretch) | at least 40 dB | 19.2 dB | slow_cold, low-power | missed, pending |
+| Box tempco at typical, low-noise range (stretch) | at most 100 ppm/C | 31.8 ppm/C | typical | met, reference extracted |
+| Box tempco at typical, low-power range (stretch) | at most 100 ppm/C | 20.3 ppm/C | typical | met, reference extracted |
+| Least VSD of M1 over the sweep (own) | at least 5 VT | 5.49 VT | fast_hot | met, reference extracted |
+| Least leg diode VGS over the sweep (own) | at least 0.16 V | 0.186 V | fast_hot | met, reference extracted |
+| Largest injector VSG over the sweep (own) | at most 0.1 V | 6.6 mV | fast_hot | met, reference extracted |
+| Injector VSG after settling (own) | at most 0.1 V | 3.9 mV | slow_cold | met, reference extracted |
+| Least drain-source voltage of the buffer input pair (own) | at least 0.1 V | 0.253 V | slow_cold | met, reference extracted |
+
+The drawn reference has its own sign-off, `signoff run signoff/reference.toml`, which ends in
+SIGNOFF PASS on this revision: DRC and LVS are clean, vraw lies between 0.472 and 0.564 V at the
+three corners in both ranges (limit 0.4 to 0.95 V) with the cell alone loaded by the filter and
+the buffer's bias input, and the cell covers 39,904 um2 (own row, at most 40,000 um2).
 
 What is not built yet, and every row not met, is listed in `signoff/pending`, which CI prints.
+
+## Layout
+
+![Layout of the reference cell](doc/reference_layout.png)
+
+The reference cell is drawn by `layout/reference.py` from the same size tables as its schematic
+(`cells/slices.py`). `make gds` writes `build/gds/reference.gds`, and `make picture` draws the
+picture above. The resistor block is at the bottom, the eight slices in mirrored order above it,
+and the start-up and control devices at the top. The design notes describe the floorplan.
 
 ## Getting started
 
@@ -77,27 +92,28 @@ corner and judges each figure. Only a last line of SIGNOFF PASS is signed off. S
 that every failing item is listed in `signoff/pending`.
 
 On a fresh machine, these two commands set everything up. The first runs the whole circuit at
-typical and prints vout, the supply current and the settling time in both ranges. The second runs
-the measurement tests and the whole sign-off.
+typical and prints vout, the supply current and the settling time in both ranges. The second draws the
+reference cell, runs the layout and measurement tests, and runs both sign-off configurations.
 
 ```
 make typical
 make test
 ```
 
-Both install the Python packages pinned in `requirements.txt` (numpy and pytest). scipy and
+Both install the Python packages pinned in `requirements.txt` (klayout, numpy and pytest). scipy and
 matplotlib come with the model and the datasheet, which need them.
 
 ## Layout of the project
 
 | Path | Contents |
 |---|---|
-| `cells/` | One block a file. `ptat_core.spice` and `output_leg.spice` are typed out by `cells/slices.py`, and the others are hand-written. |
+| `cells/` | One block a file. `startup.spice`, `ptat_core.spice` and `output_leg.spice` are typed out by `cells/slices.py` from its size tables, and the others are hand-written. |
 | `benches/` | ngspice decks, one a bench |
 | `lento_peak/measure.py` | Settling time, box tempco, phase margin and integrated noise, run as the post step of a bench |
-| `tests/` | pytest tests of the measurement code, with their inputs in `tests/cases/` |
+| `layout/` | The layout script of the reference cell and the script of its picture |
+| `tests/` | pytest tests of the measurement code and of the layout, the inputs of the measurement tests in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `scripts/` | The noise table by device group |
-| `signoff/` | The sign-off configuration, the locked limits and the pending list |
+| `signoff/` | The sign-off configurations of the whole circuit and of the drawn reference, the locked limits and the pending list |
 | `crossings/` | The configuration of the crossing corners, with the benches of the sign-off |
 | `doc/` | The design review and the design notes |
 
