@@ -197,26 +197,185 @@ must fall.
 Crossings
 ---------
 
-Two crossings named by the design review were run once, outside CI, with ``make crossings``, which
-moves a bench's deck to the crossing with ``scripts/crossing.py``.
+The specification asks for the corners where the slow and cold, the fast and hot at low supply, and
+the passives against the transistors cross. ``crossings/crossings.toml`` holds six such corners
+with the cells, layout key, options and benches of ``signoff/lento_peak.toml``, and ``make
+crossings`` runs each block's shortest bench there with ``signoff sim``: the start-up (settle),
+the core and leg (tempco, which prints the headroom rows), the filter (noise), the buffer
+(stability) and the switches. It runs outside CI.
 
-.. list-table::
+It was run once on the schematic after the change to unit strings, and once more on the extracted
+reference. The two runs agree within 1 % on every figure. The table below is the run on the
+extracted reference (``make crossings``, filter and buffer on their schematics). The tempco sweep
+sets its own temperature, so crossings that differ only in temperature give the same tempco row.
+
+.. list-table:: Crossings on the extracted reference (``make crossings``), low-noise / low-power range
    :header-rows: 1
+   :widths: 18 9 8 47 18
 
    * - Crossing
-     - Bench, range
-     - Result
-   * - ff, 1.08 V, 105 C, resistors and capacitors bcs
-     - tempco, both ranges
-     - least VSD of M1 5.47 VT, least leg diode VGS 0.186 V, tempco 87.5 and 46.9 ppm/C
-   * - ff, -40 C, 1.32 V, resistors and capacitors wcs
-     - settle, low-power
-     - injector VSG 8.0 mV, vout 0.457 V, settled in 0.87 ms, 16.9 uA
-   * - ff, 1.32 V, resistors and capacitors wcs, -40 to 105 C
-     - tempco, low-power
-     - injector VSG at most 8.0 mV, least VSD of M1 5.27 VT, tempco 18.6 ppm/C
+     - Bench
+     - Range
+     - Figures
+     - Limits
+   * - ss, 1.32 V, -40 C, passives wcs
+     - settle
+     - LN / LP
+     - vout 0.566 / 0.566 V, settled in 0.82 / 0.88 ms, injector VSG 6.3 / 6.3 mV
+     - 0.4 to 0.95 V, 2 ms, 0.1 V
+   * - 
+     - tempco
+     - LN / LP
+     - 32.2 / 27.9 ppm/C, least VSD of M1 8.18 / 8.17 VT, least diode VGS 0.288 / 0.288 V, injector VSG at most 6.3 / 6.3 mV
+     - 200 ppm/C, 5 VT, 0.16 V, 0.1 V
+   * - 
+     - noise
+     - LN
+     - 21.6 uVrms (low-power range 54.9, judged by no row)
+     - 50 uVrms
+   * - 
+     - stability
+     - LN / LP
+     - phase margin 96.7 / 74.2 deg, input pair VDS 0.487 / 0.534 V
+     - 55 deg, 0.1 V
+   * - 
+     - switches
+     - LN
+     - 0.40 %
+     - 1 %
+   * - ff, 1.08 V, 105 C, passives bcs
+     - settle
+     - LN / LP
+     - vout 0.474 / 0.470 V, settled in 0.29 / 0.33 ms, injector VSG 2.2 / 2.2 mV
+     - 0.4 to 0.95 V, 2 ms, 0.1 V
+   * - 
+     - tempco
+     - LN / LP
+     - 91.7 / 49.3 ppm/C, least VSD of M1 5.46 / 5.46 VT, least diode VGS 0.185 / 0.185 V, injector VSG at most 4.4 / 4.5 mV
+     - 200 ppm/C, 5 VT, 0.16 V, 0.1 V
+   * - 
+     - noise
+     - LN
+     - 30.2 uVrms (low-power range 75.1, judged by no row)
+     - 50 uVrms
+   * - 
+     - stability
+     - LN / LP
+     - phase margin 87.8 / 68.9 deg, input pair VDS 0.285 / 0.372 V
+     - 55 deg, 0.1 V
+   * - 
+     - switches
+     - LN
+     - 0.53 %
+     - 1 %
+   * - ss, 1.08 V, 105 C, passives bcs
+     - settle
+     - LN / LP
+     - vout 0.585 / 0.582 V, settled in 0.29 / 0.34 ms, injector VSG 1.7 / 1.8 mV
+     - 0.4 to 0.95 V, 2 ms, 0.1 V
+   * - 
+     - tempco
+     - LN / LP
+     - 108.2 / 85.7 ppm/C, least VSD of M1 8.36 / 8.35 VT, least diode VGS 0.297 / 0.297 V, injector VSG at most 3.2 / 3.2 mV
+     - 200 ppm/C, 5 VT, 0.16 V, 0.1 V
+   * - 
+     - noise
+     - LN
+     - 32.0 uVrms (low-power range 78.7, judged by no row)
+     - 50 uVrms
+   * - 
+     - stability
+     - LN / LP
+     - phase margin 87.1 / 69.2 deg, input pair VDS 0.150 / 0.238 V
+     - 55 deg, 0.1 V
+   * - 
+     - switches
+     - LN
+     - 0.75 %
+     - 1 %
+   * - ff, 1.32 V, -40 C, passives wcs
+     - settle
+     - LN / LP
+     - vout 0.457 / 0.457 V, settled in 0.82 / 0.87 ms, injector VSG 8.1 / 8.1 mV
+     - 0.4 to 0.95 V, 2 ms, 0.1 V
+   * - 
+     - tempco
+     - LN / LP
+     - 25.0 / 20.0 ppm/C, least VSD of M1 5.26 / 5.26 VT, least diode VGS 0.177 / 0.177 V, injector VSG at most 8.1 / 8.1 mV
+     - 200 ppm/C, 5 VT, 0.16 V, 0.1 V
+   * - 
+     - noise
+     - LN
+     - 20.6 uVrms (low-power range 52.4, judged by no row)
+     - 50 uVrms
+   * - 
+     - stability
+     - LN / LP
+     - phase margin 97.1 / 73.7 deg, input pair VDS 0.618 / 0.665 V
+     - 55 deg, 0.1 V
+   * - 
+     - switches
+     - LN
+     - 0.31 %
+     - 1 %
+   * - ff, 1.32 V, 105 C, passives wcs
+     - settle
+     - LN / LP
+     - vout 0.459 / 0.456 V, settled in 0.59 / 0.64 ms, injector VSG 3.6 / 3.6 mV
+     - 0.4 to 0.95 V, 2 ms, 0.1 V
+   * - 
+     - tempco
+     - LN / LP
+     - 25.0 / 20.0 ppm/C, least VSD of M1 5.26 / 5.26 VT, least diode VGS 0.177 / 0.177 V, injector VSG at most 8.1 / 8.1 mV
+     - 200 ppm/C, 5 VT, 0.16 V, 0.1 V
+   * - 
+     - noise
+     - LN
+     - 28.2 uVrms (low-power range 69.8, judged by no row)
+     - 50 uVrms
+   * - 
+     - stability
+     - LN / LP
+     - phase margin 96.8 / 72.8 deg, input pair VDS 0.547 / 0.624 V
+     - 55 deg, 0.1 V
+   * - 
+     - switches
+     - LN
+     - 0.36 %
+     - 1 %
+   * - ss, 1.08 V, -40 C, passives bcs
+     - settle
+     - LN / LP
+     - vout 0.576 / 0.575 V, settled in 0.40 / 0.45 ms, injector VSG 3.2 / 3.2 mV
+     - 0.4 to 0.95 V, 2 ms, 0.1 V
+   * - 
+     - tempco
+     - LN / LP
+     - 108.2 / 85.7 ppm/C, least VSD of M1 8.36 / 8.35 VT, least diode VGS 0.297 / 0.297 V, injector VSG at most 3.2 / 3.2 mV
+     - 200 ppm/C, 5 VT, 0.16 V, 0.1 V
+   * - 
+     - noise
+     - LN
+     - 23.0 uVrms (low-power range 58.2, judged by no row)
+     - 50 uVrms
+   * - 
+     - stability
+     - LN / LP
+     - phase margin 87.4 / 70.2 deg, input pair VDS 0.234 / 0.287 V
+     - 55 deg, 0.1 V
+   * - 
+     - switches
+     - LN
+     - 0.71 %
+     - 1 %
 
-No block stopped working or missed a row there, so no row was added.
+Every row is met at every crossing, and no operating point fell back to a transient one. The
+supply current is judged at typical only, and at 1.08 V and 105 C with bcs resistors it reaches
+253.5 uA in the low-noise range and 34.6 uA in the low-power range, above the typical limits of 240
+and 30 uA. The tightest margins are the headroom of M1 at ff with wcs passives (5.26 VT against 5),
+the input pair's VDS at ss, 1.08 V and 105 C (0.150 V against 0.1 V) and vout at ff with wcs
+passives (0.456 V, inside the 0.4 V limit of every corner and just over the 0.45 V of typical).
+No block stopped working, so no row was added.
 
 Design failures
 ---------------
