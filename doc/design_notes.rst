@@ -205,7 +205,8 @@ the core and leg (tempco, which prints the headroom rows), the filter (noise), t
 (stability) and the switches. It runs outside CI.
 
 It was run once on the schematic after the change to unit strings, and once more on the extracted
-reference. The two runs agree within 1 % on every figure. The table below is the run on the
+reference. The two runs agree within 1 mV on vout. The largest change is the low-power tempco at ff
+with wcs passives, 15.7 ppm/C on the schematic and 20.0 ppm/C extracted. The table below is the run on the
 extracted reference (``make crossings``, filter and buffer on their schematics). The tempco sweep
 sets its own temperature, so crossings that differ only in temperature give the same tempco row.
 
