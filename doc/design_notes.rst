@@ -130,8 +130,8 @@ devices.
   of a slice share a centroid. The bands run slice 7, 5, 3, 1, 0, 2, 4, 6 from the bottom, and the
   upper four rows are mirrored, so each pair of slices r and 7 - r is symmetric about the
   array's centre in both axes.
-* The forcing-mirror devices of a slice are stacked between two dummies, with the sources joined
-  down one end.
+* The forcing-mirror devices of a slice have one finger each, so the pair can only alternate. They
+  are stacked as dummy, MF1, MF2, dummy, with the sources joined down one end.
 * The resistor block holds 360 rppd units of 1 by 20 um in two rows, with two dummies at each
   row end. Each slice is a group of 45 units, with its 7 R units spread evenly among its 38 R1
   units. R1 neighbours are linked on Metal1, a step over an R unit on Metal2, and the R units on
