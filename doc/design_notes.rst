@@ -148,6 +148,17 @@ The links add 18.3 Ohm to each R string against a budget of 36.4 Ohm (0.1 % of 3
 623 fingers of the extracted MOS devices with the schematic's finger width and length, which the
 lvs check of signoff does not compare.
 
+Results on the extracted reference
+----------------------------------
+
+With the reference extracted from its layout, ``signoff run signoff/lento_peak.toml`` meets every
+binding row but the model's at the three corners in both ranges, and the figures moved little from
+the schematic (the README's results table). The mismatch run of the same sign-off gave a sigma
+over mean of 0.29 % in the low-noise range and 0.95 % in the low-power range, against 0.34 % and
+0.73 % on the schematic and the limit of 1.5 %. The extracted netlist holds each finger as its own
+instance, so the 50 fixed seeds draw another set of device offsets, and 50 samples pin a sigma
+only to about 10 %. The low-power figure now sits near its budget line of 1.0 %.
+
 Results on the schematic
 ------------------------
 
