@@ -22,11 +22,13 @@ meas tran vout_end find v(vout) at=3.99m
 meas tran supply_avg avg i(vsupply) from=3.5m to=4m
 meas tran sense_end find v(xdut.xref.xstart_sense) at=3.99m
 meas tran vdd_end find v(vdd) at=3.99m
+meas tran vout_peak max v(vout)
 let idd = -supply_avg*1e6
 let injector = vdd_end-sense_end
 echo "vout_v = $&vout_end"
 echo "idd_ua = $&idd"
 echo "injector_vsg_v = $&injector"
+echo "vout_peak_v = $&vout_peak"
 
 * write the output for the settling time
 set wr_singlescale
