@@ -5,13 +5,16 @@
 .param vin=0.55
 
 * drive supply and controls
-VDD vdd 0 {vdd}
+VDD vdd 0 dc {vdd} pwl(0 0 10u {vdd})
 VLP low_power_source 0 {low_power*vdd}
 RLP low_power_source low_power 1k
 REN vdd en 1k
 
 * feed the PTAT bias current
-BIB vdd ibias I={(8u*(1-low_power)+1u*low_power)*(temper+273.15)/300.15}
+* The transient starts it 30 us after the supply has settled, later than the reference
+* does at any corner, to show that the output stage stays off without it.
+VBIAS bias_on 0 dc 1 pwl(0 0 40u 0 41u 1)
+BIB vdd ibias I={(8u*(1-low_power)+1u*low_power)*(temper+273.15)/300.15}*v(bias_on)
 
 * filter the reference input
 VIN vin_source 0 {vin}
@@ -34,6 +37,8 @@ echo "operating point"
 op
 let pair_vds = min(v(xbuf.mirror)-v(xbuf.tail), v(xbuf.drive)-v(xbuf.tail))
 echo "pair_vds_v = $&pair_vds"
+let hold = v(xbuf.hold)
+echo "hold_v = $&hold"
 
 echo "loop gain sweep"
 ac dec 50 10 1G
@@ -50,6 +55,17 @@ let loop_re = real(T)
 let loop_im = imag(T)
 wrdata loop.dat loop_re loop_im
 echo "loop gain written to loop.dat"
+
+echo "power-up with late bias"
+alter lbreak = 1e-9
+alter cinject = 1e-15
+tran 0.1u 200u
+meas tran out_before find v(out) at=39u
+meas tran out_peak max v(out)
+meas tran out_end find v(out) at=199u
+echo "out_before_bias_v = $&out_before"
+echo "out_peak_v = $&out_peak"
+echo "out_end_v = $&out_end"
 .endc
 
 .end

@@ -96,4 +96,26 @@ XMOFF1 ibias en_b vss vss sg13_lv_nmos w=1e-6 l=0.13e-6 ng=1 m=1
 XMOFF2 drive en vdd vdd sg13_lv_pmos w=1e-6 l=0.5e-6 ng=1 m=1
 XMOFF3 out en_b vss vss sg13_lv_nmos w=1e-6 l=0.13e-6 ng=1 m=1
 
+* power-up hold: keep the second stage off and the output low until ibias flows
+* Without it the gate of M5 starts at ground with the supply ramp while the sink M6 has
+* no bias, and the output rose to 0.78 V at typical in the low-power range (design notes,
+* "Output overshoot at power-up").
+* sense: a quarter of the bias copy pulls hold low once ibias flows; L of 16 um keeps it small
+XMHS hold ibias vss vss sg13_lv_nmos w=4e-6 l=16e-6 ng=1 m=1
+* weak pull-up: four 0.15/25 um devices in series, W/L of 0.0015 in all, so that the
+* sense device wins by far and hold sits within 15 mV of ground in use (buffer_loop bench)
+XMHW1 hold vss weak1 vdd sg13_lv_pmos w=0.15e-6 l=25e-6 ng=1 m=1
+XMHW2 weak1 vss weak2 vdd sg13_lv_pmos w=0.15e-6 l=25e-6 ng=1 m=1
+XMHW3 weak2 vss weak3 vdd sg13_lv_pmos w=0.15e-6 l=25e-6 ng=1 m=1
+XMHW4 weak3 vss vdd vdd sg13_lv_pmos w=0.15e-6 l=25e-6 ng=1 m=1
+* about 0.1 pF to vdd, so that hold follows the supply ramp before the pull-up can
+XCH hold vdd cap_cmim w=8e-6 l=8e-6 m=1
+* inverter: a weak PMOS and a strong NMOS, so that hold_b stays low while hold is high
+XMHI1 hold_b hold vdd vdd sg13_lv_pmos w=0.5e-6 l=2e-6 ng=1 m=1
+XMHI2 hold_b hold vss vss sg13_lv_nmos w=2e-6 l=0.5e-6 ng=1 m=1
+* clamp drive to vdd, stronger than the first stage's 32 uA, with a small drain on drive
+XMHD drive hold_b vdd vdd sg13_lv_pmos w=10e-6 l=1e-6 ng=1 m=1
+* hold the output at ground meanwhile; off in use, where hold sits near ground
+XMHO out hold vss vss sg13_lv_nmos w=2e-6 l=0.5e-6 ng=1 m=1
+
 .ends buffer
