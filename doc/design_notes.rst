@@ -502,3 +502,45 @@ Operating point lost in the resistor strings
 Post steps in a shell
    The sign-off command runs a post step through bash, which refused the bare ``v(vout)`` column
    name. The column is now quoted in ``signoff/lento_peak.toml``.
+
+Output overshoot at power-up
+   During the 10 us supply ramp of the settle bench the output rose above its final value, most in
+   the low-power range: 0.781 V against a final 0.515 V at typical (``signoff sim
+   signoff/lento_peak.toml settle --corner typical --at low_power=0,1 --samples 0``, reference
+   extracted), and 0.736 V against 0.565 V at slow_cold, 0.591 V against 0.565 V in the low-noise
+   range there (same bench at slow_cold). The cause is the buffer: until the reference's current
+   flows, ibias is zero, so the output sink M6 is off while the gate of the second-stage PMOS M5
+   starts at ground, held there by the 10 pF Miller capacitor, and M5 pulls the output up with the
+   supply. The buffer now holds itself off until its bias flows: a node ``hold`` follows the
+   supply through 0.1 pF and a weak PMOS stack, and is pulled to ground by a quarter-size copy of
+   the bias mirror once ibias flows. While hold is high, a PMOS clamps the drive node to vdd and
+   an NMOS holds the output at ground. In use hold sits within 15 mV of ground and both clamps are
+   off. The buffer's own bench, with its bias started 30 us after the supply, keeps the output
+   under 0.1 mV until the bias comes (``benches/buffer_loop.sp``, scratch runs at ss, -40 C,
+   1.08 V and ff, 105 C, 1.32 V in both ranges).
+
+   After the change the peak of vout during start-up equals its final value within 1 mV at the
+   three corners in both ranges (``signoff run signoff/lento_peak.toml``, reference extracted,
+   ``vout_peak_v`` of the settle bench):
+
+   .. list-table:: Peak of vout during power-up, low-noise / low-power range
+      :header-rows: 1
+
+      * - Corner
+        - Peak
+        - Final
+      * - typical
+        - 0.516 / 0.515 V
+        - 0.516 / 0.515 V
+      * - slow_cold
+        - 0.565 / 0.565 V
+        - 0.565 / 0.565 V
+      * - fast_hot
+        - 0.476 / 0.473 V
+        - 0.476 / 0.473 V
+
+   The change cost nothing measurable elsewhere: at typical the phase margin moved from 92.44 to
+   92.41 degrees in the low-noise range and from 71.60 to 71.59 in the low-power range (stability
+   bench), the supply current from 23.94 to 24.00 uA in the low-power range, and the settling time
+   by under 0.01 ms (settle bench). In the same sign-off run the worst phase margin stayed 68.9
+   degrees and the integrated noise 30.0 uVrms.

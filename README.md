@@ -45,14 +45,14 @@ OPEN, because the model row has no bench yet.
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
 | Integrated output noise, 10 Hz to 1 MHz, low-noise range | at most 50 uVrms | 30.0 uVrms | fast_hot | met, reference extracted |
-| Box tempco, -40 to 105 C, low-noise range | at most 200 ppm/C | 104.9 ppm/C | fast_hot | met, reference extracted |
-| Box tempco, -40 to 105 C, low-power range | at most 200 ppm/C | 70.6 ppm/C | fast_hot | met, reference extracted |
+| Box tempco, -40 to 105 C, low-noise range | at most 200 ppm/C | 104.8 ppm/C | fast_hot | met, reference extracted |
+| Box tempco, -40 to 105 C, low-power range | at most 200 ppm/C | 70.0 ppm/C | fast_hot | met, reference extracted |
 | Output sigma over mean, low-noise range, 50 seeds | at most 1.5 % | 0.29 % | typical | met, reference extracted |
 | Output sigma over mean, low-power range, 50 seeds | at most 1.5 % | 0.95 % | typical | met, reference extracted |
 | Buffer phase margin with 10 pF, both ranges | at least 55 deg | 68.9 deg | fast_hot, low-power | met, reference extracted |
 | Settling after a 10 us supply ramp, both ranges | at most 2 ms | 0.88 ms | slow_cold, low-power | met, reference extracted |
 | Supply current, low-noise range | at most 240 uA | 178.7 uA | typical | met, reference extracted |
-| Supply current, low-power range | at most 30 uA | 23.9 uA | typical | met, reference extracted |
+| Supply current, low-power range | at most 30 uA | 24.0 uA | typical | met, reference extracted |
 | Output after start-up at typical, both ranges | 0.45 to 0.9 V | 0.515 to 0.516 V | typical | met, reference extracted |
 | Output after start-up at every corner, both ranges | 0.4 to 0.95 V | 0.473 to 0.565 V | fast_hot to slow_cold | met, reference extracted |
 | Settling after the end of a 1 ms supply ramp | at most 2 ms | 0.51 ms | slow_cold, low-power | met, reference extracted |
@@ -67,6 +67,7 @@ OPEN, because the model row has no bench yet.
 | Largest injector VSG over the sweep (own) | at most 0.1 V | 6.6 mV | fast_hot | met, reference extracted |
 | Injector VSG after settling (own) | at most 0.1 V | 3.9 mV | slow_cold | met, reference extracted |
 | Least drain-source voltage of the buffer input pair (own) | at least 0.1 V | 0.253 V | slow_cold | met, reference extracted |
+| Peak of vout during power-up, above its final value (figure of the settle bench, no limit) | | under 1 mV | every corner, both ranges | printed, reference extracted |
 
 The drawn reference has its own sign-off, `signoff run signoff/reference.toml`, which ends in
 SIGNOFF PASS on this revision: DRC and LVS are clean, vraw lies between 0.472 and 0.564 V at the
