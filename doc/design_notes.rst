@@ -217,8 +217,11 @@ the core and leg (tempco, which prints the headroom rows), the filter (noise), t
 
 It was run once on the schematic after the change to unit strings, and once more on the extracted
 reference. The two runs agree within 1 mV on vout. The largest change is the low-power tempco at ff
-with wcs passives, 15.7 ppm/C on the schematic and 20.0 ppm/C extracted. The table below is the run on the
-extracted reference (``make crossings``, filter and buffer on their schematics). The tempco sweep
+with wcs passives, 15.7 ppm/C on the schematic and 20.0 ppm/C extracted. It was run a third time on
+the extracted reference after the buffer gained its power-up hold (below, "Output overshoot at
+power-up"), which moved that tempco to 20.7 ppm/C and no other figure by more than 0.3 ppm/C,
+0.1 uVrms or 0.1 degree. The table below is that third run (``make crossings``, filter and buffer
+on their schematics). The tempco sweep
 sets its own temperature, so crossings that differ only in temperature give the same tempco row.
 
 .. list-table:: Crossings on the extracted reference (``make crossings``), low-noise / low-power range
@@ -243,7 +246,7 @@ sets its own temperature, so crossings that differ only in temperature give the 
    * - 
      - noise
      - LN
-     - 21.6 uVrms (low-power range 54.9, judged by no row)
+     - 21.6 uVrms (low-power range 54.8, judged by no row)
      - 50 uVrms
    * - 
      - stability
@@ -263,7 +266,7 @@ sets its own temperature, so crossings that differ only in temperature give the 
    * - 
      - tempco
      - LN / LP
-     - 91.7 / 49.3 ppm/C, least VSD of M1 5.46 / 5.46 VT, least diode VGS 0.185 / 0.185 V, injector VSG at most 4.4 / 4.5 mV
+     - 91.6 / 49.0 ppm/C, least VSD of M1 5.46 / 5.46 VT, least diode VGS 0.185 / 0.185 V, injector VSG at most 4.4 / 4.5 mV
      - 200 ppm/C, 5 VT, 0.16 V, 0.1 V
    * - 
      - noise
@@ -288,12 +291,12 @@ sets its own temperature, so crossings that differ only in temperature give the 
    * - 
      - tempco
      - LN / LP
-     - 108.2 / 85.7 ppm/C, least VSD of M1 8.36 / 8.35 VT, least diode VGS 0.297 / 0.297 V, injector VSG at most 3.2 / 3.2 mV
+     - 108.1 / 85.6 ppm/C, least VSD of M1 8.36 / 8.35 VT, least diode VGS 0.297 / 0.297 V, injector VSG at most 3.2 / 3.2 mV
      - 200 ppm/C, 5 VT, 0.16 V, 0.1 V
    * - 
      - noise
      - LN
-     - 32.0 uVrms (low-power range 78.7, judged by no row)
+     - 32.0 uVrms (low-power range 78.6, judged by no row)
      - 50 uVrms
    * - 
      - stability
@@ -313,17 +316,17 @@ sets its own temperature, so crossings that differ only in temperature give the 
    * - 
      - tempco
      - LN / LP
-     - 25.0 / 20.0 ppm/C, least VSD of M1 5.26 / 5.26 VT, least diode VGS 0.177 / 0.177 V, injector VSG at most 8.1 / 8.1 mV
+     - 24.9 / 20.7 ppm/C, least VSD of M1 5.26 / 5.26 VT, least diode VGS 0.177 / 0.177 V, injector VSG at most 8.1 / 8.1 mV
      - 200 ppm/C, 5 VT, 0.16 V, 0.1 V
    * - 
      - noise
      - LN
-     - 20.6 uVrms (low-power range 52.4, judged by no row)
+     - 20.6 uVrms (low-power range 52.3, judged by no row)
      - 50 uVrms
    * - 
      - stability
      - LN / LP
-     - phase margin 97.1 / 73.7 deg, input pair VDS 0.618 / 0.665 V
+     - phase margin 97.0 / 73.7 deg, input pair VDS 0.618 / 0.665 V
      - 55 deg, 0.1 V
    * - 
      - switches
@@ -338,17 +341,17 @@ sets its own temperature, so crossings that differ only in temperature give the 
    * - 
      - tempco
      - LN / LP
-     - 25.0 / 20.0 ppm/C, least VSD of M1 5.26 / 5.26 VT, least diode VGS 0.177 / 0.177 V, injector VSG at most 8.1 / 8.1 mV
+     - 24.9 / 20.7 ppm/C, least VSD of M1 5.26 / 5.26 VT, least diode VGS 0.177 / 0.177 V, injector VSG at most 8.1 / 8.1 mV
      - 200 ppm/C, 5 VT, 0.16 V, 0.1 V
    * - 
      - noise
      - LN
-     - 28.2 uVrms (low-power range 69.8, judged by no row)
+     - 28.2 uVrms (low-power range 69.7, judged by no row)
      - 50 uVrms
    * - 
      - stability
      - LN / LP
-     - phase margin 96.8 / 72.8 deg, input pair VDS 0.547 / 0.624 V
+     - phase margin 96.8 / 72.9 deg, input pair VDS 0.547 / 0.624 V
      - 55 deg, 0.1 V
    * - 
      - switches
@@ -363,7 +366,7 @@ sets its own temperature, so crossings that differ only in temperature give the 
    * - 
      - tempco
      - LN / LP
-     - 108.2 / 85.7 ppm/C, least VSD of M1 8.36 / 8.35 VT, least diode VGS 0.297 / 0.297 V, injector VSG at most 3.2 / 3.2 mV
+     - 108.1 / 85.6 ppm/C, least VSD of M1 8.36 / 8.35 VT, least diode VGS 0.297 / 0.297 V, injector VSG at most 3.2 / 3.2 mV
      - 200 ppm/C, 5 VT, 0.16 V, 0.1 V
    * - 
      - noise
@@ -373,7 +376,7 @@ sets its own temperature, so crossings that differ only in temperature give the 
    * - 
      - stability
      - LN / LP
-     - phase margin 87.4 / 70.2 deg, input pair VDS 0.234 / 0.287 V
+     - phase margin 87.3 / 70.2 deg, input pair VDS 0.234 / 0.287 V
      - 55 deg, 0.1 V
    * - 
      - switches
@@ -383,7 +386,7 @@ sets its own temperature, so crossings that differ only in temperature give the 
 
 Every row is met at every crossing, and no operating point fell back to a transient one. The
 supply current is judged at typical only, and at 1.08 V and 105 C with bcs resistors it reaches
-253.5 uA in the low-noise range and 34.6 uA in the low-power range, above the typical limits of 240
+253.6 uA in the low-noise range and 34.8 uA in the low-power range, above the typical limits of 240
 and 30 uA. The tightest margins are the headroom of M1 at ff with wcs passives (5.26 VT against 5),
 the input pair's VDS at ss, 1.08 V and 105 C (0.150 V against 0.1 V) and vout at ff with wcs
 passives (0.456 V, inside the 0.4 V limit of every corner and just over the 0.45 V of typical).
