@@ -205,26 +205,35 @@ def startup_lines():
         *inverter("IE", "en", "enb"),
         "",
         "* sense, one M1 unit at pgate",
-        pmos("MS", "sense", "pgate", "vdd", "unit"),
+        pmos("MS", "sense", "pgate", "vdd", "unit", "copies the current of one M1 unit"),
         "",
         "* weak stack",
-        *[nmos(f"MK{index + 1}", stack[index], "en", stack[index + 1], "weak")
+        *[nmos(f"MK{index + 1}", stack[index], "en", stack[index + 1], "weak",
+               "weak stack, at most a fifth of the sense current at ff and -40 C" if index == 0 else "")
           for index in range(WEAK_STACK)],
         "",
         "* hold the injector off while disabled",
-        pmos("MH", "sense", "en", "vdd", "start_hold"),
+        pmos("MH", "sense", "en", "vdd", "start_hold", "small, only pulls sense to vdd"),
         "",
         "* injector into the forcing mirror, current limited by its length",
-        pmos("MI", "ngate", "sense", "vdd", "injector"),
+        pmos("MI", "ngate", "sense", "vdd", "injector", "L of 2 um limits the injected current"),
         "",
     ]
 
 
-def write_cell(name, ports, body):
+# ports of the children of reference, in subcircuit order
+PORTS = {
+    "startup": "vdd vss en pgate ngate",
+    "ptat_core": "vdd vss en low_power pgate pmirror ngate ibias",
+    "output_leg": "vdd vss en low_power pmirror vraw",
+}
+
+
+def write_cell(name, body):
     lines = [
         f"* {name}",
         "* Typed out by cells/slices.py; edit there and run it again.",
-        f".subckt {name} {ports}",
+        f".subckt {name} {PORTS[name]}",
         "",
         *body,
         f".ends {name}",
@@ -234,7 +243,7 @@ def write_cell(name, ports, body):
 
 if __name__ == "__main__":
     check_fingers()
-    write_cell("startup", "vdd vss en pgate ngate", startup_lines())
-    write_cell("ptat_core", "vdd vss en low_power pgate pmirror ngate ibias", core_lines())
-    write_cell("output_leg", "vdd vss en low_power pmirror vraw", leg_lines())
+    write_cell("startup", startup_lines())
+    write_cell("ptat_core", core_lines())
+    write_cell("output_leg", leg_lines())
     print("wrote startup.spice, ptat_core.spice and output_leg.spice")

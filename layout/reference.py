@@ -95,11 +95,8 @@ PROBED = ["xstart_sense", "pgate", "pmirror", "ngate"] + [
 PORTS = ["vdd", "vss", "en", "low_power", "vraw", "ibias"]
 
 # ports of each child of reference, which keep their names in the flat layout
-CHILD_PORTS = {
-    "xstart": {"vdd", "vss", "en", "pgate", "ngate"},
-    "xcore": {"vdd", "vss", "en", "low_power", "pgate", "pmirror", "ngate", "ibias"},
-    "xleg": {"vdd", "vss", "en", "low_power", "pmirror", "vraw"},
-}
+CHILD_PORTS = {child: set(slices.PORTS[cell].split())
+               for child, cell in [("xstart", "startup"), ("xcore", "ptat_core"), ("xleg", "output_leg")]}
 
 
 def snap(value):

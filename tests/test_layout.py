@@ -16,10 +16,10 @@ import slices  # noqa: E402
 RPPD_OHM_SQ = 260.0
 LINK_SHARE = 0.001
 
-CHILDREN = [("xstart", slices.startup_lines(), {"vdd", "vss", "en", "pgate", "ngate"}),
-            ("xcore", slices.core_lines(),
-             {"vdd", "vss", "en", "low_power", "pgate", "pmirror", "ngate", "ibias"}),
-            ("xleg", slices.leg_lines(), {"vdd", "vss", "en", "low_power", "pmirror", "vraw"})]
+CHILDREN = [(child, lines, set(slices.PORTS[cell].split())) for child, cell, lines in [
+    ("xstart", "startup", slices.startup_lines()),
+    ("xcore", "ptat_core", slices.core_lines()),
+    ("xleg", "output_leg", slices.leg_lines())]]
 
 
 def size(field):
