@@ -20,8 +20,11 @@ R1_UNITS = 38
 
 # sizes in um, shared by the schematic and the layout
 MOS = {
-    # peaking pair, bias copy and leg copy, all one unit
+    # peaking pair and bias copy, all one unit
     "unit": Mos(32, 2, 4),
+
+    # leg copy, one M2 unit, so that the leg carries the core current
+    "copy": Mos(32, 2, 4),
 
     # forcing mirror, strong inversion for noise and matching
     "force": Mos(2, 30, 1),
@@ -149,7 +152,7 @@ def leg_slice(k):
     gate, off = switch_gates(k)
     lines = [f"* slice {k}"]
     for unit in range(PAIR_RATIO):
-        lines.append(pmos(f"MC_{k}_{unit}", f"top_{k}", "pmirror", "vdd", "unit",
+        lines.append(pmos(f"MC_{k}_{unit}", f"top_{k}", "pmirror", "vdd", "copy",
                           "copy of an M2 unit, same size"))
     lines += string(f"R1_{k}", f"top_{k}", f"r1bottom_{k}", R1_UNITS,
                     "R1/R cancels the diode's falling VGS")

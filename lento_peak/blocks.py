@@ -1,0 +1,289 @@
+"""Block benches of the model"""
+
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from lento_peak.measure import MeasureError, read_table
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "cells"))
+import slices  # noqa: E402
+
+# ngspice lines that void a run
+FAILURES = re.compile(r"\berror\b|singular|timestep too small|transient op|"
+                      r"no convergence|simulation interrupted", re.IGNORECASE)
+
+# a run of ngspice is bounded by the size of its sweep; this only catches a hung process
+RUN_LIMIT_S = 3600
+
+NOISE_POINTS = 20
+NOISE_LOW, NOISE_HIGH = 10.0, 1e6
+
+POINT = re.compile(r"^point (\S+) (\S+) (\S+)$")
+
+SUPPLIES = """Vsupply vdd 0 {vdd}
+Vrange low_power 0 {low_power*vdd}
+Ven en 0 {vdd}
+"""
+
+
+def _number(value):
+    return f"{value:.9e}"
+
+
+class Blocks:
+    """Writes each block's deck into the run folder and runs ngspice on it."""
+
+    def __init__(self, folder, header, netlist, log=print):
+        self.folder = Path(folder)
+        self.header = header
+        self.netlist = netlist
+        self.log = log
+
+    def run(self, name, title, body, control):
+        deck = self.folder / f"{name}.sp"
+        deck.write_text(f"* {title}\n.include {self.header}\n.include {self.netlist}\n\n"
+                        f"{body}\n.control\nset num_threads=1\n{control}\n.endc\n.end\n")
+        self.log(f"model: running {deck.name}")
+        try:
+            result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder,
+                                    capture_output=True, text=True, timeout=RUN_LIMIT_S)
+        except subprocess.TimeoutExpired:
+            raise MeasureError(f"{deck.name}: ngspice did not finish") from None
+        output = result.stdout + result.stderr
+        (self.folder / f"{name}.log").write_text(output)
+        if result.returncode != 0:
+            raise MeasureError(f"{deck.name}: ngspice exited with {result.returncode}")
+        for line in output.splitlines():
+            if FAILURES.search(line) and "OSDI(debug)" not in line:
+                raise MeasureError(f"{deck.name}: {line.strip()}")
+        return output
+
+    def table(self, name):
+        return read_table(self.folder / name)
+
+    def points(self, output, count):
+        """Lines 'point KEY A B' that a loop echoes, in order."""
+        rows = [POINT.match(line.strip()) for line in output.splitlines()]
+        rows = [(float(m.group(1)), float(m.group(2)), float(m.group(3))) for m in rows if m]
+        if len(rows) != count:
+            raise MeasureError(f"{count} points expected, {len(rows)} printed")
+        return np.array(rows)
+
+    def core_current(self, temps):
+        """M2 current of slice 0 and the current into ibias, against temperature."""
+        body = SUPPLIES + """
+* core with its start-up
+Xstart vdd 0 en pgate ngate startup
+Xcore vdd 0 en low_power pgate pmirror ngate ibias ptat_core
+
+* load ibias with the buffer, as in lento_peak
+Vbias ibias bias_load 0
+Xbuf vdd 0 en low_power vin out out bias_load buffer
+Vin vin 0 0.5
+Cload out 0 10p
+"""
+        units = [f"@n.xcore.xm2_0_{unit}.nsg13_lv_pmos[ids]" for unit in range(slices.PAIR_RATIO)]
+        control = f"""save {' '.join(units)} i(vbias)
+dc temp {temps[0]:g} {temps[-1]:g} {temps[1] - temps[0]:g}
+let core = {' + '.join(units)}
+let bias = i(vbias)
+set wr_singlescale
+set wr_vecnames
+wrdata core.dat core bias"""
+        self.run("core", "ptat_core block, current against temperature", body, control)
+        table = self.table("core.dat")
+        self._check_scale(table.scale, temps, "core.dat")
+        core = table.column("core")
+        if np.any(core < 1e-9):
+            raise MeasureError(f"core does not conduct: least M2 current {core.min():g} A")
+        return core, table.column("bias")
+
+    def diode_curves(self, temps, low, high, points):
+        """VGS of one leg diode against current, at each temperature."""
+        diode = slices.nmos("MD_0", "diode", "diode", "vss", "diode")
+        body = f"""Vss vss 0 0
+{diode}
+Iforce 0 diode dc {_number(low)}
+"""
+        step = (high - low) / (points - 1)
+        words = " ".join(f"{t:g}" for t in temps)
+        control = f"""set wr_singlescale
+set wr_vecnames
+foreach t {words}
+  option temp=$t
+  dc Iforce {_number(low)} {_number(high)} {_number(step)}
+  wrdata diode_$t v(diode)
+end"""
+        self.run("diode", "leg diode, VGS against current and temperature", body, control)
+        rows = []
+        for t in temps:
+            table = self.table(f"diode_{t:g}")
+            rows.append(table.column("v(diode)"))
+        currents = table.scale
+        return currents, np.array(rows)
+
+    def r1_resistance(self, temps, currents, vgs):
+        """One R1 string with its switch, at the leg's current and diode voltage."""
+        string = slices.string("R1_0", "top", "r1bottom", slices.R1_UNITS)
+        switch = slices.nmos("SF_0", "r1bottom", "vdd", "diode", "r1_switch")
+        body = "Vss vss 0 0\nVsupply vdd 0 {vdd}\n" + "\n".join(string + [switch]) + """
+Ileg vdd top dc 1u
+Vdiode diode 0 dc 0.3
+"""
+        steps = []
+        for t, i, v in zip(temps, currents, vgs):
+            steps.append(f"""option temp={t:g}
+alter ileg dc = {_number(i)}
+alter vdiode dc = {_number(v)}
+op
+let r1 = (v(top)-v(diode))/{_number(i)}
+echo "point {t:g} $&r1 0\"""")
+        output = self.run("r1", "one R1 string with its switch", body, "\n".join(steps))
+        rows = self.points(output, len(temps))
+        self._check_scale(rows[:, 0], temps, "R1 points")
+        return rows[:, 1]
+
+    def buffer_offset(self, temps, inputs, bias):
+        """Output minus input of the buffer as a follower into 10 pF."""
+        body = SUPPLIES + """Vin vin 0 dc 0.5
+Ibias vdd ibias dc 1u
+Xbuf vdd 0 en low_power vin out out ibias buffer
+Cload out 0 10p
+"""
+        steps = []
+        for t, v, i in zip(temps, inputs, bias):
+            steps.append(f"""option temp={t:g}
+alter vin dc = {_number(v)}
+alter ibias dc = {_number(i)}
+op
+let offset = v(out)-v(vin)
+echo "point {t:g} $&offset 0\"""")
+        output = self.run("offset", "buffer offset against temperature", body, "\n".join(steps))
+        rows = self.points(output, len(temps))
+        self._check_scale(rows[:, 0], temps, "offset points")
+        return rows[:, 1]
+
+    def whole_vout(self, temps):
+        """vout of lento_peak against temperature, as the tempco bench runs it."""
+        body = f""".include {ROOT / 'cells/lento_peak.spice'}
+Vsupply supply 0 {{vdd}}
+Rsupply supply vdd 1
+Vrange range_source 0 {{low_power*vdd}}
+Rrange range_source low_power 10k
+Ren vdd en 10k
+Xdut vdd 0 en low_power vout lento_peak
+Cload vout 0 10p
+"""
+        control = f"""dc temp {temps[0]:g} {temps[-1]:g} {temps[1] - temps[0]:g}
+set wr_singlescale
+set wr_vecnames
+wrdata whole.dat v(vout)"""
+        self.run("whole", "lento_peak, vout against temperature", body, control)
+        table = self.table("whole.dat")
+        self._check_scale(table.scale, temps, "whole.dat")
+        return table.column("v(vout)")
+
+    def reference_noise(self, vin):
+        """Noise of the reference at vraw, with ibias loaded by the buffer."""
+        body = SUPPLIES.replace("{vdd}\n", "{vdd} ac 1\n", 1) + f"""
+Xref vdd 0 en low_power vraw ibias reference
+
+* load ibias with the buffer, as in lento_peak
+Xbuf vdd 0 en low_power vin out out ibias buffer
+Vin vin 0 {_number(vin)}
+Cload out 0 10p
+"""
+        control = f"""op
+let core = v(xref.pmirror)-v(xref.xcore_rbottom_0)
+echo "point 0 $&core 0"
+noise v(vraw) vsupply dec {NOISE_POINTS} {NOISE_LOW:g} {NOISE_HIGH:g}
+setplot noise1
+set wr_singlescale
+set wr_vecnames
+wrdata reference_noise.dat onoise_spectrum"""
+        output = self.run("reference_noise", "reference, noise at vraw", body, control)
+        self._check_core(output)
+        return self._spectrum("reference_noise.dat", "onoise_spectrum")
+
+    def filter_response(self, vin, bias):
+        """Transfer of the filter from vraw to vfilt, and its own noise at vfilt."""
+        body = SUPPLIES + f"""Vraw vraw 0 dc {_number(vin)} ac 1
+Xfilter vraw vfilt 0 noise_filter
+
+* load vfilt with the buffer, as in lento_peak
+Ibias vdd ibias dc {_number(bias)}
+Xbuf vdd 0 en low_power vfilt out out ibias buffer
+Cload out 0 10p
+"""
+        control = f"""ac dec {NOISE_POINTS} {NOISE_LOW:g} {NOISE_HIGH:g}
+let transfer = mag(v(vfilt))
+set wr_singlescale
+set wr_vecnames
+wrdata filter_transfer.dat transfer
+noise v(vfilt) vraw dec {NOISE_POINTS} {NOISE_LOW:g} {NOISE_HIGH:g}
+setplot noise1
+wrdata filter_noise.dat onoise_spectrum"""
+        self.run("filter", "noise filter, transfer and own noise", body, control)
+        return (self._spectrum("filter_transfer.dat", "transfer"),
+                self._spectrum("filter_noise.dat", "onoise_spectrum"))
+
+    def buffer_response(self, vin, bias):
+        """Closed-loop gain of the buffer and its input-referred noise."""
+        body = SUPPLIES + f"""Vin vin 0 dc {_number(vin)} ac 1
+Ibias vdd ibias dc {_number(bias)}
+Xbuf vdd 0 en low_power vin out out ibias buffer
+Cload out 0 10p
+"""
+        control = f"""ac dec {NOISE_POINTS} {NOISE_LOW:g} {NOISE_HIGH:g}
+let gain = mag(v(out))
+set wr_singlescale
+set wr_vecnames
+wrdata buffer_gain.dat gain
+noise v(out) vin dec {NOISE_POINTS} {NOISE_LOW:g} {NOISE_HIGH:g}
+setplot noise1
+wrdata buffer_noise.dat inoise_spectrum"""
+        self.run("buffer", "buffer, gain and input-referred noise", body, control)
+        return (self._spectrum("buffer_gain.dat", "gain"),
+                self._spectrum("buffer_noise.dat", "inoise_spectrum"))
+
+    def whole_noise(self):
+        """Output noise density of lento_peak, as the noise bench runs it."""
+        body = f""".include {ROOT / 'cells/lento_peak.spice'}
+Vsupply supply 0 {{vdd}} ac 1
+Rsupply supply vdd 1
+Vrange range_source 0 {{low_power*vdd}}
+Rrange range_source low_power 10k
+Ren vdd en 10k
+Xdut vdd 0 en low_power vout lento_peak
+Cload vout 0 10p
+"""
+        control = f"""op
+let core = v(xdut.xref.pmirror)-v(xdut.xref.xcore_rbottom_0)
+echo "point 0 $&core 0"
+noise v(vout) vsupply dec {NOISE_POINTS} {NOISE_LOW:g} {NOISE_HIGH:g}
+setplot noise1
+set wr_singlescale
+set wr_vecnames
+wrdata whole_noise.dat onoise_spectrum"""
+        output = self.run("whole_noise", "lento_peak, output noise", body, control)
+        self._check_core(output)
+        return self._spectrum("whole_noise.dat", "onoise_spectrum")
+
+    def _check_core(self, output):
+        drop = self.points(output, 1)[0, 1]
+        if drop < 0.01:
+            raise MeasureError(f"core does not conduct: drop across R is {drop:g} V")
+
+    def _spectrum(self, name, column):
+        table = self.table(name)
+        return table.scale, table.column(column)
+
+    @staticmethod
+    def _check_scale(scale, temps, label):
+        if len(scale) != len(temps) or np.max(np.abs(np.asarray(scale) - temps)) > 1e-6:
+            raise MeasureError(f"{label}: temperatures {list(scale)} differ from the sweep")
