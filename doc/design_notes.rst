@@ -205,6 +205,107 @@ must fall.
    * - total at vout
      - 30.00
 
+Model of the output
+-------------------
+
+``lento_peak/model.py`` predicts vout(T) = VGS_leg(I_leg, T) + I_leg R1(T) + Vos(T), with I_leg
+the current of the core's three M2 units of one slice times the copy ratio of 1, a constant of the
+model. The command bench ``model`` (``lento_peak/model_bench.py``) takes each term from a block
+bench of its own at the corner that signoff sets (``lento_peak/blocks.py``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - Block bench
+   * - I_core(T), and the current into ibias
+     - ``ptat_core`` with its start-up, ibias loaded by the buffer, ``.dc temp``; the M2 current is
+       read from the devices' own ``ids``
+   * - VGS_leg(I, T)
+     - one leg diode from the size table, a current sweep from 0.1 to 5 uA at each temperature,
+       interpolated in ln(I)
+   * - R1(T)
+     - one R1 string with its switch from the size table, at the predicted leg current and with
+       its switch's source held at the predicted diode voltage
+   * - Vos(T)
+     - the buffer as a follower into 10 pF, at the predicted vraw and the core's bias current
+
+No voltage or current of the whole circuit enters the prediction. The whole circuit's vout is run
+on the extracted reference only to be compared. The fit of A + B T + C T ln(T) to the prediction
+leaves at most 0.33 mV. The noise is built at the corner's temperature from the reference's density
+at vraw, the filter's transfer and own density at vfilt, and the buffer's gain and input-referred
+density. The runs below are ``signoff sim signoff/lento_peak.toml model --corner
+typical,slow_cold,fast_hot --at low_power=0,1 --samples 0`` (reference extracted).
+
+.. list-table:: Model against the whole circuit, -40 to 105 C
+   :header-rows: 1
+
+   * - Corner, range
+     - Worst difference (mV)
+     - A (V)
+     - B (mV/K)
+     - C (uV/K)
+     - Noise, model (uVrms)
+     - Noise, circuit (uVrms)
+   * - typical, low-noise
+     - 0.64
+     - 0.4823
+     - 0.695
+     - -102.3
+     - 25.4
+     - 25.5
+   * - typical, low-power
+     - 0.41
+     - 0.4690
+     - 1.018
+     - -151.6
+     - 64.1
+     - 64.0
+   * - slow_cold, low-noise
+     - 0.55
+     - 0.5132
+     - 1.157
+     - -170.9
+     - 21.6
+     - 21.7
+   * - slow_cold, low-power
+     - 0.50
+     - 0.4999
+     - 1.483
+     - -220.8
+     - 54.6
+     - 55.2
+   * - fast_hot, low-noise
+     - 1.62
+     - 0.4485
+     - 0.313
+     - -41.4
+     - 29.9
+     - 30.0
+   * - fast_hot, low-power
+     - 0.50
+     - 0.4337
+     - 0.660
+     - -93.9
+     - 75.1
+     - 74.3
+
+The largest difference, 1.62 mV at 105 C at fast_hot in the low-noise range, grows with
+temperature, and the model lies below the circuit. The same run with the schematic reference
+differs from the extracted one by under 0.04 mV, so extraction is not the cause. An operating
+point of the schematic circuit at 105 C (scratch, the model's whole-circuit deck with the devices'
+``ids`` printed) gives 1.590 uA in the copy's channels against 1.588 uA in M2's, so the copy's
+drain voltage costs only 0.12 %, but 1.626 uA in the leg diode. The extra 2.4 % reaches the leg's
+nodes outside the copy's channel, most likely as junction and gate-induced leakage at 105 C, which
+the isolated diode and string benches do not carry. It raises VGS by about 1 mV. The row is met
+with 0.38 mV to spare, so the model was left without a leakage term.
+
+The planted fault ``wide_leg_copy`` draws the leg copy 5 % wider in the size table. On a patched
+copy (``make cells gds``), the drawn checks pass (``signoff run signoff/reference.toml --only
+drawn``: drc, lvs and pex), and the model bench at typical in the low-power range gives 15.65 mV
+against 0.41 mV unpatched (``signoff sim signoff/lento_peak.toml model --corner typical --at
+low_power=1 --samples 0``), while A, B and C stay as they were.
+
 Crossings
 ---------
 

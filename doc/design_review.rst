@@ -72,8 +72,11 @@ benches of the first cut, no simulation).
      - The model's current curve is not the current in R1, because the leg copy runs at another
        drain voltage and the R1 switches add their drop.
      - medium
-     - R1 switches at 0.1 % of their strings or less. The model is not built yet.
-     - Row ``model_agreement``, pending until the model lands.
+     - R1 switches at 0.1 % of their strings or less. The model takes the current of the core's M2
+       from a ``ptat_core`` block bench and the resistance of one R1 string with its switch from a
+       bench of its own, so the copy's drain-voltage error shows as model error.
+     - Row ``model_agreement`` at three corners in both ranges, and the model tests with a 1 % and a
+       5 % copy error in ``tests/test_model.py``.
    * - 9
      - The area budget counted only the filter capacitor.
      - medium
@@ -86,9 +89,10 @@ benches of the first cut, no simulation).
      - medium
      - The model must predict the R1 drop from the core current of a ``ptat_core`` block bench and
        the resistance of R1 from its own bench, at the same corner and temperatures, with no voltage
-       taken from the whole circuit. Not built yet.
-     - Row ``model_agreement`` and a model test with a known 5 % copy error, pending until the model
-       lands.
+       taken from the whole circuit. ``lento_peak/model.py`` and its block benches in
+       ``lento_peak/blocks.py`` do so.
+     - Row ``model_agreement``, the model tests with a known copy error, and the fault
+       ``wide_leg_copy``.
 
    * - 11
      - Once the reference is drawn, every bench simulates the netlist extracted from the GDS. A
@@ -99,7 +103,8 @@ benches of the first cut, no simulation).
        imported by ``layout/reference.py``. A circuit fault is one patch to that table, which
        changes schematic and layout alike.
      - Fault ``strong_weak_stack`` of ``signoff/lento_peak.toml`` (``build = "make cells gds"``),
-       caught by row ``injector_off_sweep`` on the extracted core. The model fault is not built yet.
+       caught by row ``injector_off_sweep`` on the extracted core, and fault ``wide_leg_copy`` (the
+       leg copy drawn 5 % wider in the size table), caught by row ``model_agreement``.
    * - 12
      - The lvs check sums W over parallel MOS and never compares the finger count, while the kit's
        PMOS model loses current above about 14 um a finger. The bias copy was one 96/2 um device of

@@ -35,6 +35,19 @@ def _number(value):
     return f"{value:.9e}"
 
 
+def read_diode_tables(folder, temps):
+    """Currents and a VGS row a temperature, from the files diode_T that the diode deck writes."""
+    rows = []
+    currents = None
+    for t in temps:
+        table = read_table(Path(folder) / f"diode_{t:g}")
+        if currents is not None and not np.array_equal(table.scale, currents):
+            raise MeasureError(f"diode_{t:g} has other currents than diode_{temps[0]:g}")
+        currents = table.scale
+        rows.append(table.column("v(diode)"))
+    return currents, np.array(rows)
+
+
 class Blocks:
     """Writes each block's deck into the run folder and runs ngspice on it."""
 
@@ -120,12 +133,7 @@ foreach t {words}
   wrdata diode_$t v(diode)
 end"""
         self.run("diode", "leg diode, VGS against current and temperature", body, control)
-        rows = []
-        for t in temps:
-            table = self.table(f"diode_{t:g}")
-            rows.append(table.column("v(diode)"))
-        currents = table.scale
-        return currents, np.array(rows)
+        return read_diode_tables(self.folder, temps)
 
     def r1_resistance(self, temps, currents, vgs):
         """One R1 string with its switch, at the leg's current and diode voltage."""
