@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/lento_peak.toml
 
-.PHONY: setup cells check-cells gds picture typical test pytest signoff corners crossings noise-table clean
+.PHONY: setup cells check-cells gds picture typical test pytest signoff corners model crossings noise-table clean
 
 # install the Python packages
 setup:
@@ -47,11 +47,15 @@ signoff:
 
 # every bench at the three corners, outside CI
 corners: gds
-	for bench in settle tempco noise stability startup switches psrr; do \
+	for bench in settle tempco noise stability startup switches psrr model; do \
 	  for corner in typical slow_cold fast_hot; do \
 	    $(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner --at low_power=0,1 --samples 0 || exit 1; \
 	  done; \
 	done
+
+# the model against the whole circuit, three corners, both ranges
+model: gds
+	$(SIGNOFF) sim $(CONFIG) model --corner typical,slow_cold,fast_hot --at low_power=0,1 --samples 0
 
 clean:
 	rm -rf build spec .pytest_cache
