@@ -101,8 +101,7 @@ make typical
 make test
 ```
 
-Both install the Python packages pinned in `requirements.txt` (klayout, numpy and pytest). scipy and
-matplotlib come with the model and the datasheet, which need them.
+Both install the Python packages pinned in `requirements.txt`.
 
 ## Layout of the project
 
@@ -111,13 +110,16 @@ matplotlib come with the model and the datasheet, which need them.
 | `cells/` | One block a file. `startup.spice`, `ptat_core.spice` and `output_leg.spice` are typed out by `cells/slices.py` from its size tables, and the others are hand-written. |
 | `benches/` | ngspice decks, one a bench |
 | `lento_peak/measure.py` | Settling time, box tempco, phase margin and integrated noise, run as the post step of a bench |
+| `lento_peak/model.py` | The model of the output from block curves, its fit of A + B T + C T ln(T) and its noise sum |
+| `lento_peak/blocks.py`, `lento_peak/model_bench.py` | The model's block benches and the command bench `model` that compares it with the whole circuit |
 | `layout/` | The layout script of the reference cell and the script of its picture |
-| `tests/` | pytest tests of the measurement code and of the layout, the inputs of the measurement tests in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `tests/` | pytest tests of the measurement code, the model and the layout, the inputs of the tests in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `scripts/` | The noise table by device group |
 | `signoff/` | The sign-off configurations of the whole circuit and of the drawn reference, the locked limits and the pending list |
 | `crossings/` | The configuration of the crossing corners, with the benches of the sign-off |
 | `doc/` | The design review and the design notes |
 
-Other make targets run outside CI: `make corners` runs every bench at the three corners,
+Other make targets run outside CI: `make corners` runs every bench at the three corners, `make
+model` runs the model bench there,
 `make crossings` runs the settle, tempco, noise, stability and switches benches at six crossing
 corners, and `make noise-table` lists the output noise by device group.
