@@ -97,3 +97,28 @@ crossings: gds
 noise-table: gds
 	$(SIGNOFF) sim $(CONFIG) noise --corner fast_hot --at low_power=0 --samples 0
 	$(PYTHON) scripts/noise_contributions.py build/signoff/lento_peak.sim.noise/spec/noise/fast_hot_low_power_0.0
+
+# plots and tables of the datasheet, outside CI
+# signoff sim judges every row at every corner and range it is given, even a row kept to
+# typical or to one range, so only an exit status above 1 stops the target. The script fails
+# on a run that printed no figure or met an ngspice error.
+DATASHEET := build/datasheet
+DATASHEET_BENCHES := settle tempco noise stability startup psrr line model
+DATASHEET_CORNERS := $(SIGNOFF) sim $(CONFIG) $(DATASHEET_BENCHES) \
+  --corner typical,slow_cold,fast_hot --at low_power=0,1 --samples 0 --out $(DATASHEET)/corners -j 4
+DATASHEET_MISMATCH := $(SIGNOFF) sim $(CONFIG) mismatch \
+  --corner typical --at low_power=0,1 --samples 50 --out $(DATASHEET)/mismatch -j 4
+
+.PHONY: datasheet
+datasheet: setup picture
+	rm -rf $(DATASHEET)
+	mkdir -p $(DATASHEET)
+	git rev-parse HEAD > $(DATASHEET)/commit
+	git status --porcelain --untracked-files=no -- . ':!doc' > $(DATASHEET)/changes
+	echo '$(DATASHEET_CORNERS)' > $(DATASHEET)/commands
+	echo '$(DATASHEET_MISMATCH)' >> $(DATASHEET)/commands
+	$(DATASHEET_CORNERS) > $(DATASHEET)/corners.log 2>&1; status=$$?; \
+	  cat $(DATASHEET)/corners.log; [ $$status -le 1 ]
+	$(DATASHEET_MISMATCH) > $(DATASHEET)/mismatch.log 2>&1; status=$$?; \
+	  cat $(DATASHEET)/mismatch.log; [ $$status -le 1 ]
+	$(PYTHON) scripts/datasheet.py

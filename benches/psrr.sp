@@ -21,6 +21,11 @@ if core > 0.01
   meas ac gain_db find vdb(vout) at=100k
   let psrr = -gain_db
   echo "psrr_db = $&psrr"
+
+  * write the supply-to-output response in dB
+  set wr_singlescale
+  set wr_vecnames
+  wrdata psrr.dat vdb(vout)
 else
   echo "core does not conduct: drop across R is $&core V"
 end
