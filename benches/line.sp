@@ -32,11 +32,6 @@ if weakest > 0.01
   let line_pct = 100*(vout_high-vout_low)/(vout_mean*supply_change)
   echo "line_mv_per_v = $&line_mv"
   echo "line_pct_per_v = $&line_pct"
-
-  * write vout against the supply
-  set wr_singlescale
-  set wr_vecnames
-  wrdata line.dat v(vout)
 else
   echo "core does not conduct: least drop across R is $&weakest V"
 end
