@@ -6,6 +6,9 @@ MOS devices, rppd and rhigh resistors and cap_cmim capacitors. It runs from 1.08
 main figure is the integrated output noise from 10 Hz to 1 MHz, at most 50 uVrms in the low-noise
 range.
 
+The [datasheet](doc/datasheet.rst) tells you how to use it, with its electrical characteristics
+over the three corners, its model and its curves.
+
 A self-biased peaking current mirror in weak inversion (a PMOS pair with a ratio of 3 and an NMOS
 forcing mirror) makes a PTAT current I = n VT ln(3) / R. A copy of I flows through R1 into a
 diode-connected NMOS, so the rising drop across R1 cancels the falling gate-source voltage of the
@@ -114,12 +117,13 @@ Both install the Python packages pinned in `requirements.txt`.
 | `lento_peak/blocks.py`, `lento_peak/model_bench.py` | The model's block benches and the command bench `model` that compares it with the whole circuit |
 | `layout/` | The layout script of the reference cell and the script of its picture |
 | `tests/` | pytest tests of the measurement code, the model and the layout, the inputs of the tests in `tests/cases/`, and the planted faults in `tests/faults/` |
-| `scripts/` | The noise table by device group |
+| `scripts/` | The datasheet's plots and tables (`make datasheet`), and the noise table by device group |
 | `signoff/` | The sign-off configurations of the whole circuit and of the drawn reference, the locked limits and the pending list |
 | `crossings/` | The configuration of the crossing corners, with the benches of the sign-off |
-| `doc/` | The design review and the design notes |
+| `doc/` | The datasheet with its plots, the design review and the design notes |
 
-Other make targets run outside CI: `make corners` runs every bench at the three corners, `make
-model` runs the model bench there,
+Other make targets run outside CI: `make datasheet` runs every bench at the three corners in both
+ranges and the mismatch bench at typical, and writes the datasheet's plots and tables from those
+runs. `make corners` runs every bench at the three corners, `make model` runs the model bench there,
 `make crossings` runs the settle, tempco, noise, stability and switches benches at six crossing
 corners, and `make noise-table` lists the output noise by device group.
