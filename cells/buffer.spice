@@ -22,50 +22,28 @@ XMTf tail ibias vss vss sg13_lv_nmos w=4e-6 l=8e-6 ng=1 m=1
 XMTg tail ibias vss vss sg13_lv_nmos w=4e-6 l=8e-6 ng=1 m=1
 XMTh tail ibias vss vss sg13_lv_nmos w=4e-6 l=8e-6 ng=1 m=1
 
-* noise: ten units a side, 20/3 under 20/1, about the gate area of the 20/4 units before
+* noise: ten 20/4 units a side give 800 um2 against 1/f noise
 * bandwidth: weak inversion, gm of the pair sets the unity-gain frequency
-* split length: the upper device has three times the W/L of the lower one, so that about three
-* quarters of the current that Cc puts into split2 reaches drive
-XM1a split1 inn tail vss sg13_lv_nmos w=20e-6 l=3e-6 ng=2 m=1
-XM1b split1 inn tail vss sg13_lv_nmos w=20e-6 l=3e-6 ng=2 m=1
-XM1c split1 inn tail vss sg13_lv_nmos w=20e-6 l=3e-6 ng=2 m=1
-XM1d split1 inn tail vss sg13_lv_nmos w=20e-6 l=3e-6 ng=2 m=1
-XM1e split1 inn tail vss sg13_lv_nmos w=20e-6 l=3e-6 ng=2 m=1
-XM1f split1 inn tail vss sg13_lv_nmos w=20e-6 l=3e-6 ng=2 m=1
-XM1g split1 inn tail vss sg13_lv_nmos w=20e-6 l=3e-6 ng=2 m=1
-XM1h split1 inn tail vss sg13_lv_nmos w=20e-6 l=3e-6 ng=2 m=1
-XM1i split1 inn tail vss sg13_lv_nmos w=20e-6 l=3e-6 ng=2 m=1
-XM1j split1 inn tail vss sg13_lv_nmos w=20e-6 l=3e-6 ng=2 m=1
-XM1Ua mirror inn split1 vss sg13_lv_nmos w=20e-6 l=1e-6 ng=2 m=1
-XM1Ub mirror inn split1 vss sg13_lv_nmos w=20e-6 l=1e-6 ng=2 m=1
-XM1Uc mirror inn split1 vss sg13_lv_nmos w=20e-6 l=1e-6 ng=2 m=1
-XM1Ud mirror inn split1 vss sg13_lv_nmos w=20e-6 l=1e-6 ng=2 m=1
-XM1Ue mirror inn split1 vss sg13_lv_nmos w=20e-6 l=1e-6 ng=2 m=1
-XM1Uf mirror inn split1 vss sg13_lv_nmos w=20e-6 l=1e-6 ng=2 m=1
-XM1Ug mirror inn split1 vss sg13_lv_nmos w=20e-6 l=1e-6 ng=2 m=1
-XM1Uh mirror inn split1 vss sg13_lv_nmos w=20e-6 l=1e-6 ng=2 m=1
-XM1Ui mirror inn split1 vss sg13_lv_nmos w=20e-6 l=1e-6 ng=2 m=1
-XM1Uj mirror inn split1 vss sg13_lv_nmos w=20e-6 l=1e-6 ng=2 m=1
-XM2a split2 inp tail vss sg13_lv_nmos w=20e-6 l=3e-6 ng=2 m=1
-XM2b split2 inp tail vss sg13_lv_nmos w=20e-6 l=3e-6 ng=2 m=1
-XM2c split2 inp tail vss sg13_lv_nmos w=20e-6 l=3e-6 ng=2 m=1
-XM2d split2 inp tail vss sg13_lv_nmos w=20e-6 l=3e-6 ng=2 m=1
-XM2e split2 inp tail vss sg13_lv_nmos w=20e-6 l=3e-6 ng=2 m=1
-XM2f split2 inp tail vss sg13_lv_nmos w=20e-6 l=3e-6 ng=2 m=1
-XM2g split2 inp tail vss sg13_lv_nmos w=20e-6 l=3e-6 ng=2 m=1
-XM2h split2 inp tail vss sg13_lv_nmos w=20e-6 l=3e-6 ng=2 m=1
-XM2i split2 inp tail vss sg13_lv_nmos w=20e-6 l=3e-6 ng=2 m=1
-XM2j split2 inp tail vss sg13_lv_nmos w=20e-6 l=3e-6 ng=2 m=1
-XM2Ua drive inp split2 vss sg13_lv_nmos w=20e-6 l=1e-6 ng=2 m=1
-XM2Ub drive inp split2 vss sg13_lv_nmos w=20e-6 l=1e-6 ng=2 m=1
-XM2Uc drive inp split2 vss sg13_lv_nmos w=20e-6 l=1e-6 ng=2 m=1
-XM2Ud drive inp split2 vss sg13_lv_nmos w=20e-6 l=1e-6 ng=2 m=1
-XM2Ue drive inp split2 vss sg13_lv_nmos w=20e-6 l=1e-6 ng=2 m=1
-XM2Uf drive inp split2 vss sg13_lv_nmos w=20e-6 l=1e-6 ng=2 m=1
-XM2Ug drive inp split2 vss sg13_lv_nmos w=20e-6 l=1e-6 ng=2 m=1
-XM2Uh drive inp split2 vss sg13_lv_nmos w=20e-6 l=1e-6 ng=2 m=1
-XM2Ui drive inp split2 vss sg13_lv_nmos w=20e-6 l=1e-6 ng=2 m=1
-XM2Uj drive inp split2 vss sg13_lv_nmos w=20e-6 l=1e-6 ng=2 m=1
+XM1a mirror inn tail vss sg13_lv_nmos w=20e-6 l=4e-6 ng=1 m=1
+XM1b mirror inn tail vss sg13_lv_nmos w=20e-6 l=4e-6 ng=1 m=1
+XM1c mirror inn tail vss sg13_lv_nmos w=20e-6 l=4e-6 ng=1 m=1
+XM1d mirror inn tail vss sg13_lv_nmos w=20e-6 l=4e-6 ng=1 m=1
+XM1e mirror inn tail vss sg13_lv_nmos w=20e-6 l=4e-6 ng=1 m=1
+XM1f mirror inn tail vss sg13_lv_nmos w=20e-6 l=4e-6 ng=1 m=1
+XM1g mirror inn tail vss sg13_lv_nmos w=20e-6 l=4e-6 ng=1 m=1
+XM1h mirror inn tail vss sg13_lv_nmos w=20e-6 l=4e-6 ng=1 m=1
+XM1i mirror inn tail vss sg13_lv_nmos w=20e-6 l=4e-6 ng=1 m=1
+XM1j mirror inn tail vss sg13_lv_nmos w=20e-6 l=4e-6 ng=1 m=1
+XM2a drive inp tail vss sg13_lv_nmos w=20e-6 l=4e-6 ng=1 m=1
+XM2b drive inp tail vss sg13_lv_nmos w=20e-6 l=4e-6 ng=1 m=1
+XM2c drive inp tail vss sg13_lv_nmos w=20e-6 l=4e-6 ng=1 m=1
+XM2d drive inp tail vss sg13_lv_nmos w=20e-6 l=4e-6 ng=1 m=1
+XM2e drive inp tail vss sg13_lv_nmos w=20e-6 l=4e-6 ng=1 m=1
+XM2f drive inp tail vss sg13_lv_nmos w=20e-6 l=4e-6 ng=1 m=1
+XM2g drive inp tail vss sg13_lv_nmos w=20e-6 l=4e-6 ng=1 m=1
+XM2h drive inp tail vss sg13_lv_nmos w=20e-6 l=4e-6 ng=1 m=1
+XM2i drive inp tail vss sg13_lv_nmos w=20e-6 l=4e-6 ng=1 m=1
+XM2j drive inp tail vss sg13_lv_nmos w=20e-6 l=4e-6 ng=1 m=1
 
 * offset: load at the current density of the second stage, which gives both pair
 * devices the same drain voltage
@@ -107,10 +85,17 @@ XM6v out ibias vss vss sg13_lv_nmos w=4e-6 l=8e-6 ng=1 m=1
 XM6w out ibias vss vss sg13_lv_nmos w=4e-6 l=8e-6 ng=1 m=1
 XM6x out ibias vss vss sg13_lv_nmos w=4e-6 l=8e-6 ng=1 m=1
 
-* compensation: Cc of 10 pF from the output to the split node of the drive side
-* The split node is held by the input and the tail, not by vdd, so the current Cc needs when the
-* supply moves no longer comes from the gate of M5.
-XCC split2 out cap_cmim w=81.6e-6 l=81.6e-6 m=1
+* compensation: Cc of 10 pF with the bottom plate on the output
+* Rz (about 2.1 kOhm) is sized for the low-noise range. In the low-power range its
+* zero moves into the right half plane, far above the unity-gain frequency.
+XRZ drive miller vss rppd w=1e-6 l=8e-6 b=0 m=1
+XCC miller out cap_cmim w=81.6e-6 l=81.6e-6 m=1
+
+* supply current of Cc: the same plate from the mirror node to vss
+* The drive node follows vdd, so Cc draws a current from it in proportion to the supply ripple,
+* which the pair would otherwise supply from an input error. The copy makes M3 draw the same
+* current, and M4 delivers it to drive.
+XCM mirror vss cap_cmim w=81.6e-6 l=81.6e-6 m=1
 
 * stop the bias, turn off the second stage and discharge the output
 XMOFF1 ibias en_b vss vss sg13_lv_nmos w=1e-6 l=0.13e-6 ng=1 m=1
