@@ -1,12 +1,11 @@
 * output buffer
 .subckt buffer vdd vss en low_power inp inn out ibias
 
-* The low_power pin is left open because the bias current already scales by 8
-* between the ranges, and every current in the cell follows it.
-
-* make en_b locally
+* make en_b and low_power_b locally
 XMI1 en_b en vdd vdd sg13_lv_pmos w=1e-6 l=0.13e-6 ng=1 m=1
 XMI2 en_b en vss vss sg13_lv_nmos w=0.5e-6 l=0.13e-6 ng=1 m=1
+XML1 low_power_b low_power vdd vdd sg13_lv_pmos w=1e-6 l=0.13e-6 ng=1 m=1
+XML2 low_power_b low_power vss vss sg13_lv_nmos w=0.5e-6 l=0.13e-6 ng=1 m=1
 
 * mirror accuracy: long L holds down the DIBL error of every copy
 XMBa ibias ibias vss vss sg13_lv_nmos w=4e-6 l=8e-6 ng=1 m=1
@@ -85,11 +84,17 @@ XM6v out ibias vss vss sg13_lv_nmos w=4e-6 l=8e-6 ng=1 m=1
 XM6w out ibias vss vss sg13_lv_nmos w=4e-6 l=8e-6 ng=1 m=1
 XM6x out ibias vss vss sg13_lv_nmos w=4e-6 l=8e-6 ng=1 m=1
 
-* compensation: Cc of 10 pF with the bottom plate on the output
-* Rz (about 2.1 kOhm) is sized for the low-noise range. In the low-power range its
-* zero moves into the right half plane, far above the unity-gain frequency.
-XRZ drive miller vss rppd w=1e-6 l=8e-6 b=0 m=1
-XCC miller out cap_cmim w=81.6e-6 l=81.6e-6 m=1
+* compensation: Cc of 10 pF between Rz1 and Rz2
+* Rz tracks 1/gm of the load M3 in each range (about 2.1 kOhm, then 16.7 kOhm in the low-power
+* range), so the current of Cc lags the supply as much as the current of its copy CM below does.
+XRZ1 drive miller vss rppd w=1e-6 l=7e-6 b=0 m=1
+XCC miller lower cap_cmim w=81.6e-6 l=81.6e-6 m=1
+XRZ2 lower out vss rppd w=1e-6 l=56e-6 b=0 m=1
+
+* short Rz2 in the low-noise range
+* The switch sits on the output side, where its VGS is at least 0.5 V at slow_cold and its
+* capacitance loads only the output. Its 0.16 to 0.36 kOhm is part of the 2.1 kOhm.
+XMZ lower low_power_b out vss sg13_lv_nmos w=40e-6 l=1e-6 ng=4 m=1
 
 * supply current of Cc: the same plate from the mirror node to vss
 * The drive node follows vdd, so Cc draws a current from it in proportion to the supply ripple,
