@@ -85,16 +85,16 @@ XM6w out ibias vss vss sg13_lv_nmos w=4e-6 l=8e-6 ng=1 m=1
 XM6x out ibias vss vss sg13_lv_nmos w=4e-6 l=8e-6 ng=1 m=1
 
 * compensation: Cc of 10 pF between Rz1 and Rz2
-* Rz tracks 1/gm of the load M3 in each range (about 2.1 kOhm, then 16.7 kOhm in the low-power
-* range), so the current of Cc lags the supply as much as the current of its copy CM below does.
-XRZ1 drive miller vss rppd w=1e-6 l=7e-6 b=0 m=1
+* Rz tracks 1/gm of the load M3 in each range (about 2.1 kOhm, and 16.6 kOhm in the low-power
+* range), so that the current of Cc lags the supply as much as the current of its copy CM does.
+XRZ1 drive miller vss rppd w=1e-6 l=8e-6 b=0 m=1
 XCC miller lower cap_cmim w=81.6e-6 l=81.6e-6 m=1
 XRZ2 lower out vss rppd w=1e-6 l=56e-6 b=0 m=1
 
 * short Rz2 in the low-noise range
-* The switch sits on the output side, where its VGS is at least 0.5 V at slow_cold and its
-* capacitance loads only the output. Its 0.16 to 0.36 kOhm is part of the 2.1 kOhm.
-XMZ lower low_power_b out vss sg13_lv_nmos w=40e-6 l=1e-6 ng=4 m=1
+* The switch sits on the output side, where VGS is at least 0.48 V at slow_cold, and stays under
+* 1 % of Rz2 there for vout up to 0.6 V (buffer_switch bench). Its capacitance loads only the output.
+XMRZ lower low_power_b out vss sg13_lv_nmos w=160e-6 l=1e-6 ng=16 m=1
 
 * supply current of Cc: the same plate from the mirror node to vss
 * The drive node follows vdd, so Cc draws a current from it in proportion to the supply ripple,
