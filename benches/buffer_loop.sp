@@ -48,6 +48,17 @@ meas ac ugf_hz when loop_mag=1 fall=1
 let ugf_mhz = ugf_hz/1e6
 echo "ugf_mhz = $&ugf_mhz"
 
+* read the margins from the continuous phase
+let loop_phase = 180/pi*cph(T)
+let loop_db = db(T)
+meas ac phase_ugf find loop_phase at=ugf_hz
+let phase_margin = 180+phase_ugf
+echo "phase_margin_deg = $&phase_margin"
+meas ac phase_180_hz when loop_phase=-180 cross=1
+meas ac loop_db_180 find loop_db at=phase_180_hz
+let gain_margin = -loop_db_180
+echo "gain_margin_db = $&gain_margin"
+
 * write loop gain
 set wr_singlescale
 set wr_vecnames
