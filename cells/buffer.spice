@@ -85,7 +85,7 @@ XM6w out ibias vss vss sg13_lv_nmos w=4e-6 l=8e-6 ng=1 m=1
 XM6x out ibias vss vss sg13_lv_nmos w=4e-6 l=8e-6 ng=1 m=1
 
 * compensation: Cc of 10 pF between Rz1 and Rz2
-* Rz tracks 1/gm of the load M3 in each range (about 2.1 kOhm, and 16.6 kOhm in the low-power
+* Rz tracks 1/gm of the load M3 in each range (about 2.1 kOhm, and 16.5 kOhm in the low-power
 * range), so that the current of Cc lags the supply as much as the current of its copy CM does.
 XRZ1 drive miller vss rppd w=1e-6 l=8e-6 b=0 m=1
 XCC miller lower cap_cmim w=81.6e-6 l=81.6e-6 m=1
