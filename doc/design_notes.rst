@@ -547,3 +547,246 @@ Output overshoot at power-up
    bench), the supply current from 23.94 to 24.00 uA in the low-power range, and the settling time
    by under 0.01 ms (settle bench). In the same sign-off run the worst phase margin stayed 68.9
    degrees and the integrated noise 30.0 uVrms.
+
+Supply rejection at 100 kHz
+---------------------------
+
+The supply reaches the output mainly through the buffer's Miller capacitor. The drive node must
+follow vdd to hold the gate-source voltage of M5, and Cc, tied to the quiet output, draws a current
+of 2πf·Cc per volt of ripple from it. In the first cut the pair could supply that current only from
+an input error, so the rejection is about the loop's unity-gain frequency over f. That frequency is
+6.3 MHz in the low-noise range and 0.99 MHz in the low-power range at typical
+(``benches/buffer_loop.sp``), which gives 36 and 20 dB at 100 kHz.
+
+The reference adds its own ripple through the filter. At 100 kHz vfilt carries -44.0 to -49.5 dB of
+the supply at the three corners, the most at fast_hot in the low-power range (scratch: the psrr deck
+of the runs below with ``vdb(xdut.vfilt)`` printed). The output ripple is the sum of this ripple and
+the buffer's own, and in several runs below the two partly cancel, so the output can carry less
+ripple than vfilt.
+
+Three attempts were made on the buffer. Each was run on its own revision of ``cells/buffer.spice``
+after ``make gds``, so the reference is the netlist extracted from its layout, and the filter and
+the buffer are simulated from their schematics. The figures below come from these commands:
+
+.. code-block:: text
+
+   signoff sim signoff/lento_peak.toml psrr --corner typical,slow_cold,fast_hot --at low_power=0,1 --samples 0
+   signoff sim signoff/lento_peak.toml stability --corner typical,slow_cold,fast_hot --at low_power=0,1 --samples 0
+   signoff sim signoff/lento_peak.toml noise --corner typical,slow_cold,fast_hot --at low_power=0 --samples 0
+   signoff sim signoff/lento_peak.toml settle --corner typical --at low_power=0,1 --samples 0
+
+The buffer's own deck, ``benches/buffer_loop.sp``, now also prints the phase margin and the gain
+margin (``gain_margin_db``, the loop gain below unity where its phase first passes -180 degrees). It
+was run by hand at each of the three corners in both ranges, with the corner's model sections,
+temperature and vdd in a header, ``num_threads=1``, and ``PDK=ihp-sg13g2``.
+
+.. list-table:: psrr_db at 100 kHz (psrr bench), low-noise / low-power range
+   :header-rows: 1
+
+   * - Corner
+     - First cut
+     - Attempt 1
+     - Attempt 2
+     - Attempt 3 (kept)
+   * - typical
+     - 36.0 / 21.2
+     - 50.7 / 46.2
+     - 51.0 / 40.8
+     - 51.0 / 48.0
+   * - slow_cold
+     - 34.5 / 19.2
+     - 50.3 / 47.1
+     - 51.2 / 35.7
+     - 51.2 / 43.8
+   * - fast_hot
+     - 37.4 / 23.4
+     - 49.4 / 44.4
+     - 49.5 / 49.2
+     - 49.5 / 49.0
+
+.. list-table:: Cost of each attempt
+   :header-rows: 1
+
+   * - Figure
+     - First cut
+     - Attempt 1
+     - Attempt 2
+     - Attempt 3 (kept)
+   * - Worst phase margin (stability bench), limit 55 deg
+     - 68.9 deg, fast_hot, low-power
+     - 80.2 deg, slow_cold, low-noise
+     - 57.6 deg, fast_hot, low-power
+     - 74.2 deg, fast_hot, low-noise
+   * - Least gain margin (buffer_loop bench)
+     - 17.6 dB, fast_hot, low-power
+     - 0.3 dB, fast_hot, low-power
+     - 23.7 dB, slow_cold, low-noise
+     - 24.0 dB, slow_cold, low-noise
+   * - Noise, low-noise range, typical / slow_cold / fast_hot, limit 50 uVrms
+     - 25.5 / 21.7 / 30.0 uVrms
+     - 25.5 / 21.9 / 29.9 uVrms
+     - 25.5 / 21.7 / 30.0 uVrms
+     - 25.5 / 21.7 / 30.0 uVrms
+   * - Supply current at typical, low-noise / low-power, limits 240 / 30 uA
+     - 178.7 / 24.0 uA
+     - 178.4 / 23.9 uA
+     - 178.7 / 24.0 uA
+     - 178.7 / 24.0 uA
+
+Attempt 1, indirect compensation through a split-length pair
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each 20/4 um pair unit was split into a 20/3 um device at the tail and a 20/1 um device at the
+drain, with the gates joined and the gate area unchanged. Cc was moved from drive to the split node
+of the drive side (``split2``), and Rz was removed. The split node is held by the input and the
+tail, not by vdd, so Cc carries no supply current, and the upper device, with three times the W/L of
+the lower one, passes about three quarters of the compensation current on to drive. The rejection
+rose to at least 44.4 dB.
+
+The loop rings, however. The split node's conductance comes from the pair's own current (16 uA a
+side, 2 uA in the low-power range), so above the frequency where Cc shorts the output to that node,
+the local path from the output through Cc and the upper device to the gate of M5 adds a second
+integration. The loop gain comes back to within 0.3 to 2.2 dB of unity where its phase passes -180
+degrees, at 46 to 55 MHz in the low-noise range and 11 to 15 MHz in the low-power range (buffer_loop
+bench, and the ``loop.dat`` of the stability runs). The phase margin row reads only the first unity
+crossing and still gives 80 degrees, but a loop this close to oscillation cannot be kept. Scratch
+variants at typical (stability bench) with 2.1 or 4.2 kOhm in series with Cc, 2 to 10 pF from drive
+to vdd, a 20/2 over 20/2 split, or Cc of 5 or 20 pF kept the gain margin under 3 dB or lost the
+phase margin. A 1 pF Miller part beside 8.9 pF at the split node gave 6.8 dB. A separate current
+buffer with several times the pair's current would damp the ring, but the low-power range has only
+6 uA of supply current left.
+
+Attempt 2, a copy of Cc on the mirror node
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Miller compensation was restored, and a second cap_cmim plate of the same 81.6 by 81.6 um (CM) was
+placed from the mirror node to vss. The mirror node follows vdd as drive does, so M3 now also draws
+2πf·Cc per volt of ripple, and M4 delivers that current to drive, where Cc takes it. The pair no
+longer needs an input error, and in the low-noise range the rejection rose to 49.5 to 51.2 dB.
+
+CM also puts a pole at gm3/CM into the mirror, which cost 11 to 15 degrees of phase margin. The
+current of the copy lags the supply by CM/gm3 and that of Cc by Rz·Cc. With Rz at 2.1 kOhm the two
+match in the low-noise range, but 1/gm3 is eight times larger in the low-power range, and the
+rejection there stopped at 35.7 dB at slow_cold. Scratch runs with plates 9 % smaller or 11 % larger
+lowered it in that range at both typical and slow_cold, so the residue is the lag and not the size
+of the copy.
+
+Attempt 3, Rz matched to the mirror in each range
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Attempt 3 keeps CM and splits Rz into Rz1 (1/8 um rppd, from drive) and Rz2 (1/56 um rppd, on the
+output side of Cc). An NMOS switch of 160/1 um across Rz2, driven by the inverse of low_power,
+shorts Rz2 in the low-noise range, so Rz is about 2.1 kOhm there and 16.5 kOhm in the low-power
+range, eight times as large, as 1/gm3 is. The buffer now uses its low_power pin, through a local
+inverter. Because the bias current is n·VT·ln(3)/R and M3 runs in weak inversion, 1/gm3 is
+proportional to the core's rppd resistor R, so an rppd Rz keeps the match over temperature and
+resistor corners.
+
+The rejection is at least 43.8 dB at the three corners in both ranges, the least at slow_cold in the
+low-power range. In the low-power range the zero of Rz and Cc also moves from the right half plane
+to near the unity-gain frequency, and the phase margin there rose to 99 to 101 degrees. Noise and
+supply current did not change, because CM is not a noise source, Rz2 is shorted in the low-noise
+range, and neither draws current.
+
+The design review chose one fixed Rz, because a switch at mid-rail has no overdrive and carries no
+DC current for the switches bench to read ("Design review", case 5). This switch sits on the output
+side of Cc, where VGS is at least 0.48 V at slow_cold for vout up to 0.6 V. The switches bench does
+not read it, so the block deck ``benches/buffer_switch.sp`` pushes 1 uA through Rz2 and the switch,
+reads the switch in parallel with Rz2 in the low-noise range and Rz2 alone in the low-power range,
+and prints the worst share over vout from 0.4 to 0.6 V. It was run by hand as buffer_loop was.
+
+.. list-table:: Rz2 switch, worst over vout from 0.4 to 0.6 V (buffer_switch bench)
+   :header-rows: 1
+
+   * - Corner
+     - Switch
+     - Rz2
+     - Share
+   * - typical
+     - 55 Ohm
+     - 14.5 kOhm
+     - 0.38 %
+   * - slow_cold
+     - 126 Ohm
+     - 15.7 kOhm
+     - 0.80 %
+   * - fast_hot
+     - 49 Ohm
+     - 13.2 kOhm
+     - 0.37 %
+
+Rows of the kept design
+~~~~~~~~~~~~~~~~~~~~~~~
+
+Attempt 3 is kept in ``cells/buffer.spice``. Every binding row the buffer can move still holds at
+the three corners in both ranges. The settle, startup and tempco benches were run with the same
+options as the stability bench above (``--corner typical,slow_cold,fast_hot --at low_power=0,1
+--samples 0``), and the mismatch bench with ``--corner typical --at low_power=0,1 --samples 50``.
+
+.. list-table:: Kept design (attempt 3), low-noise / low-power range
+   :header-rows: 1
+
+   * - Figure
+     - typical
+     - slow_cold
+     - fast_hot
+     - Limit
+   * - vout (settle bench)
+     - 0.516 / 0.515 V
+     - 0.565 / 0.565 V
+     - 0.476 / 0.473 V
+     - 0.4 to 0.95 V (0.45 to 0.9 V at typical)
+   * - Settling after a 10 us supply ramp
+     - 0.51 / 0.56 ms
+     - 0.82 / 0.88 ms
+     - 0.29 / 0.33 ms
+     - 2 ms
+   * - Settling after the end of a 1 ms supply ramp
+     - 0.00 / 0.05 ms
+     - 0.43 / 0.51 ms
+     - 0.00 / 0.00 ms
+     - 2 ms
+   * - Settling after en rises again
+     - 0.52 / 0.57 ms
+     - 0.83 / 0.88 ms
+     - 0.29 / 0.34 ms
+     - 2 ms
+   * - Box tempco
+     - 31.8 / 20.3 ppm/C
+     - 30.9 / 25.9 ppm/C
+     - 104.8 / 70.0 ppm/C
+     - 200 ppm/C
+   * - Phase margin
+     - 77.2 / 100.3 deg
+     - 80.0 / 100.6 deg
+     - 74.2 / 99.3 deg
+     - 55 deg
+   * - Input pair VDS
+     - 0.387 / 0.452 V
+     - 0.253 / 0.300 V
+     - 0.517 / 0.604 V
+     - 0.1 V
+
+The mismatch run gave a sigma over mean of 0.30 % in the low-noise range and 0.95 % in the low-power
+range (limit 1.5 %), against 0.29 % and 0.95 % in the sign-off run before the change. The peak of
+vout in the settle bench equals its final value at every corner in both ranges, and the tempco
+bench's headroom rows did not move (least VSD of M1 5.49 VT, least leg diode VGS 0.186 V, injector
+VSG at most 6.6 mV, all at fast_hot).
+
+In the buffer_loop bench, which starts the bias 30 us after the supply, the output now peaks at up
+to 0.643 V (fast_hot, low-noise range) against at most 0.577 V before, with a final value near
+0.55 V. CM holds the mirror node near vdd while the pair's current starts, so M4 is late and the pair
+pulls drive low for a while. In the whole circuit the reference's current rises slowly, and the
+settle bench shows no peak above the final value. During the 1 ms ramp of the startup bench at
+fast_hot in the low-noise range, vout reaches 0.548 V at 0.53 ms, as it does with the first cut
+(``startup.dat`` of the startup runs).
+
+The six crossings of ``make crossings`` were not part of the row, but psrr and stability were run
+there as well (``signoff sim crossings/crossings.toml BENCH --corner CROSSINGS --at low_power=0,1
+--samples 0``, with the six crossing names). The first cut gave 19.3 to 37.5 dB there, and attempt 3
+gives 45.2 to 53.3 dB, except at ss, 1.08 V and 105 C in the low-noise range, where it rose from
+35.3 to only 39.5 dB. There the input pair has 0.150 V of VDS, and the rejection falls steeply as
+the pair approaches triode. With vraw replaced by a 0.55 V source instead of its 0.582 V, and the
+buffer's bias by an ideal current, the same circuit gives 54.8 dB, against 38.4 dB at 0.582 V
+(scratch: the psrr deck at that crossing). Scans of CM and Rz1 moved it by under 0.4 dB. The phase
+margin at the crossings lies between 74.4 and 103.1 degrees.
