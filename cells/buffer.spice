@@ -1,12 +1,11 @@
 * output buffer
 .subckt buffer vdd vss en low_power inp inn out ibias
 
-* The low_power pin is left open because the bias current already scales by 8
-* between the ranges, and every current in the cell follows it.
-
-* make en_b locally
+* make en_b and low_power_b locally
 XMI1 en_b en vdd vdd sg13_lv_pmos w=1e-6 l=0.13e-6 ng=1 m=1
 XMI2 en_b en vss vss sg13_lv_nmos w=0.5e-6 l=0.13e-6 ng=1 m=1
+XML1 low_power_b low_power vdd vdd sg13_lv_pmos w=1e-6 l=0.13e-6 ng=1 m=1
+XML2 low_power_b low_power vss vss sg13_lv_nmos w=0.5e-6 l=0.13e-6 ng=1 m=1
 
 * mirror accuracy: long L holds down the DIBL error of every copy
 XMBa ibias ibias vss vss sg13_lv_nmos w=4e-6 l=8e-6 ng=1 m=1
@@ -85,11 +84,23 @@ XM6v out ibias vss vss sg13_lv_nmos w=4e-6 l=8e-6 ng=1 m=1
 XM6w out ibias vss vss sg13_lv_nmos w=4e-6 l=8e-6 ng=1 m=1
 XM6x out ibias vss vss sg13_lv_nmos w=4e-6 l=8e-6 ng=1 m=1
 
-* compensation: Cc of 10 pF with the bottom plate on the output
-* Rz (about 2.1 kOhm) is sized for the low-noise range. In the low-power range its
-* zero moves into the right half plane, far above the unity-gain frequency.
-XRZ drive miller vss rppd w=1e-6 l=8e-6 b=0 m=1
-XCC miller out cap_cmim w=81.6e-6 l=81.6e-6 m=1
+* compensation: Cc of 10 pF between Rz1 and Rz2
+* Rz tracks 1/gm of the load M3 in each range (about 2.1 kOhm, and 16.5 kOhm in the low-power
+* range), so that the current of Cc lags the supply as much as the current of its copy CM does.
+XRZ1 drive miller vss rppd w=1e-6 l=8e-6 b=0 m=1
+XCC miller lower cap_cmim w=81.6e-6 l=81.6e-6 m=1
+XRZ2 lower out vss rppd w=1e-6 l=56e-6 b=0 m=1
+
+* short Rz2 in the low-noise range
+* The switch sits on the output side, where VGS is at least 0.48 V at slow_cold, and stays under
+* 1 % of Rz2 there for vout up to 0.6 V (buffer_switch bench). Its capacitance loads only the output.
+XMRZ lower low_power_b out vss sg13_lv_nmos w=160e-6 l=1e-6 ng=16 m=1
+
+* supply current of Cc: the same plate from the mirror node to vss
+* The drive node follows vdd, so Cc draws a current from it in proportion to the supply ripple,
+* which the pair would otherwise supply from an input error. The copy makes M3 draw the same
+* current, and M4 delivers it to drive.
+XCM mirror vss cap_cmim w=81.6e-6 l=81.6e-6 m=1
 
 * stop the bias, turn off the second stage and discharge the output
 XMOFF1 ibias en_b vss vss sg13_lv_nmos w=1e-6 l=0.13e-6 ng=1 m=1
