@@ -719,9 +719,12 @@ Rows of the kept design
 ~~~~~~~~~~~~~~~~~~~~~~~
 
 Attempt 3 is kept in ``cells/buffer.spice``. Every binding row the buffer can move still holds at
-the three corners in both ranges. The settle, startup and tempco benches were run with the same
-options as the stability bench above (``--corner typical,slow_cold,fast_hot --at low_power=0,1
---samples 0``), and the mismatch bench with ``--corner typical --at low_power=0,1 --samples 50``.
+the three corners in both ranges. The full sign-off on this revision (``signoff run
+signoff/lento_peak.toml``, reference extracted) ends in SIGNOFF OPEN on the model row alone, and
+reports the stretch row ``psrr_100k`` met with 43.8 dB at slow_cold in the low-power range. The
+settle, startup and tempco benches were run with the same options as the stability bench above
+(``--corner typical,slow_cold,fast_hot --at low_power=0,1 --samples 0``), and the mismatch bench
+with ``--corner typical --at low_power=0,1 --samples 50``.
 
 .. list-table:: Kept design (attempt 3), low-noise / low-power range
    :header-rows: 1
