@@ -10,6 +10,14 @@ Ren vdd en 10k
 Xdut vdd 0 en low_power vout lento_peak
 Cload vout 0 10p
 
+* buffer's Rz2 switch: 1 uA through Rz2 and its switch, returned to the output
+* Rz2 carries no DC current in use. A second circuit held in the low-power range, where the
+* switch is off, gives Rz2 alone.
+Itest vout xdut.xbuf.lower dc 1u
+Xalone vdd 0 en vdd vout_alone lento_peak
+Cload_alone vout_alone 0 10p
+Itest_alone vout_alone xalone.xbuf.lower dc 1u
+
 .control
 op
 let worst = 0
@@ -26,6 +34,13 @@ foreach slice 0 1 2 3 4 5 6 7
   let weakest = min(weakest, string)
   let worst = max(worst, 100*switch/string)
 end
+
+* compare the Rz2 switch with Rz2
+let parallel = (v(xdut.xbuf.lower)-v(vout))/1u
+let segment = (v(xalone.xbuf.lower)-v(vout_alone))/1u
+let rz2_switch = 1/(1/parallel-1/segment)
+echo "rz2_switch_ohm = $&rz2_switch"
+let worst = max(worst, 100*rz2_switch/segment)
 
 * A string under 1 mV carries no current worth judging, so print no figure.
 if weakest > 1m

@@ -55,9 +55,13 @@ benches of the first cut, no simulation).
      - A switched nulling resistor sits at mid-rail, where no switch has overdrive, and carries no
        DC current, so the switch check would divide 0 by 0.
      - high
-     - Rz is one fixed rppd resistor. Only the R and R1 strings are switched.
+     - The first cut kept Rz as one fixed rppd resistor. The supply-rejection work later split it
+       (design notes, "Supply rejection at 100 kHz"), and its switch sits on the output side of
+       Cc, where VGS is at least 0.48 V at slow_cold, never at mid-rail.
      - Row ``phase_margin`` in both ranges at every corner, swept to 1 GHz. The switches bench reads
-       only the R and R1 strings and prints no figure when a string carries under 1 mV.
+       the R and R1 strings, prints no figure when a string carries under 1 mV, and reads the Rz2
+       switch with a test current of 1 uA against Rz2 alone in a second circuit held in the
+       low-power range (row ``switch_resistance``).
    * - 6
      - The mismatch budget had no low-power column, and one slice alone came out near 2.0 %.
      - medium
