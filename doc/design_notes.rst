@@ -504,7 +504,7 @@ Wide single fingers
    reference now keeps a finger at or below 10 um (``FINGER_MAX`` in ``cells/slices.py``), and the
    buffer's PMOS load and second stage use two fingers. The buffer's NMOS input pair keeps one
    20 um finger a unit, since NMOS current per micron rises with finger width and both sides of the
-   pair are drawn alike. The ``finger_sweep`` bench (``signoff sim
+   pair use the same unit. The ``finger_sweep`` bench (``signoff sim
    signoff/lento_peak.toml finger_sweep --corner C``, one finger at l = 2 um and VSG = 0.45 V)
    gives the PMOS current per micron below. Against an 8 um finger, a 14 um one loses 2.1 %, 1.9 %
    and 2.4 % at typical, fast_hot and slow_cold, a 16 um one 3.8 %, 3.2 % and 5.3 %, and a 20 um one
