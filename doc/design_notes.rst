@@ -759,6 +759,12 @@ phase margin. A 1 pF Miller part beside 8.9 pF at the split node gave 6.8 dB. A 
 buffer with several times the pair's current would damp the ring, but the low-power range has only
 6 uA of supply current left.
 
+Because the phase margin row missed this loop, the stability bench now also prints the gain margin
+where the loop's phase passes -180 degrees (``gm_db``), and a row of the project's own asks for at
+least 10 dB in both ranges at every corner. On the kept buffer the loop.dat files of the ``make
+datasheet`` run on e2e5ece give 22.0 to 30.4 dB, the least at fast_hot in the low-noise range
+(``python3 -m lento_peak.measure gain-margin loop.dat`` in each run folder).
+
 Attempt 2, a copy of Cc on the mirror node
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

@@ -232,6 +232,37 @@ def phase_margin(frequency, loop):
     return min(results)
 
 
+def gain_margin(frequency, loop):
+    frequency = np.asarray(frequency, dtype=float)
+    loop = np.asarray(loop, dtype=complex)
+
+    # Check the loop as the phase margin does
+    phase_margin(frequency, loop)
+
+    # Find where the phase passes -180 degrees
+    magnitude = np.abs(loop)
+    phase = np.degrees(np.unwrap(np.angle(loop)))
+    crossings = np.nonzero((phase[:-1] > -180.0) & (phase[1:] <= -180.0))[0]
+    if len(crossings) == 0:
+        raise MeasureError(
+            f"phase never reaches -180 degrees up to {frequency[-1]:g} Hz, so the gain margin "
+            "lies above the sweep"
+        )
+
+    # Interpolate the gain at each crossing, in log frequency
+    log_frequency = np.log(frequency)
+    log_magnitude = np.log(magnitude)
+    results = []
+    for index in crossings:
+        fraction = (-180.0 - phase[index]) / (phase[index + 1] - phase[index])
+        gain = log_magnitude[index] + fraction * (log_magnitude[index + 1] - log_magnitude[index])
+        crossing = math.exp(
+            log_frequency[index] + fraction * (log_frequency[index + 1] - log_frequency[index])
+        )
+        results.append((-20.0 * gain / math.log(10), crossing))
+    return min(results)
+
+
 def _segment_values(frequency, density, points):
     # Interpolate log-log where both densities are positive, else linearly
     values = []
@@ -329,6 +360,14 @@ def _phase_margin(arguments):
     return figures
 
 
+def _gain_margin(arguments):
+    table = read_table(resolve_path(arguments.file), minimum_rows=3)
+    frequency = table.column("frequency")
+    loop = table.column("loop_re") + 1j * table.column("loop_im")
+    margin, _ = gain_margin(frequency, loop)
+    return [(arguments.name, margin)]
+
+
 def _noise(arguments):
     table = read_table(resolve_path(arguments.file))
     rms = integrated_noise(table.scale, table.column(arguments.signal), arguments.low, arguments.high)
@@ -367,6 +406,13 @@ def build_parser():
     margin.add_argument("--name", required=True)
     margin.add_argument("--ugf-name", help="also print the unity-gain frequency in MHz")
     margin.set_defaults(handler=_phase_margin)
+
+    gain = commands.add_parser(
+        "gain-margin", help="gain margin in dB where the loop's phase passes -180 degrees"
+    )
+    gain.add_argument("file")
+    gain.add_argument("--name", required=True)
+    gain.set_defaults(handler=_gain_margin)
 
     noise = commands.add_parser("noise", help="integrated noise in uVrms")
     noise.add_argument("file")

@@ -12,6 +12,7 @@ import pytest
 from lento_peak.measure import (
     MeasureError,
     box_tempco,
+    gain_margin,
     integrated_noise,
     phase_margin,
     settling_time,
@@ -296,6 +297,50 @@ def test_phase_margin_two_pole():
     assert crossing == pytest.approx(expected_crossing, rel=1e-3)
 
 
+def test_gain_margin_three_equal_poles():
+    # Three equal poles pass -180 degrees at sqrt(3) times the pole, where |T| = gain / 8
+    gain, pole = 2.0, 1e5
+    frequency = np.logspace(1, 9, 801)
+    loop, _ = loop_response(frequency, gain, poles=(pole, pole, pole))
+    margin, crossing = gain_margin(frequency, loop)
+    expected = 20 * math.log10(8 / gain)
+    print(f"three poles: {margin:.4f} dB at {crossing / 1e3:.3f} kHz, expected {expected:.4f} dB "
+          f"at {math.sqrt(3) * pole / 1e3:.3f} kHz")
+    assert margin == pytest.approx(expected, abs=0.02)
+    assert crossing == pytest.approx(math.sqrt(3) * pole, rel=2e-3)
+
+
+def test_gain_margin_at_a_resonance():
+    # A resonance far above the unity crossing turns the phase through -180 degrees at its centre
+    parameters = dict(gain=1000.0, poles=(1e3,), resonances=((5e7, 5.0),))
+    frequency = np.logspace(1, 9, 1601)
+    loop, _ = loop_response(frequency, **parameters)
+    margin, crossing = gain_margin(frequency, loop)
+
+    # Bisect for the exact phase crossing near the resonance
+    left, right = math.log(1e7), math.log(1e8)
+    for _ in range(60):
+        middle = 0.5 * (left + right)
+        if loop_response([math.exp(middle)], **parameters)[1][0] > -180:
+            left = middle
+        else:
+            right = middle
+    exact = math.exp(0.5 * (left + right))
+    magnitude = abs(loop_response([exact], **parameters)[0][0])
+    expected = -20 * math.log10(magnitude)
+    print(f"resonance: {margin:.3f} dB at {crossing / 1e6:.3f} MHz, "
+          f"expected {expected:.3f} dB at {exact / 1e6:.3f} MHz")
+    assert crossing == pytest.approx(exact, rel=2e-3)
+    assert margin == pytest.approx(expected, abs=0.05)
+
+
+def test_gain_margin_needs_a_phase_crossing():
+    frequency = np.logspace(1, 9, 801)
+    loop, _ = loop_response(frequency, 1000.0, poles=(1e3, 1e6))
+    with pytest.raises(MeasureError, match="never reaches -180"):
+        gain_margin(frequency, loop)
+
+
 def test_phase_margin_coarse_grid_one_pole():
     # Check the log-log crossing on 10 points a decade, where |T| falls as 1/f
     gain, pole = 1e4, 137.0
@@ -405,6 +450,19 @@ def test_cli_settle_small_file():
     # Exit between 0.610 V at 3 ms and 0.602 V at 4 ms crosses 0.606 V at 3.5 ms
     assert result.returncode == 0
     assert result.stdout == "settle_ms = 2.5\n"
+
+
+def test_cli_gain_margin_in_signoff_dir(tmp_path):
+    frequency = np.logspace(1, 9, 801)
+    loop, _ = loop_response(frequency, 2.0, poles=(1e5, 1e5, 1e5))
+    write_table(tmp_path / "loop.txt", ["frequency", "loop_re", "loop_im"],
+                [frequency, loop.real, loop.imag])
+    result = run_cli("gain-margin", "loop.txt", "--name", "gm_db", signoff_dir=tmp_path)
+    print(result.stdout, result.stderr)
+    assert result.returncode == 0
+    name, value = result.stdout.strip().split(" = ")
+    assert name == "gm_db"
+    assert float(value) == pytest.approx(20 * math.log10(4), abs=0.02)
 
 
 def test_cli_phase_margin_in_signoff_dir(tmp_path):
