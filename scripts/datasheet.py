@@ -54,6 +54,9 @@ FAILURE = re.compile(
 )
 SCHEMATIC_NOTE = re.compile(r"Schematic of ([^;]+);")
 
+# children of the reference, simulated alone by the model's block benches
+CHILDREN = {"startup", "ptat_core", "output_leg"}
+
 
 class DatasheetError(Exception):
     pass
@@ -154,7 +157,8 @@ def read_record(folder):
             raise DatasheetError(f"{path} does not say which cells are schematics")
         for note in notes:
             schematic.update(cell.strip() for cell in note.split(","))
-    record["schematic"] = sorted(schematic)
+    record["blocks"] = sorted(schematic & CHILDREN)
+    record["schematic"] = sorted(schematic - CHILDREN)
     return record
 
 
@@ -545,6 +549,13 @@ def run_text(record):
         f"{' and '.join(record['schematic'])} are simulated from their schematics.",
         "",
     ]
+    if record["blocks"]:
+        text += [
+            "The model's block benches simulate the reference's children "
+            f"{' and '.join(record['blocks'])} alone, from the schematics that the reference's "
+            "size table types out.",
+            "",
+        ]
     return text
 
 
