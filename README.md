@@ -38,44 +38,55 @@ current densities and share one tempco.
 
 ## Results
 
-The table holds every row of the specification and the project's own rows from the design review.
-Every figure comes from one run of `signoff run signoff/lento_peak.toml` on this revision, at the
-typical, slow_cold and fast_hot corners in both ranges. In that run the reference cell (start-up,
-core and output leg) is the netlist extracted from its layout, and the noise filter and the buffer
-are simulated from their schematics, which are not drawn yet. The verdict of that run is SIGNOFF
-OPEN, because the model row has no bench yet.
+The table holds every row of the specification and the project's own rows. Its figures come from
+the `make datasheet` run on commit e2e5ece, which ran every bench of these rows with `signoff sim`
+at the typical, slow_cold and fast_hot corners in both ranges, and the mismatch bench at typical
+with 50 seeds. In those runs the reference cell (start-up, core and output leg) is the netlist
+extracted from its layout, and the noise filter and the buffer are simulated from their
+schematics, which are not drawn yet. Two figures come from other runs on the same circuit, as the
+table says. The sign-off itself, `signoff run` of both configurations, is run by CI, and only its
+last line of SIGNOFF PASS signs the design off.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Integrated output noise, 10 Hz to 1 MHz, low-noise range | at most 50 uVrms | 30.0 uVrms | fast_hot | met, reference extracted |
-| Box tempco, -40 to 105 C, low-noise range | at most 200 ppm/C | 104.8 ppm/C | fast_hot | met, reference extracted |
-| Box tempco, -40 to 105 C, low-power range | at most 200 ppm/C | 70.0 ppm/C | fast_hot | met, reference extracted |
-| Output sigma over mean, low-noise range, 50 seeds | at most 1.5 % | 0.29 % | typical | met, reference extracted |
-| Output sigma over mean, low-power range, 50 seeds | at most 1.5 % | 0.95 % | typical | met, reference extracted |
-| Buffer phase margin with 10 pF, both ranges | at least 55 deg | 68.9 deg | fast_hot, low-power | met, reference extracted |
-| Settling after a 10 us supply ramp, both ranges | at most 2 ms | 0.88 ms | slow_cold, low-power | met, reference extracted |
-| Supply current, low-noise range | at most 240 uA | 178.7 uA | typical | met, reference extracted |
-| Supply current, low-power range | at most 30 uA | 24.0 uA | typical | met, reference extracted |
-| Output after start-up at typical, both ranges | 0.45 to 0.9 V | 0.515 to 0.516 V | typical | met, reference extracted |
-| Output after start-up at every corner, both ranges | 0.4 to 0.95 V | 0.473 to 0.565 V | fast_hot to slow_cold | met, reference extracted |
-| Settling after the end of a 1 ms supply ramp | at most 2 ms | 0.51 ms | slow_cold, low-power | met, reference extracted |
-| Settling after en rises again | at most 2 ms | 0.88 ms | slow_cold, low-power | met, reference extracted |
-| Range switch on-resistance, share of its segment | at most 1 % | 0.62 % | slow_cold | met, reference extracted |
-| Model against transistors, -40 to 105 C | at most 2 mV | | | pending: no model yet |
-| Supply rejection at 100 kHz (stretch) | at least 40 dB | 19.2 dB | slow_cold, low-power | missed, pending |
-| Box tempco at typical, low-noise range (stretch) | at most 100 ppm/C | 31.8 ppm/C | typical | met, reference extracted |
-| Box tempco at typical, low-power range (stretch) | at most 100 ppm/C | 20.3 ppm/C | typical | met, reference extracted |
-| Least VSD of M1 over the sweep (own) | at least 5 VT | 5.49 VT | fast_hot | met, reference extracted |
-| Least leg diode VGS over the sweep (own) | at least 0.16 V | 0.186 V | fast_hot | met, reference extracted |
-| Largest injector VSG over the sweep (own) | at most 0.1 V | 6.6 mV | fast_hot | met, reference extracted |
-| Injector VSG after settling (own) | at most 0.1 V | 3.9 mV | slow_cold | met, reference extracted |
-| Least drain-source voltage of the buffer input pair (own) | at least 0.1 V | 0.253 V | slow_cold | met, reference extracted |
-| Peak of vout during power-up, above its final value (figure of the settle bench, no limit) | | under 1 mV | every corner, both ranges | printed, reference extracted |
+| Integrated output noise, 10 Hz to 1 MHz, low-noise range | at most 50 uVrms | 30.0 uVrms | fast_hot | met |
+| Box tempco, -40 to 105 C, low-noise range | at most 200 ppm/C | 104.8 ppm/C | fast_hot | met |
+| Box tempco, -40 to 105 C, low-power range | at most 200 ppm/C | 70.0 ppm/C | fast_hot | met |
+| Output sigma over mean, low-noise range, 50 seeds | at most 1.5 % | 0.30 % | typical | met |
+| Output sigma over mean, low-power range, 50 seeds | at most 1.5 % | 0.95 % | typical | met |
+| Buffer phase margin with 10 pF, both ranges | at least 55 deg | 74.2 deg | fast_hot, low-noise | met |
+| Settling after a 10 us supply ramp, both ranges | at most 2 ms | 0.88 ms | slow_cold, low-power | met |
+| Supply current, low-noise range | at most 240 uA | 178.7 uA | typical | met |
+| Supply current, low-power range | at most 30 uA | 24.0 uA | typical | met |
+| Output after start-up at typical, both ranges | 0.45 to 0.9 V | 0.515 to 0.516 V | typical | met |
+| Output after start-up at every corner, both ranges | 0.4 to 0.95 V | 0.473 to 0.565 V | fast_hot to slow_cold | met |
+| Settling after the end of a 1 ms supply ramp | at most 2 ms | 0.51 ms | slow_cold, low-power | met |
+| Settling after en rises again | at most 2 ms | 0.88 ms | slow_cold, low-power | met |
+| Range switch on-resistance, share of its segment (1) | at most 1 % | 0.62 % | slow_cold | met |
+| Model against transistors, -40 to 105 C, both ranges | at most 2 mV | 1.62 mV | fast_hot, low-noise | met |
+| Supply rejection at 100 kHz (stretch) | at least 40 dB | 43.8 dB | slow_cold, low-power | met |
+| Box tempco at typical, low-noise range (stretch) | at most 100 ppm/C | 31.8 ppm/C | typical | met |
+| Box tempco at typical, low-power range (stretch) | at most 100 ppm/C | 20.3 ppm/C | typical | met |
+| Least VSD of M1 over the sweep (own) | at least 5 VT | 5.49 VT | fast_hot | met |
+| Least leg diode VGS over the sweep (own) | at least 0.16 V | 0.186 V | fast_hot | met |
+| Largest injector VSG over the sweep (own) | at most 0.1 V | 6.6 mV | fast_hot | met |
+| Injector VSG after settling (own) | at most 0.1 V | 3.9 mV | slow_cold | met |
+| Buffer gain margin with 10 pF (own) (2) | at least 10 dB | 22.0 dB | fast_hot, low-noise | met |
+| Least drain-source voltage of the buffer input pair (own) | at least 0.1 V | 0.253 V | slow_cold | met |
+| Peak of vout during power-up, above its final value (figure of the settle bench, no limit) | | under 1 uV | every corner, both ranges | printed |
 
-The drawn reference has its own sign-off, `signoff run signoff/reference.toml`, which ends in
-SIGNOFF PASS on this revision: DRC and LVS are clean, vraw lies between 0.472 and 0.564 V at the
-three corners in both ranges (limit 0.4 to 0.95 V) with the cell alone loaded by the filter and
-the buffer's bias input, and the cell covers 39,904 um2 (own row, at most 40,000 um2).
+(1) The switches bench, which now also reads the buffer's Rz2 switch, was run after that change at
+each corner on its own (`signoff sim signoff/lento_peak.toml switches --corner C --at low_power=0
+--samples 0`): 0.47 % at typical, 0.62 % at slow_cold and 0.43 % at fast_hot.
+
+(2) The gain margin was measured on the `loop.dat` of each stability run of the same `make
+datasheet` run with `python3 -m lento_peak.measure gain-margin`, the post step that the stability
+bench has since gained.
+
+The drawn reference has its own sign-off, `signoff run signoff/reference.toml`, with DRC, LVS and
+the row `reference_function` (vraw between 0.472 and 0.564 V at the three corners in both ranges,
+limit 0.4 to 0.95 V, with the cell alone loaded by the filter and the buffer's bias input), and its
+cell covers 39,904 um2 (own row, at most 40,000 um2).
 
 What is not built yet, and every row not met, is listed in `signoff/pending`, which CI prints.
 
