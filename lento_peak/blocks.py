@@ -31,6 +31,18 @@ Ven en 0 {vdd}
 """
 
 
+# lento_peak with its pins as the benches drive them
+WHOLE = """.include {include}
+Vsupply supply 0 {{vdd}}{ac}
+Rsupply supply vdd 1
+Vrange range_source 0 {{low_power*vdd}}
+Rrange range_source low_power 10k
+Ren vdd en 10k
+Xdut vdd 0 en low_power vout lento_peak
+Cload vout 0 10p
+"""
+
+
 def _number(value):
     return f"{value:.9e}"
 
@@ -178,15 +190,7 @@ echo "point {t:g} $&offset 0\"""")
 
     def whole_vout(self, temps):
         """vout of lento_peak against temperature, as the tempco bench runs it."""
-        body = f""".include {ROOT / 'cells/lento_peak.spice'}
-Vsupply supply 0 {{vdd}}
-Rsupply supply vdd 1
-Vrange range_source 0 {{low_power*vdd}}
-Rrange range_source low_power 10k
-Ren vdd en 10k
-Xdut vdd 0 en low_power vout lento_peak
-Cload vout 0 10p
-"""
+        body = WHOLE.format(include=ROOT / "cells/lento_peak.spice", ac="")
         control = f"""dc temp {temps[0]:g} {temps[-1]:g} {temps[1] - temps[0]:g}
 set wr_singlescale
 set wr_vecnames
@@ -206,17 +210,7 @@ Xbuf vdd 0 en low_power vin out out ibias buffer
 Vin vin 0 {_number(vin)}
 Cload out 0 10p
 """
-        control = f"""op
-let core = v(xref.pmirror)-v(xref.xcore_rbottom_0)
-echo "point 0 $&core 0"
-noise v(vraw) vsupply dec {NOISE_POINTS} {NOISE_LOW:g} {NOISE_HIGH:g}
-setplot noise1
-set wr_singlescale
-set wr_vecnames
-wrdata reference_noise.dat onoise_spectrum"""
-        output = self.run("reference_noise", "reference, noise at vraw", body, control)
-        self._check_core(output)
-        return self._spectrum("reference_noise.dat", "onoise_spectrum")
+        return self._supply_noise("reference_noise", "reference, noise at vraw", body, "xref.", "vraw")
 
     def filter_response(self, vin, bias):
         """Transfer of the filter from vraw to vfilt, and its own noise at vfilt."""
@@ -228,17 +222,8 @@ Ibias vdd ibias dc {_number(bias)}
 Xbuf vdd 0 en low_power vfilt out out ibias buffer
 Cload out 0 10p
 """
-        control = f"""ac dec {NOISE_POINTS} {NOISE_LOW:g} {NOISE_HIGH:g}
-let transfer = mag(v(vfilt))
-set wr_singlescale
-set wr_vecnames
-wrdata filter_transfer.dat transfer
-noise v(vfilt) vraw dec {NOISE_POINTS} {NOISE_LOW:g} {NOISE_HIGH:g}
-setplot noise1
-wrdata filter_noise.dat onoise_spectrum"""
-        self.run("filter", "noise filter, transfer and own noise", body, control)
-        return (self._spectrum("filter_transfer.dat", "transfer"),
-                self._spectrum("filter_noise.dat", "onoise_spectrum"))
+        return self._response("filter", "noise filter, transfer and own noise", body,
+                              "vfilt", "vraw", "onoise_spectrum")
 
     def buffer_response(self, vin, bias):
         """Closed-loop gain of the buffer and its input-referred noise."""
@@ -247,45 +232,44 @@ Ibias vdd ibias dc {_number(bias)}
 Xbuf vdd 0 en low_power vin out out ibias buffer
 Cload out 0 10p
 """
+        return self._response("buffer", "buffer, gain and input-referred noise", body,
+                              "out", "vin", "inoise_spectrum")
+
+    def _response(self, name, title, body, node, source, density):
+        """Gain from a source of ac 1 to a node, and a noise density of that node."""
         control = f"""ac dec {NOISE_POINTS} {NOISE_LOW:g} {NOISE_HIGH:g}
-let gain = mag(v(out))
+let gain = mag(v({node}))
 set wr_singlescale
 set wr_vecnames
-wrdata buffer_gain.dat gain
-noise v(out) vin dec {NOISE_POINTS} {NOISE_LOW:g} {NOISE_HIGH:g}
+wrdata {name}_gain.dat gain
+noise v({node}) {source} dec {NOISE_POINTS} {NOISE_LOW:g} {NOISE_HIGH:g}
 setplot noise1
-wrdata buffer_noise.dat inoise_spectrum"""
-        self.run("buffer", "buffer, gain and input-referred noise", body, control)
-        return (self._spectrum("buffer_gain.dat", "gain"),
-                self._spectrum("buffer_noise.dat", "inoise_spectrum"))
+wrdata {name}_noise.dat {density}"""
+        self.run(name, title, body, control)
+        return self._spectrum(f"{name}_gain.dat", "gain"), self._spectrum(f"{name}_noise.dat", density)
 
     def whole_noise(self):
         """Output noise density of lento_peak, as the noise bench runs it."""
-        body = f""".include {ROOT / 'cells/lento_peak.spice'}
-Vsupply supply 0 {{vdd}} ac 1
-Rsupply supply vdd 1
-Vrange range_source 0 {{low_power*vdd}}
-Rrange range_source low_power 10k
-Ren vdd en 10k
-Xdut vdd 0 en low_power vout lento_peak
-Cload vout 0 10p
-"""
+        body = WHOLE.format(include=ROOT / "cells/lento_peak.spice", ac=" ac 1")
+        return self._supply_noise("whole_noise", "lento_peak, output noise", body, "xdut.xref.", "vout")
+
+    def _supply_noise(self, name, title, body, reference, node):
+        """Noise density of a node, once the reference's core is seen to conduct."""
         control = f"""op
-let core = v(xdut.xref.pmirror)-v(xdut.xref.xcore_rbottom_0)
+let core = v({reference}pmirror)-v({reference}xcore_rbottom_0)
 echo "point 0 $&core 0"
-noise v(vout) vsupply dec {NOISE_POINTS} {NOISE_LOW:g} {NOISE_HIGH:g}
+noise v({node}) vsupply dec {NOISE_POINTS} {NOISE_LOW:g} {NOISE_HIGH:g}
 setplot noise1
 set wr_singlescale
 set wr_vecnames
-wrdata whole_noise.dat onoise_spectrum"""
-        output = self.run("whole_noise", "lento_peak, output noise", body, control)
-        self._check_core(output)
-        return self._spectrum("whole_noise.dat", "onoise_spectrum")
+wrdata {name}.dat onoise_spectrum"""
+        output = self.run(name, title, body, control)
 
-    def _check_core(self, output):
+        # An operating point of a self-biased core can land at zero current
         drop = self.points(output, 1)[0, 1]
         if drop < 0.01:
             raise MeasureError(f"core does not conduct: drop across R is {drop:g} V")
+        return self._spectrum(f"{name}.dat", "onoise_spectrum")
 
     def _spectrum(self, name, column):
         table = self.table(name)

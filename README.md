@@ -83,7 +83,8 @@ each corner on its own (`signoff sim signoff/lento_peak.toml switches --corner C
 datasheet` run with `python3 -m lento_peak.measure gain-margin`, the post step that the stability
 bench has since gained.
 
-The drawn reference has its own sign-off, `signoff run signoff/reference.toml`, with DRC, LVS and
+The drawn reference, unchanged by this revision, has its own sign-off, `signoff run
+signoff/reference.toml`, with DRC, LVS and
 the row `reference_function` (vraw between 0.472 and 0.564 V at the three corners in both ranges,
 limit 0.4 to 0.95 V, with the cell alone loaded by the filter and the buffer's bias input), and its
 cell covers 39,904 um2 (own row, at most 40,000 um2).
