@@ -151,9 +151,9 @@ lvs check of signoff does not compare.
 Results on the extracted reference
 ----------------------------------
 
-With the reference extracted from its layout, ``signoff run signoff/lento_peak.toml`` meets every
-binding row but the model's at the three corners in both ranges, and the figures moved little from
-the schematic (the README's results table). The mismatch run of the same sign-off gave a sigma
+When the reference was first extracted from its layout, ``signoff run signoff/lento_peak.toml``
+met every binding row at the three corners in both ranges but the model's, which had no bench yet,
+and the figures moved little from the schematic. The mismatch run of the same sign-off gave a sigma
 over mean of 0.29 % in the low-noise range and 0.95 % in the low-power range, against 0.34 % and
 0.73 % on the schematic and the limit of 1.5 %. The extracted netlist holds each finger as its own
 instance, so the 50 fixed seeds draw another set of device offsets, and 50 samples pin a sigma
