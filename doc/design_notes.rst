@@ -321,9 +321,13 @@ reference. The two runs agree within 1 mV on vout. The largest change is the low
 with wcs passives, 15.7 ppm/C on the schematic and 20.0 ppm/C extracted. It was run a third time on
 the extracted reference after the buffer gained its power-up hold (below, "Output overshoot at
 power-up"), which moved that tempco to 20.7 ppm/C and no other figure by more than 0.3 ppm/C,
-0.1 uVrms or 0.1 degree. The table below is that third run (``make crossings``, filter and buffer
-on their schematics). The tempco sweep
-sets its own temperature, so crossings that differ only in temperature give the same tempco row.
+0.1 uVrms or 0.1 degree. The table below is a fourth run, made after the buffer's supply-rejection
+change (below, "Supply rejection at 100 kHz"), once the stability bench printed the gain margin
+and the switches bench read the buffer's Rz2 switch (``make crossings``, filter and buffer on their
+schematics). Against the third run, the least phase margin moved from 68.9 to 74.4 degrees, the
+low-power noise by up to 1.3 uVrms, and the switch share at ss, 1.08 V and 105 C from 0.75 to
+0.98 %, which is now the Rz2 switch. The tempco sweep sets its own temperature, so crossings that
+differ only in temperature give the same tempco row.
 
 .. list-table:: Crossings on the extracted reference (``make crossings``), low-noise / low-power range
    :header-rows: 1
@@ -347,17 +351,17 @@ sets its own temperature, so crossings that differ only in temperature give the 
    * - 
      - noise
      - LN
-     - 21.6 uVrms (low-power range 54.8, judged by no row)
+     - 21.5 uVrms (low-power range 53.5, judged by no row)
      - 50 uVrms
    * - 
      - stability
      - LN / LP
-     - phase margin 96.7 / 74.2 deg, input pair VDS 0.487 / 0.534 V
-     - 55 deg, 0.1 V
+     - phase margin 79.5 / 101.3 deg, gain margin 25.2 / 31.1 dB, input pair VDS 0.487 / 0.534 V
+     - 55 deg, 10 dB, 0.1 V
    * - 
      - switches
      - LN
-     - 0.40 %
+     - 0.40 % (Rz2 switch 29 Ohm)
      - 1 %
    * - ff, 1.08 V, 105 C, passives bcs
      - settle
@@ -372,17 +376,17 @@ sets its own temperature, so crossings that differ only in temperature give the 
    * - 
      - noise
      - LN
-     - 30.2 uVrms (low-power range 75.1, judged by no row)
+     - 30.2 uVrms (low-power range 74.5, judged by no row)
      - 50 uVrms
    * - 
      - stability
      - LN / LP
-     - phase margin 87.8 / 68.9 deg, input pair VDS 0.285 / 0.372 V
-     - 55 deg, 0.1 V
+     - phase margin 74.4 / 98.6 deg, gain margin 21.4 / 26.9 dB, input pair VDS 0.285 / 0.372 V
+     - 55 deg, 10 dB, 0.1 V
    * - 
      - switches
      - LN
-     - 0.53 %
+     - 0.53 % (Rz2 switch 60 Ohm)
      - 1 %
    * - ss, 1.08 V, 105 C, passives bcs
      - settle
@@ -397,17 +401,17 @@ sets its own temperature, so crossings that differ only in temperature give the 
    * - 
      - noise
      - LN
-     - 32.0 uVrms (low-power range 78.6, judged by no row)
+     - 32.0 uVrms (low-power range 78.1, judged by no row)
      - 50 uVrms
    * - 
      - stability
      - LN / LP
-     - phase margin 87.1 / 69.2 deg, input pair VDS 0.150 / 0.238 V
-     - 55 deg, 0.1 V
+     - phase margin 75.7 / 98.2 deg, gain margin 21.1 / 26.5 dB, input pair VDS 0.150 / 0.238 V
+     - 55 deg, 10 dB, 0.1 V
    * - 
      - switches
      - LN
-     - 0.75 %
+     - 0.98 % (Rz2 switch 130 Ohm)
      - 1 %
    * - ff, 1.32 V, -40 C, passives wcs
      - settle
@@ -422,17 +426,17 @@ sets its own temperature, so crossings that differ only in temperature give the 
    * - 
      - noise
      - LN
-     - 20.6 uVrms (low-power range 52.3, judged by no row)
+     - 20.6 uVrms (low-power range 51.0, judged by no row)
      - 50 uVrms
    * - 
      - stability
      - LN / LP
-     - phase margin 97.0 / 73.7 deg, input pair VDS 0.618 / 0.665 V
-     - 55 deg, 0.1 V
+     - phase margin 79.6 / 101.5 deg, gain margin 25.5 / 31.5 dB, input pair VDS 0.618 / 0.665 V
+     - 55 deg, 10 dB, 0.1 V
    * - 
      - switches
      - LN
-     - 0.31 %
+     - 0.31 % (Rz2 switch 19 Ohm)
      - 1 %
    * - ff, 1.32 V, 105 C, passives wcs
      - settle
@@ -447,17 +451,17 @@ sets its own temperature, so crossings that differ only in temperature give the 
    * - 
      - noise
      - LN
-     - 28.2 uVrms (low-power range 69.7, judged by no row)
+     - 28.2 uVrms (low-power range 68.5, judged by no row)
      - 50 uVrms
    * - 
      - stability
      - LN / LP
-     - phase margin 96.8 / 72.9 deg, input pair VDS 0.547 / 0.624 V
-     - 55 deg, 0.1 V
+     - phase margin 79.5 / 103.1 deg, gain margin 22.7 / 28.9 dB, input pair VDS 0.547 / 0.624 V
+     - 55 deg, 10 dB, 0.1 V
    * - 
      - switches
      - LN
-     - 0.36 %
+     - 0.36 % (Rz2 switch 39 Ohm)
      - 1 %
    * - ss, 1.08 V, -40 C, passives bcs
      - settle
@@ -472,25 +476,26 @@ sets its own temperature, so crossings that differ only in temperature give the 
    * - 
      - noise
      - LN
-     - 23.0 uVrms (low-power range 58.2, judged by no row)
+     - 23.0 uVrms (low-power range 57.7, judged by no row)
      - 50 uVrms
    * - 
      - stability
      - LN / LP
-     - phase margin 87.3 / 70.2 deg, input pair VDS 0.234 / 0.287 V
-     - 55 deg, 0.1 V
+     - phase margin 75.3 / 97.4 deg, gain margin 23.3 / 29.0 dB, input pair VDS 0.234 / 0.287 V
+     - 55 deg, 10 dB, 0.1 V
    * - 
      - switches
      - LN
-     - 0.71 %
+     - 0.76 % (Rz2 switch 98 Ohm)
      - 1 %
 
 Every row is met at every crossing, and no operating point fell back to a transient one. The
 supply current is judged at typical only, and at 1.08 V and 105 C with bcs resistors it reaches
 253.6 uA in the low-noise range and 34.8 uA in the low-power range, above the typical limits of 240
-and 30 uA. The tightest margins are the headroom of M1 at ff with wcs passives (5.26 VT against 5),
-the input pair's VDS at ss, 1.08 V and 105 C (0.150 V against 0.1 V) and vout at ff with wcs
-passives (0.456 V, inside the 0.4 V limit of every corner and just over the 0.45 V of typical).
+and 30 uA. The tightest margins are the Rz2 switch at ss, 1.08 V and 105 C with bcs passives (0.98 % of
+Rz2 against 1 %), the headroom of M1 at ff with wcs passives (5.26 VT against 5), the input pair's
+VDS at ss, 1.08 V and 105 C (0.150 V against 0.1 V) and vout at ff with wcs passives (0.456 V,
+inside the 0.4 V limit of every corner and just over the 0.45 V of typical).
 No block stopped working, so no row was added.
 
 Design failures
