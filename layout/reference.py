@@ -1,13 +1,22 @@
 #!/usr/bin/env python3
 """Layout of the reference cell"""
 
+import atexit
 import os
+import shutil
 import sys
+import tempfile
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "cells"))
 import slices  # noqa: E402
+
+# give the kit's PCell library a temporary folder of its own
+# On import it writes and then deletes a file of fixed name in the temporary folder, so two
+# builds at once (the sign-off builds its planted faults in parallel) delete each other's file.
+tempfile.tempdir = tempfile.mkdtemp(prefix="reference-layout-")
+atexit.register(shutil.rmtree, tempfile.tempdir, True)
 
 KIT = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout/python"
 sys.path += [str(KIT), str(KIT / "pycell4klayout-api/source/python")]
