@@ -39,8 +39,10 @@ end
 let parallel = (v(xdut.xbuf.lower)-v(vout))/1u
 let segment = (v(xalone.xbuf.lower)-v(vout_alone))/1u
 let rz2_switch = 1/(1/parallel-1/segment)
+let rz2_share = 100*rz2_switch/segment
 echo "rz2_switch_ohm = $&rz2_switch"
-let worst = max(worst, 100*rz2_switch/segment)
+echo "rz2_switch_pct = $&rz2_share"
+let worst = max(worst, rz2_share)
 
 * A string under 1 mV carries no current worth judging, so print no figure.
 if weakest > 1m

@@ -93,7 +93,7 @@ XRZ2 lower out vss rppd w=1e-6 l=56e-6 b=0 m=1
 
 * short Rz2 in the low-noise range
 * The switch sits on the output side, where VGS is at least 0.48 V at slow_cold, and stays under
-* 1 % of Rz2 there for vout up to 0.6 V (buffer_switch bench). Its capacitance loads only the output.
+* 1 % of Rz2 there (switches bench). Its capacitance loads only the output.
 XMRZ lower low_power_b out vss sg13_lv_nmos w=160e-6 l=1e-6 ng=16 m=1
 
 * supply current of Cc: the same plate from the mirror node to vss

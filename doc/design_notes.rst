@@ -230,8 +230,9 @@ bench of its own at the corner that signoff sets (``lento_peak/blocks.py``):
    * - Vos(T)
      - the buffer as a follower into 10 pF, at the predicted vraw and the core's bias current
 
-No voltage or current of the whole circuit enters the prediction. The whole circuit's vout is run
-on the extracted reference only to be compared. The fit of A + B T + C T ln(T) to the prediction
+No voltage or current of the whole circuit enters the prediction. The bench runs the tempco and
+noise decks of ``benches/`` on the extracted reference only to compare their vout and noise with
+the model's. The fit of A + B T + C T ln(T) to the prediction
 leaves at most 0.33 mV. The noise is built at the corner's temperature from the reference's density
 at vraw, the filter's transfer and own density at vfilt, and the buffer's gain and input-referred
 density. The runs below are ``signoff sim signoff/lento_peak.toml model --corner
@@ -293,7 +294,7 @@ typical,slow_cold,fast_hot --at low_power=0,1 --samples 0`` (reference extracted
 The largest difference, 1.62 mV at 105 C at fast_hot in the low-noise range, grows with
 temperature, and the model lies below the circuit. The same run with the schematic reference
 differs from the extracted one by under 0.04 mV, so extraction is not the cause. An operating
-point of the schematic circuit at 105 C (scratch, the model's whole-circuit deck with the devices'
+point of the schematic circuit at 105 C (scratch, the tempco deck with the devices'
 ``ids`` printed) gives 1.590 uA in the copy's channels against 1.588 uA in M2's, so the copy's
 drain voltage costs only 0.12 %, but 1.626 uA in the leg diode. The extra 2.4 % reaches the leg's
 nodes outside the copy's channel, most likely as junction and gate-induced leakage at 105 C, which
@@ -804,30 +805,29 @@ range, and neither draws current.
 
 The design review chose one fixed Rz, because a switch at mid-rail has no overdrive and carries no
 DC current for the switches bench to read ("Design review", case 5). This switch sits on the output
-side of Cc, where VGS is at least 0.48 V at slow_cold for vout up to 0.6 V. The switches bench does
-not read it, so the block deck ``benches/buffer_switch.sp`` pushes 1 uA through Rz2 and the switch,
-reads the switch in parallel with Rz2 in the low-noise range and Rz2 alone in the low-power range,
-and prints the worst share over vout from 0.4 to 0.6 V. It was run by hand as buffer_loop was.
+side of Cc, where VGS is at least 0.48 V at slow_cold for vout up to 0.6 V. During the attempt it
+was read by a block deck of the buffer alone, which pushed 1 uA through Rz2 and the switch and gave
+at most 0.80 % of Rz2 at slow_cold over vout from 0.4 to 0.6 V. That deck was then folded into the
+switches bench, so that the row ``switch_resistance`` judges this switch with the strings. The
+bench pushes 1 uA from the output into the node between Cc and Rz2, which returns to the output
+through the switch and Rz2, and reads Rz2 alone in a second copy of the circuit held in the
+low-power range, where the switch is off.
 
-.. list-table:: Rz2 switch, worst over vout from 0.4 to 0.6 V (buffer_switch bench)
+.. list-table:: Rz2 switch in the low-noise range (``signoff sim signoff/lento_peak.toml switches --corner typical,slow_cold,fast_hot --at low_power=0 --samples 0``)
    :header-rows: 1
 
    * - Corner
      - Switch
-     - Rz2
-     - Share
+     - Share of Rz2
    * - typical
-     - 55 Ohm
-     - 14.5 kOhm
-     - 0.38 %
+     - 41 Ohm
+     - 0.29 %
    * - slow_cold
-     - 126 Ohm
-     - 15.7 kOhm
-     - 0.80 %
+     - 89 Ohm
+     - 0.56 %
    * - fast_hot
-     - 49 Ohm
-     - 13.2 kOhm
-     - 0.37 %
+     - 40 Ohm
+     - 0.30 %
 
 Rows of the kept design
 ~~~~~~~~~~~~~~~~~~~~~~~

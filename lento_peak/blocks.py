@@ -13,12 +13,12 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "cells"))
 import slices  # noqa: E402
 
-# ngspice lines that void a run
-FAILURES = re.compile(r"\berror\b|singular|timestep too small|transient op|"
-                      r"no convergence|simulation interrupted", re.IGNORECASE)
-
-# a run of ngspice is bounded by the size of its sweep; this only catches a hung process
-RUN_LIMIT_S = 3600
+# ngspice lines that void a run, and the benches' own words for a core that stays off
+FAILURES = re.compile(
+    r"^\s*error\b|\berror:|singular|timestep too small|transient op|no convergence|"
+    r"iterations without convergence|simulation interrupted|does not conduct|carries only",
+    re.IGNORECASE,
+)
 
 NOISE_POINTS = 20
 NOISE_LOW, NOISE_HIGH = 10.0, 1e6
@@ -28,18 +28,6 @@ POINT = re.compile(r"^point (\S+) (\S+) (\S+)$")
 SUPPLIES = """Vsupply vdd 0 {vdd}
 Vrange low_power 0 {low_power*vdd}
 Ven en 0 {vdd}
-"""
-
-
-# lento_peak with its pins as the benches drive them
-WHOLE = """.include {include}
-Vsupply supply 0 {{vdd}}{ac}
-Rsupply supply vdd 1
-Vrange range_source 0 {{low_power*vdd}}
-Rrange range_source low_power 10k
-Ren vdd en 10k
-Xdut vdd 0 en low_power vout lento_peak
-Cload vout 0 10p
 """
 
 
@@ -70,15 +58,21 @@ class Blocks:
         self.log = log
 
     def run(self, name, title, body, control):
+        return self._execute(name, f"* {title}\n.include {self.header}\n.include {self.netlist}\n\n"
+                                   f"{body}\n.control\nset num_threads=1\n{control}\n.endc\n.end\n")
+
+    def bench(self, name):
+        """A deck of benches/ on this run's models and cells, as signoff runs it."""
+        title, rest = (ROOT / "benches" / f"{name}.sp").read_text().split("\n", 1)
+        rest = rest.replace(".include ../cells/", f".include {ROOT / 'cells'}/")
+        return self._execute(name, f"{title}\n.include {self.header}\n.include {self.netlist}\n{rest}")
+
+    def _execute(self, name, text):
         deck = self.folder / f"{name}.sp"
-        deck.write_text(f"* {title}\n.include {self.header}\n.include {self.netlist}\n\n"
-                        f"{body}\n.control\nset num_threads=1\n{control}\n.endc\n.end\n")
+        deck.write_text(text)
         self.log(f"model: running {deck.name}")
-        try:
-            result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder,
-                                    capture_output=True, text=True, timeout=RUN_LIMIT_S)
-        except subprocess.TimeoutExpired:
-            raise MeasureError(f"{deck.name}: ngspice did not finish") from None
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder,
+                                capture_output=True, text=True)
         output = result.stdout + result.stderr
         (self.folder / f"{name}.log").write_text(output)
         if result.returncode != 0:
@@ -189,15 +183,10 @@ echo "point {t:g} $&offset 0\"""")
         return rows[:, 1]
 
     def whole_vout(self, temps):
-        """vout of lento_peak against temperature, as the tempco bench runs it."""
-        body = WHOLE.format(include=ROOT / "cells/lento_peak.spice", ac="")
-        control = f"""dc temp {temps[0]:g} {temps[-1]:g} {temps[1] - temps[0]:g}
-set wr_singlescale
-set wr_vecnames
-wrdata whole.dat v(vout)"""
-        self.run("whole", "lento_peak, vout against temperature", body, control)
-        table = self.table("whole.dat")
-        self._check_scale(table.scale, temps, "whole.dat")
+        """vout of lento_peak against temperature, from the tempco bench."""
+        self.bench("tempco")
+        table = self.table("tempco.dat")
+        self._check_scale(table.scale, temps, "tempco.dat")
         return table.column("v(vout)")
 
     def reference_noise(self, vin):
@@ -210,7 +199,21 @@ Xbuf vdd 0 en low_power vin out out ibias buffer
 Vin vin 0 {_number(vin)}
 Cload out 0 10p
 """
-        return self._supply_noise("reference_noise", "reference, noise at vraw", body, "xref.", "vraw")
+        control = f"""op
+let core = v(xref.pmirror)-v(xref.xcore_rbottom_0)
+echo "point 0 $&core 0"
+noise v(vraw) vsupply dec {NOISE_POINTS} {NOISE_LOW:g} {NOISE_HIGH:g}
+setplot noise1
+set wr_singlescale
+set wr_vecnames
+wrdata reference_noise.dat onoise_spectrum"""
+        output = self.run("reference_noise", "reference, noise at vraw", body, control)
+
+        # An operating point of a self-biased core can land at zero current
+        drop = self.points(output, 1)[0, 1]
+        if drop < 0.01:
+            raise MeasureError(f"core does not conduct: drop across R is {drop:g} V")
+        return self._spectrum("reference_noise.dat", "onoise_spectrum")
 
     def filter_response(self, vin, bias):
         """Transfer of the filter from vraw to vfilt, and its own noise at vfilt."""
@@ -249,27 +252,9 @@ wrdata {name}_noise.dat {density}"""
         return self._spectrum(f"{name}_gain.dat", "gain"), self._spectrum(f"{name}_noise.dat", density)
 
     def whole_noise(self):
-        """Output noise density of lento_peak, as the noise bench runs it."""
-        body = WHOLE.format(include=ROOT / "cells/lento_peak.spice", ac=" ac 1")
-        return self._supply_noise("whole_noise", "lento_peak, output noise", body, "xdut.xref.", "vout")
-
-    def _supply_noise(self, name, title, body, reference, node):
-        """Noise density of a node, once the reference's core is seen to conduct."""
-        control = f"""op
-let core = v({reference}pmirror)-v({reference}xcore_rbottom_0)
-echo "point 0 $&core 0"
-noise v({node}) vsupply dec {NOISE_POINTS} {NOISE_LOW:g} {NOISE_HIGH:g}
-setplot noise1
-set wr_singlescale
-set wr_vecnames
-wrdata {name}.dat onoise_spectrum"""
-        output = self.run(name, title, body, control)
-
-        # An operating point of a self-biased core can land at zero current
-        drop = self.points(output, 1)[0, 1]
-        if drop < 0.01:
-            raise MeasureError(f"core does not conduct: drop across R is {drop:g} V")
-        return self._spectrum(f"{name}.dat", "onoise_spectrum")
+        """Output noise density of lento_peak, from the noise bench."""
+        self.bench("noise")
+        return self._spectrum("noise.dat", "onoise_spectrum")
 
     def _spectrum(self, name, column):
         table = self.table(name)

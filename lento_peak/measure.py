@@ -6,6 +6,7 @@ import os
 import sys
 
 import numpy as np
+from scipy.interpolate import CubicSpline
 
 
 class MeasureError(Exception):
@@ -249,17 +250,27 @@ def gain_margin(frequency, loop):
             "lies above the sweep"
         )
 
-    # Interpolate the gain at each crossing, in log frequency
+    # Interpolate the gain at each crossing with local cubics in log frequency
+    # A straight line between two points cuts the top off a sharp resonance, which is where a
+    # loop that rings passes -180 degrees.
     log_frequency = np.log(frequency)
     log_magnitude = np.log(magnitude)
     results = []
     for index in crossings:
-        fraction = (-180.0 - phase[index]) / (phase[index + 1] - phase[index])
-        gain = log_magnitude[index] + fraction * (log_magnitude[index + 1] - log_magnitude[index])
-        crossing = math.exp(
-            log_frequency[index] + fraction * (log_frequency[index + 1] - log_frequency[index])
-        )
-        results.append((-20.0 * gain / math.log(10), crossing))
+        window = slice(max(index - 2, 0), min(index + 4, len(frequency)))
+        phase_curve = CubicSpline(log_frequency[window], phase[window])
+        gain_curve = CubicSpline(log_frequency[window], log_magnitude[window])
+
+        # bisect the phase curve inside the segment
+        low, high = log_frequency[index], log_frequency[index + 1]
+        for _ in range(60):
+            middle = 0.5 * (low + high)
+            if phase_curve(middle) > -180.0:
+                low = middle
+            else:
+                high = middle
+        point = 0.5 * (low + high)
+        results.append((-20.0 * float(gain_curve(point)) / math.log(10), math.exp(point)))
     return min(results)
 
 
@@ -349,11 +360,13 @@ def _tempco(arguments):
     return [(arguments.name, ppm)]
 
 
-def _phase_margin(arguments):
+def _read_loop(arguments):
     table = read_table(resolve_path(arguments.file), minimum_rows=3)
-    frequency = table.column("frequency")
-    loop = table.column("loop_re") + 1j * table.column("loop_im")
-    margin, crossing = phase_margin(frequency, loop)
+    return table.column("frequency"), table.column("loop_re") + 1j * table.column("loop_im")
+
+
+def _phase_margin(arguments):
+    margin, crossing = phase_margin(*_read_loop(arguments))
     figures = [(arguments.name, margin)]
     if arguments.ugf_name:
         figures.append((arguments.ugf_name, crossing / 1e6))
@@ -361,10 +374,7 @@ def _phase_margin(arguments):
 
 
 def _gain_margin(arguments):
-    table = read_table(resolve_path(arguments.file), minimum_rows=3)
-    frequency = table.column("frequency")
-    loop = table.column("loop_re") + 1j * table.column("loop_im")
-    margin, _ = gain_margin(frequency, loop)
+    margin, _ = gain_margin(*_read_loop(arguments))
     return [(arguments.name, margin)]
 
 

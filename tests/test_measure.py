@@ -310,10 +310,16 @@ def test_gain_margin_three_equal_poles():
     assert crossing == pytest.approx(math.sqrt(3) * pole, rel=2e-3)
 
 
-def test_gain_margin_at_a_resonance():
+# quality of the resonance, points a decade (the stability bench sweeps 50), tolerance in dB
+RESONANCE_CASES = {"q5": (5.0, 200, 0.05), "q20": (20.0, 200, 0.05), "q20_bench_grid": (20.0, 50, 0.1)}
+
+
+@pytest.mark.parametrize("case", sorted(RESONANCE_CASES))
+def test_gain_margin_at_a_resonance(case):
     # A resonance far above the unity crossing turns the phase through -180 degrees at its centre
-    parameters = dict(gain=1000.0, poles=(1e3,), resonances=((5e7, 5.0),))
-    frequency = np.logspace(1, 9, 1601)
+    quality, per_decade, tolerance = RESONANCE_CASES[case]
+    parameters = dict(gain=1000.0, poles=(1e3,), resonances=((5e7, quality),))
+    frequency = np.logspace(1, 9, 8 * per_decade + 1)
     loop, _ = loop_response(frequency, **parameters)
     margin, crossing = gain_margin(frequency, loop)
 
@@ -328,10 +334,10 @@ def test_gain_margin_at_a_resonance():
     exact = math.exp(0.5 * (left + right))
     magnitude = abs(loop_response([exact], **parameters)[0][0])
     expected = -20 * math.log10(magnitude)
-    print(f"resonance: {margin:.3f} dB at {crossing / 1e6:.3f} MHz, "
+    print(f"resonance {case}: {margin:.3f} dB at {crossing / 1e6:.3f} MHz, "
           f"expected {expected:.3f} dB at {exact / 1e6:.3f} MHz")
     assert crossing == pytest.approx(exact, rel=2e-3)
-    assert margin == pytest.approx(expected, abs=0.05)
+    assert margin == pytest.approx(expected, abs=tolerance)
 
 
 def test_gain_margin_needs_a_phase_crossing():
