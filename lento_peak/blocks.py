@@ -23,8 +23,6 @@ FAILURES = re.compile(
 NOISE_POINTS = 20
 NOISE_LOW, NOISE_HIGH = 10.0, 1e6
 
-POINT = re.compile(r"^point (\S+) (\S+) (\S+)$")
-
 SUPPLIES = """Vsupply vdd 0 {vdd}
 Vrange low_power 0 {low_power*vdd}
 Ven en 0 {vdd}
@@ -46,6 +44,27 @@ def read_diode_tables(folder, temps):
         currents = table.scale
         rows.append(table.column("v(diode)"))
     return currents, np.array(rows)
+
+
+def read_points(output, count, width=3):
+    """Rows of the lines 'point KEY A B ...' in a log, each of width numbers."""
+    rows = []
+    for line in output.splitlines():
+        fields = line.split()
+        if not fields or fields[0] != "point":
+            continue
+        if len(fields) != width + 1:
+            raise MeasureError(f"point line has {len(fields) - 1} values, {width} expected: {line.strip()}")
+        try:
+            row = [float(field) for field in fields[1:]]
+        except ValueError:
+            raise MeasureError(f"point line is not numeric: {line.strip()}") from None
+        if not np.all(np.isfinite(row)):
+            raise MeasureError(f"point line has NaN or infinite values: {line.strip()}")
+        rows.append(row)
+    if len(rows) != count:
+        raise MeasureError(f"{count} points expected, {len(rows)} printed")
+    return np.array(rows)
 
 
 class Blocks:
@@ -85,16 +104,12 @@ class Blocks:
     def table(self, name):
         return read_table(self.folder / name)
 
-    def points(self, output, count):
-        """Lines 'point KEY A B' that a loop echoes, in order."""
-        rows = [POINT.match(line.strip()) for line in output.splitlines()]
-        rows = [(float(m.group(1)), float(m.group(2)), float(m.group(3))) for m in rows if m]
-        if len(rows) != count:
-            raise MeasureError(f"{count} points expected, {len(rows)} printed")
-        return np.array(rows)
+    def points(self, output, count, width=3):
+        """Lines 'point KEY A B ...' that a loop echoes, in order."""
+        return read_points(output, count, width)
 
     def core_current(self, temps):
-        """M2 current of slice 0 and the current into ibias, against temperature."""
+        """M2 current of slice 0, the current into ibias and the M2 gate, against temperature."""
         body = SUPPLIES + """
 * core with its start-up
 Xstart vdd 0 en pgate ngate startup
@@ -107,20 +122,50 @@ Vin vin 0 0.5
 Cload out 0 10p
 """
         units = [f"@n.xcore.xm2_0_{unit}.nsg13_lv_pmos[ids]" for unit in range(slices.PAIR_RATIO)]
-        control = f"""save {' '.join(units)} i(vbias)
+        control = f"""save {' '.join(units)} i(vbias) v(pmirror)
 dc temp {temps[0]:g} {temps[-1]:g} {temps[1] - temps[0]:g}
 let core = {' + '.join(units)}
 let bias = i(vbias)
 set wr_singlescale
 set wr_vecnames
-wrdata core.dat core bias"""
+wrdata core.dat core bias v(pmirror)"""
         self.run("core", "ptat_core block, current against temperature", body, control)
         table = self.table("core.dat")
         self._check_scale(table.scale, temps, "core.dat")
         core = table.column("core")
         if np.any(core < 1e-9):
             raise MeasureError(f"core does not conduct: least M2 current {core.min():g} A")
-        return core, table.column("bias")
+        return core, table.column("bias"), table.column("v(pmirror)")
+
+    def leg_currents(self, temps, gates):
+        """Copy channel, R1 and diode currents of slice 0 of the output leg, against temperature.
+
+        R1's current is the drain terminal current of its switch SF, and the diode's current is the
+        source terminal current of SF, which also carries SF's gate current into the diode node.
+        """
+        body = SUPPLIES + """
+* leg alone, its copy at the core's M2 gate voltage and vraw unloaded
+Vgate pmirror 0 dc 1
+Xleg vdd 0 en low_power pmirror vraw output_leg
+"""
+        copy = " + ".join(f"@n.xleg.xmc_0_{unit}.nsg13_lv_pmos[ids]" for unit in range(slices.PAIR_RATIO))
+        switch = "@n.xleg.xsf_0.nsg13_lv_nmos"
+        steps = []
+        for t, v in zip(temps, gates):
+            steps.append(f"""option temp={t:g}
+alter vgate dc = {_number(v)}
+op
+let copy = {copy}
+let string = {switch}[ide]
+let diode = -1*{switch}[ise]
+echo "point {t:g} $&copy $&string $&diode\"""")
+        output = self.run("leg", "output leg, copy driven at the core's gate voltage", body, "\n".join(steps))
+        rows = self.points(output, len(temps), width=4)
+        self._check_scale(rows[:, 0], temps, "leg points")
+        copy, string, diode = rows[:, 1], rows[:, 2], rows[:, 3]
+        if np.any(copy < 1e-9):
+            raise MeasureError(f"leg copy does not conduct: least channel current {copy.min():g} A")
+        return copy, string, diode
 
     def diode_curves(self, temps, low, high, points):
         """VGS of one leg diode against current, at each temperature."""

@@ -41,15 +41,46 @@ class DiodeCurves:
         return float(self.splines[key](math.log(current)))
 
 
+class Leakage:
+    """Currents that reach R1 and the leg diode besides the copy's channel current."""
+
+    # a leakage this large means the leg bench lost its operating point
+    LARGEST_SHARE = 0.2
+
+    def __init__(self, copy, string, diode):
+        copy, string, diode = (np.asarray(x, dtype=float) for x in (copy, string, diode))
+        if not copy.shape == string.shape == diode.shape:
+            raise MeasureError(f"leg currents have shapes {copy.shape}, {string.shape} and {diode.shape}")
+        if not np.all(np.isfinite([copy, string, diode])):
+            raise MeasureError("leg currents hold NaN or infinite values")
+        if np.any(copy <= 0):
+            raise MeasureError(f"leg copy does not conduct: least channel current {copy.min():g} A")
+        self.string = string - copy
+        self.diode = diode - copy
+        share = max(np.max(np.abs(self.string) / copy), np.max(np.abs(self.diode) / copy))
+        if share > self.LARGEST_SHARE:
+            raise MeasureError(f"leakage in the leg is {share:.1%} of the copy current")
+
+
 def leg_current(core_current, ratio=COPY_RATIO):
     return ratio * np.asarray(core_current, dtype=float)
 
 
-def predict(temps_c, core_current, r1, diode, offset, ratio=COPY_RATIO):
-    """vout(T) = VGS_leg(I_leg, T) + I_leg R1(T) + Vos(T), with I_leg = ratio I_core."""
-    current = leg_current(core_current, ratio)
-    vgs = np.array([diode(i, t) for i, t in zip(current, temps_c)])
-    return vgs + current * np.asarray(r1, dtype=float) + np.asarray(offset, dtype=float)
+def leg_currents(core_current, leakage=None, ratio=COPY_RATIO):
+    """Currents of R1 and of the leg diode, the intended copy of the core plus their leakage."""
+    copy = leg_current(core_current, ratio)
+    if leakage is None:
+        return copy, copy
+    if leakage.string.shape != copy.shape:
+        raise MeasureError(f"leakage has {leakage.string.shape} points and the core {copy.shape}")
+    return copy + leakage.string, copy + leakage.diode
+
+
+def predict(temps_c, core_current, r1, diode, offset, ratio=COPY_RATIO, leakage=None):
+    """vout(T) = VGS_leg(I_diode, T) + I_R1 R1(T) + Vos(T), both currents ratio I_core plus leakage."""
+    string, through_diode = leg_currents(core_current, leakage, ratio)
+    vgs = np.array([diode(i, t) for i, t in zip(through_diode, temps_c)])
+    return vgs + string * np.asarray(r1, dtype=float) + np.asarray(offset, dtype=float)
 
 
 def fit_abc(temps_c, vout):

@@ -37,24 +37,30 @@ def run():
     corner_temp = float(environment("SIGNOFF_TEMP"))
 
     # block curves against temperature
-    core, bias = blocks.core_current(TEMPS)
+    core, bias, gate = blocks.core_current(TEMPS)
     currents, vgs_table = blocks.diode_curves(TEMPS, DIODE_LOW, DIODE_HIGH, DIODE_POINTS)
     diode = model.DiodeCurves(TEMPS, currents, vgs_table)
-    leg = model.leg_current(core)
-    vgs = np.array([diode(i, t) for i, t in zip(leg, TEMPS)])
-    r1 = blocks.r1_resistance(TEMPS, leg, vgs)
-    offset = blocks.buffer_offset(TEMPS, vgs + leg * r1, bias)
+
+    # Take only the leakage from the leg bench and keep the intended copy ratio, so that a copy
+    # drawn wrong still shows as model error.
+    leakage = model.Leakage(*blocks.leg_currents(TEMPS, gate))
+    string, through_diode = model.leg_currents(core, leakage)
+    vgs = np.array([diode(i, t) for i, t in zip(through_diode, TEMPS)])
+    r1 = blocks.r1_resistance(TEMPS, string, vgs)
+    offset = blocks.buffer_offset(TEMPS, vgs + string * r1, bias)
 
     # prediction against the whole circuit
-    prediction = model.predict(TEMPS, core, r1, diode, offset)
+    prediction = model.predict(TEMPS, core, r1, diode, offset, leakage=leakage)
     circuit = blocks.whole_vout(TEMPS)
     error = model.worst_difference(prediction, circuit)
     a, b, c, residual = model.fit_abc(TEMPS, prediction)
 
     # save the curves for the datasheet
-    rows = np.column_stack([TEMPS, circuit, prediction, leg, r1, vgs, offset])
+    rows = np.column_stack([TEMPS, circuit, prediction, string, through_diode, leakage.string,
+                            leakage.diode, r1, vgs, offset])
     np.savetxt(folder / "model.csv", rows, delimiter=",", fmt="%.9g", comments="",
-               header="temp_c,circuit_v,model_v,leg_current_a,r1_ohm,diode_vgs_v,offset_v")
+               header="temp_c,circuit_v,model_v,r1_current_a,diode_current_a,r1_leakage_a,"
+                      "diode_leakage_a,r1_ohm,diode_vgs_v,offset_v")
 
     # noise from the blocks at the corner's temperature
     vin = float(np.interp(corner_temp, TEMPS, prediction - offset))
@@ -75,6 +81,8 @@ def run():
     figure("model_b_v_per_k", b)
     figure("model_c_v_per_k", c)
     figure("fit_residual_mv", residual * 1e3)
+    figure("r1_leakage_na", leakage.string[-1] * 1e9)
+    figure("diode_leakage_na", leakage.diode[-1] * 1e9)
     figure("model_noise_uv", model_noise * 1e6)
     figure("circuit_noise_uv", circuit_noise * 1e6)
 

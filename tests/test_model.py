@@ -10,7 +10,7 @@ import numpy as np
 import pytest
 
 from lento_peak import model
-from lento_peak.blocks import read_diode_tables
+from lento_peak.blocks import read_diode_tables, read_points
 from lento_peak.measure import MeasureError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -122,6 +122,96 @@ def test_copy_error_adds_the_diode_step():
     expected = 0.05 * core * r1 + SLOPE_FACTOR * BOLTZMANN_Q * KELVIN * math.log(1.05)
     print(f"copy error 5 % with the diode: shift {shift.max() * 1e3:.3f} mV at 105 C")
     np.testing.assert_allclose(shift, expected, rtol=1e-6)
+
+
+# Leakage
+
+
+def leg_bench(core, string_leak, diode_leak, copy_error=0.0):
+    """Leg currents as the leg bench gives them, its copy drawn with the given error."""
+    copy = (1 + copy_error) * core
+    return model.Leakage(copy, copy + string_leak, copy + diode_leak)
+
+
+def test_leakage_is_taken_against_the_copy_channel():
+    core = core_current(KELVIN)
+    leakage = leg_bench(core, 2e-9, 30e-9)
+    string, through_diode = model.leg_currents(core, leakage)
+    print(f"leakage: R1 {leakage.string.max() * 1e9:.3f} nA, diode {leakage.diode.max() * 1e9:.3f} nA")
+    np.testing.assert_allclose(leakage.string, 2e-9, rtol=1e-6)
+    np.testing.assert_allclose(leakage.diode, 30e-9, rtol=1e-6)
+    np.testing.assert_allclose(string, core + 2e-9, rtol=1e-12)
+    np.testing.assert_allclose(through_diode, core + 30e-9, rtol=1e-12)
+
+
+def test_diode_leakage_raises_vgs_by_its_log():
+    diode = synthetic_diode("known_abc")
+    core = core_current(KELVIN)
+    r1 = np.full_like(TEMPS, R1_OHM)
+    offset = np.zeros_like(TEMPS)
+    share = 0.024
+    shift = (model.predict(TEMPS, core, r1, diode, offset, leakage=leg_bench(core, 0.0, share * core))
+             - model.predict(TEMPS, core, r1, diode, offset))
+    expected = SLOPE_FACTOR * BOLTZMANN_Q * KELVIN * math.log(1 + share)
+    print(f"diode leakage {share:.1%}: shift {shift.min() * 1e3:.3f} to {shift.max() * 1e3:.3f} mV")
+    np.testing.assert_allclose(shift, expected, rtol=1e-6)
+
+
+def test_r1_leakage_adds_its_drop_alone():
+    diode = synthetic_diode("flat_diode", slope_factor=0.0)
+    core = core_current(KELVIN)
+    r1 = np.full_like(TEMPS, R1_OHM)
+    offset = np.zeros_like(TEMPS)
+    leak = 2.5e-9
+    shift = (model.predict(TEMPS, core, r1, diode, offset, leakage=leg_bench(core, leak, 0.0))
+             - model.predict(TEMPS, core, r1, diode, offset))
+    print(f"R1 leakage {leak * 1e9:.1f} nA: shift {shift.max() * 1e3:.4f} mV")
+    np.testing.assert_allclose(shift, leak * R1_OHM, rtol=1e-6)
+
+
+def test_wrong_copy_in_the_leg_bench_leaves_the_prediction():
+    # the leg bench's own copy ratio must not enter, or a copy drawn wrong would hide
+    diode = synthetic_diode("known_abc")
+    core = core_current(KELVIN)
+    r1 = np.full_like(TEMPS, R1_OHM)
+    offset = np.zeros_like(TEMPS)
+    intended = model.predict(TEMPS, core, r1, diode, offset, leakage=leg_bench(core, 2e-9, 30e-9))
+    wide = model.predict(TEMPS, core, r1, diode, offset, leakage=leg_bench(core, 2e-9, 30e-9, 0.05))
+    print(f"leg bench with a 5 % wide copy: prediction moves {np.abs(wide - intended).max():.2e} V")
+    np.testing.assert_allclose(wide, intended, rtol=0, atol=1e-12)
+
+
+def test_leakage_refuses_garbled_leg_currents():
+    core = core_current(KELVIN)
+    with pytest.raises(MeasureError, match="shapes"):
+        model.Leakage(core, core[:-1], core)
+    with pytest.raises(MeasureError, match="NaN"):
+        model.Leakage(core, np.where(TEMPS > 100, np.nan, core), core)
+    with pytest.raises(MeasureError, match="does not conduct"):
+        model.Leakage(np.zeros_like(core), core, core)
+    with pytest.raises(MeasureError, match="of the copy current"):
+        model.Leakage(core, core, 1.5 * core)
+
+
+def test_leakage_must_match_the_core_sweep():
+    core = core_current(KELVIN)
+    with pytest.raises(MeasureError, match="points"):
+        model.leg_currents(core, leg_bench(core[:-1], 0.0, 0.0))
+
+
+def test_points_are_read_and_checked():
+    log = "model: op\npoint -40 1.5e-06 1.502e-06 1.53e-06\npoint 105 1.6e-06 1.602e-06 1.63e-06\n"
+    rows = read_points(log, 2, width=4)
+    assert rows.shape == (2, 4)
+    assert rows[1, 3] == pytest.approx(1.63e-6)
+    with pytest.raises(MeasureError, match="3 points expected"):
+        read_points(log, 3, width=4)
+    with pytest.raises(MeasureError, match="values"):
+        read_points(log, 2, width=3)
+    with pytest.raises(MeasureError, match="not numeric"):
+        read_points("point 105 $&copy 1e-6 1e-6\n", 1, width=4)
+    with pytest.raises(MeasureError, match="NaN"):
+        read_points("point 105 nan 1e-6 1e-6\n", 1, width=4)
 
 
 def test_diode_table_refuses_current_outside():
