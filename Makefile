@@ -47,7 +47,7 @@ signoff:
 
 # every bench at the three corners, outside CI
 corners: gds
-	for bench in settle tempco noise stability startup switches psrr model; do \
+	for bench in settle tempco noise stability startup switches psrr range_change model; do \
 	  for corner in typical slow_cold fast_hot; do \
 	    $(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner --at low_power=0,1 --samples 0 || exit 1; \
 	  done; \
@@ -65,30 +65,36 @@ clean:
 # typical or to one range, so its exit status is not used. A run fails when it prints
 # anything but figures, or when an operating point needed the transient fallback or met a
 # singular matrix. The switches bench prints none in the low-power range, where seven
-# strings are off, so it runs in the low-noise range alone.
+# strings are off, so it runs in the low-noise range alone, and the range change bench
+# changes the range itself.
 CROSSING_CONFIG := crossings/crossings.toml
 CROSSINGS := ss_cold_high_supply ff_hot_low_supply ss_hot_low_supply \
   ff_cold_wcs_passives ff_hot_wcs_passives ss_cold_bcs_passives
+CROSSING_BENCHES := settle tempco noise stability switches startup range_change
+JOBS ?= 6
 FIGURES := [A-Za-z_0-9]+=[-+.0-9eE]+
+comma := ,
+empty :=
+space := $(empty) $(empty)
 
 crossings: gds
 	rm -rf build/crossings
 	mkdir -p build/crossings
 	failed=0; \
-	for corner in $(CROSSINGS); do \
-	  for bench in settle tempco noise stability switches; do \
-	    ranges=0,1; runs=2; \
-	    if [ $$bench = switches ]; then ranges=0; runs=1; fi; \
-	    echo "crossing $$corner, bench $$bench, low_power=$$ranges"; \
-	    out=build/crossings/$$corner.$$bench; \
-	    $(SIGNOFF) sim $(CROSSING_CONFIG) $$bench --corner $$corner --at low_power=$$ranges --samples 0 \
-	      --out $$out > $$out.log 2>&1; \
-	    status=$$?; \
-	    cat $$out.log; \
-	    good=$$(grep -Ec "^$$bench $$corner low_power=[0-9.]+: $(FIGURES)(, $(FIGURES))*$$" $$out.log); \
+	for bench in $(CROSSING_BENCHES); do \
+	  case $$bench in switches) ranges="--at low_power=0"; runs=1;; \
+	    range_change) ranges=""; runs=1;; *) ranges="--at low_power=0,1"; runs=2;; esac; \
+	  echo "crossings: bench $$bench at $(subst $(space),$(comma),$(CROSSINGS)) $$ranges"; \
+	  out=build/crossings/$$bench; \
+	  $(SIGNOFF) sim $(CROSSING_CONFIG) $$bench --corner $(subst $(space),$(comma),$(CROSSINGS)) \
+	    $$ranges --samples 0 --out $$out -j $(JOBS) > $$out.log 2>&1; \
+	  status=$$?; \
+	  cat $$out.log; \
+	  for corner in $(CROSSINGS); do \
+	    good=$$(grep -Ec "^$$bench $$corner( low_power=[0-9.]+)?: $(FIGURES)(, $(FIGURES))*$$" $$out.log); \
 	    if [ $$status -gt 1 ] || [ $$good -ne $$runs ]; then \
 	      echo "crossing $$corner, bench $$bench: a run failed"; failed=$$((failed + 1)); \
-	    elif grep -Eil "transient op|singular" $$out/spec/$$bench/*/run.log; then \
+	    elif grep -Eil "transient op|singular" $$out/spec/$$bench/$$corner*/run.log; then \
 	      echo "crossing $$corner, bench $$bench: an operating point did not converge directly"; \
 	      failed=$$((failed + 1)); \
 	    fi; \

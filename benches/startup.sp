@@ -19,6 +19,11 @@ meas tran vout_enabled find v(vout) at=2.99m
 meas tran vout_disabled find v(vout) at=3.99m
 echo "vout before en falls: $&vout_enabled V, with en low: $&vout_disabled V"
 
+* peak of vout above its final value, during and after the ramp
+meas tran vout_ramp_peak max v(vout) from=0 to=2.99m
+let ramp_overshoot = 1e3*(vout_ramp_peak-vout_enabled)
+echo "ramp_overshoot_mv = $&ramp_overshoot"
+
 * write the output for both settling times
 set wr_singlescale
 set wr_vecnames

@@ -4,8 +4,8 @@
 * make en_b and low_power_b locally
 XMI1 en_b en vdd vdd sg13_lv_pmos w=1e-6 l=0.13e-6 ng=1 m=1
 XMI2 en_b en vss vss sg13_lv_nmos w=0.5e-6 l=0.13e-6 ng=1 m=1
-XML1 low_power_b low_power vdd vdd sg13_lv_pmos w=1e-6 l=0.13e-6 ng=1 m=1
-XML2 low_power_b low_power vss vss sg13_lv_nmos w=0.5e-6 l=0.13e-6 ng=1 m=1
+XML1 low_power_b low_power vdd vdd sg13_lv_pmos w=0.6e-6 l=10e-6 ng=1 m=1
+XML2 low_power_b low_power vss vss sg13_lv_nmos w=0.3e-6 l=10e-6 ng=1 m=1
 
 * mirror accuracy: long L holds down the DIBL error of every copy
 XMBa ibias ibias vss vss sg13_lv_nmos w=4e-6 l=8e-6 ng=1 m=1
@@ -84,11 +84,13 @@ XM6v out ibias vss vss sg13_lv_nmos w=4e-6 l=8e-6 ng=1 m=1
 XM6w out ibias vss vss sg13_lv_nmos w=4e-6 l=8e-6 ng=1 m=1
 XM6x out ibias vss vss sg13_lv_nmos w=4e-6 l=8e-6 ng=1 m=1
 
-* compensation: Cc of 10 pF between Rz1 and Rz2
+* compensation: Cc of 10 pF between Rz1 and Rz2, as two plates
 * Rz tracks 1/gm of the load M3 in each range (about 2.1 kOhm, and 16.5 kOhm in the low-power
 * range), so that the current of Cc lags the supply as much as the current of its copy CM does.
 XRZ1 drive miller vss rppd w=1e-6 l=8e-6 b=0 m=1
-XCC miller lower cap_cmim w=81.6e-6 l=81.6e-6 m=1
+* Two 57.7 um plates, because the kit allows at most 5,625 um2 in one MIM device (MIM.g).
+XCCa miller lower cap_cmim w=57.7e-6 l=57.7e-6 m=1
+XCCb miller lower cap_cmim w=57.7e-6 l=57.7e-6 m=1
 XRZ2 lower out vss rppd w=1e-6 l=56e-6 b=0 m=1
 
 * short Rz2 in the low-noise range
@@ -100,7 +102,8 @@ XMRZ lower low_power_b out vss sg13_lv_nmos w=160e-6 l=1e-6 ng=16 m=1
 * The drive node follows vdd, so Cc draws a current from it in proportion to the supply ripple,
 * which the pair would otherwise supply from an input error. The copy makes M3 draw the same
 * current, and M4 delivers it to drive.
-XCM mirror vss cap_cmim w=81.6e-6 l=81.6e-6 m=1
+XCMa mirror vss cap_cmim w=57.7e-6 l=57.7e-6 m=1
+XCMb mirror vss cap_cmim w=57.7e-6 l=57.7e-6 m=1
 
 * stop the bias, turn off the second stage and discharge the output
 XMOFF1 ibias en_b vss vss sg13_lv_nmos w=1e-6 l=0.13e-6 ng=1 m=1
@@ -128,5 +131,9 @@ XMHI2 hold_b hold vss vss sg13_lv_nmos w=2e-6 l=0.5e-6 ng=1 m=1
 XMHD drive hold_b vdd vdd sg13_lv_pmos w=10e-6 l=1e-6 ng=1 m=1
 * hold the output at ground meanwhile; off in use, where hold sits near ground
 XMHO out hold vss vss sg13_lv_nmos w=2e-6 l=0.5e-6 ng=1 m=1
+* latch hold low once released, so that a dip of ibias while running (a range change) cannot
+* engage it again; en low opens the latch, so the hold acts again at the next enable
+XMHK1 hold hold_b keep vss sg13_lv_nmos w=0.5e-6 l=0.5e-6 ng=1 m=1
+XMHK2 keep en vss vss sg13_lv_nmos w=0.5e-6 l=0.5e-6 ng=1 m=1
 
 .ends buffer

@@ -49,6 +49,10 @@ MOS = {
     # local inverters and the disable pulls, long and narrow to leak little
     "inverter_n": Mos(0.5, 0.5, 1),
     "inverter_p": Mos(1, 0.5, 1),
+
+    # range inverters, weak so that the switch gates move in microseconds
+    "range_n": Mos(0.3, 10, 1),
+    "range_p": Mos(0.6, 10, 1),
     "disable": Mos(0.3, 2, 1),
 
     # start-up: weak stack at most a fifth of the sense unit at ff and -40 C
@@ -163,15 +167,15 @@ def leg_slice(k):
     return lines
 
 
-def inverter(name, a, y):
-    return [nmos(f"{name}N", y, a, "vss", "inverter_n"), pmos(f"{name}P", y, a, "vdd", "inverter_p")]
+def inverter(name, a, y, size="inverter"):
+    return [nmos(f"{name}N", y, a, "vss", f"{size}_n"), pmos(f"{name}P", y, a, "vdd", f"{size}_p")]
 
 
 def core_lines():
     lines = [
         "* local complements",
-        *inverter("IL", "low_power", "on"),
-        *inverter("IO", "on", "off"),
+        *inverter("IL", "low_power", "on", "range"),
+        *inverter("IO", "on", "off", "range"),
         *inverter("IE", "en", "enb"),
         "",
         "* disable",
@@ -189,7 +193,7 @@ def core_lines():
 def leg_lines():
     lines = [
         "* local complements",
-        *inverter("IL", "low_power", "on"),
+        *inverter("IL", "low_power", "on", "range"),
         *inverter("IE", "en", "enb"),
         "",
         "* disable",

@@ -274,6 +274,46 @@ def gain_margin(frequency, loop):
     return min(results)
 
 
+def range_edge(time, vout, hold, injector, ibias, edge, end):
+    """Figures of one range edge at time edge, over the window up to end."""
+    time = np.asarray(time, dtype=float)
+    vout = np.asarray(vout, dtype=float)
+
+    # Check the window
+    if len(time) < 3:
+        raise MeasureError(f"only {len(time)} time points")
+    _check_increasing(time, "time")
+    if not time[0] < edge < end <= time[-1]:
+        raise MeasureError(
+            f"edge at {edge:g} s and window end at {end:g} s do not lie in order inside "
+            f"{time[0]:g} to {time[-1]:g} s"
+        )
+    inside = (time >= edge) & (time <= end)
+    if np.count_nonzero(inside) < 3:
+        raise MeasureError(f"only {np.count_nonzero(inside)} points between {edge:g} and {end:g} s")
+
+    # Excursion from the last sample before the edge
+    before = vout[time < edge][-1]
+    excursion = np.max(np.abs(vout[inside] - before))
+
+    # Settling to the new range's own final value
+    fine = settling_time(time, vout, edge, 0.001, until=end)
+    coarse = settling_time(time, vout, edge, 0.01, until=end)
+
+    # Peaks of the hold, the injector and the least bias
+    final_bias = np.interp(end, time, np.asarray(ibias, dtype=float))
+    if final_bias <= 0:
+        raise MeasureError(f"final bias current {final_bias:g} A is not positive")
+    return {
+        "excursion_mv": excursion * 1e3,
+        "settle_us": coarse * 1e6,
+        "settle_fine_us": fine * 1e6,
+        "hold_peak_v": float(np.max(np.asarray(hold, dtype=float)[inside])),
+        "injector_vsg_max_v": float(np.max(np.asarray(injector, dtype=float)[inside])),
+        "ibias_min_pct": float(np.min(np.asarray(ibias, dtype=float)[inside])) / final_bias * 100,
+    }
+
+
 def _segment_values(frequency, density, points):
     # Interpolate log-log where both densities are positive, else linearly
     values = []
@@ -384,6 +424,17 @@ def _noise(arguments):
     return [(arguments.name, rms * 1e6)]
 
 
+def _range_change(arguments):
+    table = read_table(resolve_path(arguments.file), minimum_rows=3)
+    columns = [table.column(name) for name in ("v(vout)", "hold", "injector", "ibias")]
+    ends = [*arguments.edges[1:], table.scale[-1]]
+    figures = []
+    for name, edge, end in zip(arguments.names, arguments.edges, ends):
+        for figure, value in range_edge(table.scale, *columns, edge, end).items():
+            figures.append((f"{name}_{figure}", value))
+    return figures
+
+
 def build_parser():
     parser = argparse.ArgumentParser(
         prog="python3 -m lento_peak.measure",
@@ -424,6 +475,14 @@ def build_parser():
     gain.add_argument("--name", required=True)
     gain.set_defaults(handler=_gain_margin)
 
+    change = commands.add_parser(
+        "range-change", help="excursion, settling and peaks after each edge of the range pin"
+    )
+    change.add_argument("file")
+    change.add_argument("--edges", type=float, nargs="+", required=True, help="edge times in s")
+    change.add_argument("--names", nargs="+", required=True, help="a name for each edge")
+    change.set_defaults(handler=_range_change)
+
     noise = commands.add_parser("noise", help="integrated noise in uVrms")
     noise.add_argument("file")
     noise.add_argument("--signal", required=True, help="column of the density in V/sqrt(Hz)")
@@ -436,6 +495,13 @@ def build_parser():
 
 def main(argv=None):
     arguments = build_parser().parse_args(argv)
+    if arguments.command == "range-change":
+        if len(arguments.names) != len(arguments.edges):
+            print("measure range-change: give one name for each edge", file=sys.stderr)
+            return 2
+        if any(later <= earlier for earlier, later in zip(arguments.edges, arguments.edges[1:])):
+            print("measure range-change: edges must rise in time", file=sys.stderr)
+            return 2
 
     # Compute every figure before printing any
     try:

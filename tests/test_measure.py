@@ -15,6 +15,7 @@ from lento_peak.measure import (
     gain_margin,
     integrated_noise,
     phase_margin,
+    range_edge,
     settling_time,
 )
 
@@ -443,6 +444,76 @@ def test_noise_short_span_fails(start, stop):
     print(f"{start:g} to {stop:g} Hz: {error.value}")
 
 
+# Range change
+
+
+def range_record(before, after, spike, tau, edge=1e-3, end=3e-3, points=30001):
+    """vout steps from before to after at the edge with a decaying spike; known answers."""
+    time = np.linspace(0, end, points)
+    since = np.clip(time - edge, 0, None)
+    stepped = np.where(time < edge, before, after + (before - after) * np.exp(-since / tau))
+    vout = stepped + np.where(time < edge, 0.0, spike * np.exp(-since / (tau / 10)))
+    hold = np.where(time < edge, 0.01, 0.01 + 0.2 * np.exp(-since / tau))
+    injector = np.where(time < edge, 0.004, 0.004 + 0.05 * np.exp(-since / tau))
+    ibias = np.where(time < edge, 8e-6, 1e-6 + 7e-6 * np.exp(-since / tau) - 0.5e-6 * (since > 0) * np.exp(-since / tau))
+    return time, vout, hold, injector, ibias
+
+
+def test_range_edge_step_and_spike():
+    tau = 20e-6
+    time, vout, hold, injector, ibias = range_record(0.5156, 0.5149, 0.02, tau)
+    got = range_edge(time, vout, hold, injector, ibias, 1e-3, 3e-3)
+    print(got)
+
+    assert got["excursion_mv"] == pytest.approx(20.0, abs=0.05)
+    assert got["hold_peak_v"] == pytest.approx(0.21, abs=1e-3)
+    assert got["injector_vsg_max_v"] == pytest.approx(0.054, abs=1e-3)
+    assert got["ibias_min_pct"] == pytest.approx(100.0, abs=1.0)
+
+    # Back within 1 % of the final value once spike and step together have fallen to 5.149 mV
+    low, high = 0.0, tau
+    for _ in range(60):
+        middle = 0.5 * (low + high)
+        if 20 * math.exp(-middle / (tau / 10)) + 0.7 * math.exp(-middle / tau) > 5.149:
+            low = middle
+        else:
+            high = middle
+    assert got["settle_us"] == pytest.approx(low * 1e6, rel=0.01)
+    assert got["settle_fine_us"] > got["settle_us"]
+
+
+def test_range_edge_downward_excursion_counts():
+    time, vout, hold, injector, ibias = range_record(0.5156, 0.5149, -0.03, 20e-6)
+    got = range_edge(time, vout, hold, injector, ibias, 1e-3, 3e-3)
+    print(got)
+    assert got["excursion_mv"] == pytest.approx(30.0, abs=0.05)
+
+
+def test_range_edge_takes_window_end_as_final():
+    time, vout, hold, injector, ibias = range_record(0.50, 0.55, 0.0, 50e-6)
+    early = range_edge(time, vout, hold, injector, ibias, 1e-3, 1.1e-3)
+    late = range_edge(time, vout, hold, injector, ibias, 1e-3, 3e-3)
+    print(early, late)
+    assert early["excursion_mv"] < late["excursion_mv"]
+    assert late["excursion_mv"] == pytest.approx(50.0, abs=0.01)
+
+
+@pytest.mark.parametrize("edge, end", [(3e-3, 1e-3), (1e-3, 4e-3), (-1e-3, 2e-3)],
+                         ids=["swapped", "past_record", "before_record"])
+def test_range_edge_rejects_window(edge, end):
+    time, vout, hold, injector, ibias = range_record(0.5156, 0.5149, 0.02, 20e-6)
+    with pytest.raises(MeasureError) as error:
+        range_edge(time, vout, hold, injector, ibias, edge, end)
+    print(error.value)
+
+
+def test_range_edge_rejects_bias_that_ends_at_zero():
+    time, vout, hold, injector, ibias = range_record(0.5156, 0.5149, 0.02, 20e-6)
+    with pytest.raises(MeasureError) as error:
+        range_edge(time, vout, hold, injector, np.zeros_like(ibias), 1e-3, 3e-3)
+    assert "not positive" in str(error.value)
+
+
 # Command line
 
 
@@ -486,6 +557,49 @@ def test_cli_phase_margin_in_signoff_dir(tmp_path):
     assert list(figures) == ["pm_deg", "ugf_mhz"]
     assert float(figures["pm_deg"]) == pytest.approx(margin, rel=1e-5)
     assert float(figures["ugf_mhz"]) == pytest.approx(crossing / 1e6, rel=1e-5)
+
+
+def test_cli_range_change_both_edges(tmp_path):
+    time, vout, hold, injector, ibias = range_record(0.5156, 0.5149, 0.02, 20e-6, end=2e-3)
+    second = time > 1.5e-3
+    vout = np.where(second, vout + 0.0007 * (1 - np.exp(-(time - 1.5e-3) / 20e-6)), vout)
+    write_table(tmp_path / "range.dat", ["time", "v(vout)", "hold", "injector", "ibias"],
+                [time, vout, hold, injector, ibias])
+    result = run_cli("range-change", "range.dat", "--edges", "1e-3", "1.5e-3",
+                     "--names", "idle", "wake", signoff_dir=tmp_path)
+    print(result.stdout, result.stderr)
+    assert result.returncode == 0
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert len(figures) == 12
+    assert float(figures["idle_excursion_mv"]) == pytest.approx(20.0, abs=0.05)
+    assert float(figures["wake_excursion_mv"]) == pytest.approx(0.7, abs=0.01)
+
+
+@pytest.mark.parametrize("edges, names, message",
+                         [(["1.5e-3", "1e-3"], ["idle", "wake"], "rise in time"),
+                          (["1e-3"], ["idle", "wake"], "one name for each edge")],
+                         ids=["edges_out_of_order", "names_and_edges_differ"])
+def test_cli_range_change_bad_arguments(tmp_path, edges, names, message):
+    time, vout, hold, injector, ibias = range_record(0.5156, 0.5149, 0.02, 20e-6, end=2e-3)
+    write_table(tmp_path / "range.dat", ["time", "v(vout)", "hold", "injector", "ibias"],
+                [time, vout, hold, injector, ibias])
+    result = run_cli("range-change", "range.dat", "--edges", *edges, "--names", *names,
+                     signoff_dir=tmp_path)
+    print(result.stderr)
+    assert result.returncode == 2
+    assert " = " not in result.stdout
+    assert message in result.stderr
+
+
+def test_cli_range_change_missing_column(tmp_path):
+    time, vout, hold, injector, ibias = range_record(0.5156, 0.5149, 0.02, 20e-6, end=2e-3)
+    write_table(tmp_path / "range.dat", ["time", "v(vout)", "hold", "ibias"],
+                [time, vout, hold, ibias])
+    result = run_cli("range-change", "range.dat", "--edges", "1e-3", "--names", "idle",
+                     signoff_dir=tmp_path)
+    print(result.stderr)
+    assert result.returncode == 2
+    assert "'injector'" in result.stderr
 
 
 def test_cli_tempco_and_noise(tmp_path):
