@@ -26,9 +26,9 @@ gds:
 picture: gds
 	$(PYTHON) layout/picture.py
 
-# whole circuit at typical, both ranges
+# whole circuit at typical, both ranges: vout, supply current and settling time
 typical: setup gds
-	$(SIGNOFF) sim $(CONFIG) settle --corner typical --at low_power=0,1 --samples 0
+	$(PYTHON) scripts/typical.py
 
 # layout and measurement tests, then the whole sign-off
 test: setup check-cells gds pytest signoff
@@ -47,11 +47,12 @@ signoff:
 
 # every bench at the three corners, outside CI
 corners: gds
-	for bench in settle tempco noise stability startup switches psrr range_change model; do \
+	for bench in settle tempco noise stability startup switches psrr model; do \
 	  for corner in typical slow_cold fast_hot; do \
 	    $(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner --at low_power=0,1 --samples 0 || exit 1; \
 	  done; \
 	done
+	$(SIGNOFF) sim $(CONFIG) range_change --corner typical,slow_cold,fast_hot --samples 0
 
 # the model against the whole circuit, three corners, both ranges
 model: gds

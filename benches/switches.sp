@@ -23,11 +23,14 @@ op
 let worst = 0
 let weakest = 1
 
-* compare each string switch with its string, slice by slice
+* compare each switch with its string, slice by slice
+* A core slice has a tap at each end of its R string, onto pmirror and pgate.
 foreach slice 0 1 2 3 4 5 6 7
-  let string = v(xdut.xref.pmirror)-v(xdut.xref.xcore_rbottom_$slice)
-  let switch = v(xdut.xref.xcore_rbottom_$slice)-v(xdut.xref.pgate)
+  let string = v(xdut.xref.xcore_drain1_$slice)-v(xdut.xref.xcore_rbottom_$slice)
+  let switch = abs(v(xdut.xref.xcore_rbottom_$slice)-v(xdut.xref.pgate))
   let weakest = min(weakest, string)
+  let worst = max(worst, 100*switch/string)
+  let switch = abs(v(xdut.xref.xcore_drain1_$slice)-v(xdut.xref.pmirror))
   let worst = max(worst, 100*switch/string)
   let string = v(xdut.xref.xleg_top_$slice)-v(xdut.xref.xleg_r1bottom_$slice)
   let switch = v(xdut.xref.xleg_r1bottom_$slice)-v(xdut.xref.xleg_diode_$slice)

@@ -11,15 +11,19 @@ XML2 low_power_b low_power vss vss sg13_lv_nmos w=0.3e-6 l=10e-6 ng=1 m=1
 XMBa ibias ibias vss vss sg13_lv_nmos w=4e-6 l=8e-6 ng=1 m=1
 XMBb ibias ibias vss vss sg13_lv_nmos w=4e-6 l=8e-6 ng=1 m=1
 
+* bias filter: about 4 us with the gates of the tail and the sink, so that a step of ibias at a
+* range change reaches the buffer as a ramp
+XRB ibias bias vss rhigh w=1e-6 l=368e-6 b=0 m=1
+
 * current: tail of eight units, 32 uA in the low-noise range
-XMTa tail ibias vss vss sg13_lv_nmos w=4e-6 l=8e-6 ng=1 m=1
-XMTb tail ibias vss vss sg13_lv_nmos w=4e-6 l=8e-6 ng=1 m=1
-XMTc tail ibias vss vss sg13_lv_nmos w=4e-6 l=8e-6 ng=1 m=1
-XMTd tail ibias vss vss sg13_lv_nmos w=4e-6 l=8e-6 ng=1 m=1
-XMTe tail ibias vss vss sg13_lv_nmos w=4e-6 l=8e-6 ng=1 m=1
-XMTf tail ibias vss vss sg13_lv_nmos w=4e-6 l=8e-6 ng=1 m=1
-XMTg tail ibias vss vss sg13_lv_nmos w=4e-6 l=8e-6 ng=1 m=1
-XMTh tail ibias vss vss sg13_lv_nmos w=4e-6 l=8e-6 ng=1 m=1
+XMTa tail bias vss vss sg13_lv_nmos w=4e-6 l=8e-6 ng=1 m=1
+XMTb tail bias vss vss sg13_lv_nmos w=4e-6 l=8e-6 ng=1 m=1
+XMTc tail bias vss vss sg13_lv_nmos w=4e-6 l=8e-6 ng=1 m=1
+XMTd tail bias vss vss sg13_lv_nmos w=4e-6 l=8e-6 ng=1 m=1
+XMTe tail bias vss vss sg13_lv_nmos w=4e-6 l=8e-6 ng=1 m=1
+XMTf tail bias vss vss sg13_lv_nmos w=4e-6 l=8e-6 ng=1 m=1
+XMTg tail bias vss vss sg13_lv_nmos w=4e-6 l=8e-6 ng=1 m=1
+XMTh tail bias vss vss sg13_lv_nmos w=4e-6 l=8e-6 ng=1 m=1
 
 * noise: ten 20/4 units a side give 800 um2 against 1/f noise
 * bandwidth: weak inversion, gm of the pair sets the unity-gain frequency
@@ -59,30 +63,30 @@ XM5d out drive vdd vdd sg13_lv_pmos w=20e-6 l=0.5e-6 ng=2 m=1
 XM5e out drive vdd vdd sg13_lv_pmos w=20e-6 l=0.5e-6 ng=2 m=1
 
 * current: sink of 24 units, about 100 uA in the low-noise range
-XM6a out ibias vss vss sg13_lv_nmos w=4e-6 l=8e-6 ng=1 m=1
-XM6b out ibias vss vss sg13_lv_nmos w=4e-6 l=8e-6 ng=1 m=1
-XM6c out ibias vss vss sg13_lv_nmos w=4e-6 l=8e-6 ng=1 m=1
-XM6d out ibias vss vss sg13_lv_nmos w=4e-6 l=8e-6 ng=1 m=1
-XM6e out ibias vss vss sg13_lv_nmos w=4e-6 l=8e-6 ng=1 m=1
-XM6f out ibias vss vss sg13_lv_nmos w=4e-6 l=8e-6 ng=1 m=1
-XM6g out ibias vss vss sg13_lv_nmos w=4e-6 l=8e-6 ng=1 m=1
-XM6h out ibias vss vss sg13_lv_nmos w=4e-6 l=8e-6 ng=1 m=1
-XM6i out ibias vss vss sg13_lv_nmos w=4e-6 l=8e-6 ng=1 m=1
-XM6j out ibias vss vss sg13_lv_nmos w=4e-6 l=8e-6 ng=1 m=1
-XM6k out ibias vss vss sg13_lv_nmos w=4e-6 l=8e-6 ng=1 m=1
-XM6l out ibias vss vss sg13_lv_nmos w=4e-6 l=8e-6 ng=1 m=1
-XM6m out ibias vss vss sg13_lv_nmos w=4e-6 l=8e-6 ng=1 m=1
-XM6n out ibias vss vss sg13_lv_nmos w=4e-6 l=8e-6 ng=1 m=1
-XM6o out ibias vss vss sg13_lv_nmos w=4e-6 l=8e-6 ng=1 m=1
-XM6p out ibias vss vss sg13_lv_nmos w=4e-6 l=8e-6 ng=1 m=1
-XM6q out ibias vss vss sg13_lv_nmos w=4e-6 l=8e-6 ng=1 m=1
-XM6r out ibias vss vss sg13_lv_nmos w=4e-6 l=8e-6 ng=1 m=1
-XM6s out ibias vss vss sg13_lv_nmos w=4e-6 l=8e-6 ng=1 m=1
-XM6t out ibias vss vss sg13_lv_nmos w=4e-6 l=8e-6 ng=1 m=1
-XM6u out ibias vss vss sg13_lv_nmos w=4e-6 l=8e-6 ng=1 m=1
-XM6v out ibias vss vss sg13_lv_nmos w=4e-6 l=8e-6 ng=1 m=1
-XM6w out ibias vss vss sg13_lv_nmos w=4e-6 l=8e-6 ng=1 m=1
-XM6x out ibias vss vss sg13_lv_nmos w=4e-6 l=8e-6 ng=1 m=1
+XM6a out bias vss vss sg13_lv_nmos w=4e-6 l=8e-6 ng=1 m=1
+XM6b out bias vss vss sg13_lv_nmos w=4e-6 l=8e-6 ng=1 m=1
+XM6c out bias vss vss sg13_lv_nmos w=4e-6 l=8e-6 ng=1 m=1
+XM6d out bias vss vss sg13_lv_nmos w=4e-6 l=8e-6 ng=1 m=1
+XM6e out bias vss vss sg13_lv_nmos w=4e-6 l=8e-6 ng=1 m=1
+XM6f out bias vss vss sg13_lv_nmos w=4e-6 l=8e-6 ng=1 m=1
+XM6g out bias vss vss sg13_lv_nmos w=4e-6 l=8e-6 ng=1 m=1
+XM6h out bias vss vss sg13_lv_nmos w=4e-6 l=8e-6 ng=1 m=1
+XM6i out bias vss vss sg13_lv_nmos w=4e-6 l=8e-6 ng=1 m=1
+XM6j out bias vss vss sg13_lv_nmos w=4e-6 l=8e-6 ng=1 m=1
+XM6k out bias vss vss sg13_lv_nmos w=4e-6 l=8e-6 ng=1 m=1
+XM6l out bias vss vss sg13_lv_nmos w=4e-6 l=8e-6 ng=1 m=1
+XM6m out bias vss vss sg13_lv_nmos w=4e-6 l=8e-6 ng=1 m=1
+XM6n out bias vss vss sg13_lv_nmos w=4e-6 l=8e-6 ng=1 m=1
+XM6o out bias vss vss sg13_lv_nmos w=4e-6 l=8e-6 ng=1 m=1
+XM6p out bias vss vss sg13_lv_nmos w=4e-6 l=8e-6 ng=1 m=1
+XM6q out bias vss vss sg13_lv_nmos w=4e-6 l=8e-6 ng=1 m=1
+XM6r out bias vss vss sg13_lv_nmos w=4e-6 l=8e-6 ng=1 m=1
+XM6s out bias vss vss sg13_lv_nmos w=4e-6 l=8e-6 ng=1 m=1
+XM6t out bias vss vss sg13_lv_nmos w=4e-6 l=8e-6 ng=1 m=1
+XM6u out bias vss vss sg13_lv_nmos w=4e-6 l=8e-6 ng=1 m=1
+XM6v out bias vss vss sg13_lv_nmos w=4e-6 l=8e-6 ng=1 m=1
+XM6w out bias vss vss sg13_lv_nmos w=4e-6 l=8e-6 ng=1 m=1
+XM6x out bias vss vss sg13_lv_nmos w=4e-6 l=8e-6 ng=1 m=1
 
 * compensation: Cc of 10 pF between Rz1 and Rz2, as two plates
 * Rz tracks 1/gm of the load M3 in each range (about 2.1 kOhm, and 16.5 kOhm in the low-power
@@ -115,7 +119,7 @@ XMOFF3 out en_b vss vss sg13_lv_nmos w=1e-6 l=0.13e-6 ng=1 m=1
 * no bias, and the output rose to 0.78 V at typical in the low-power range (design notes,
 * "Output overshoot at power-up").
 * sense: a quarter of the bias copy pulls hold low once ibias flows; L of 16 um keeps it small
-XMHS hold ibias vss vss sg13_lv_nmos w=4e-6 l=16e-6 ng=1 m=1
+XMHS hold bias vss vss sg13_lv_nmos w=4e-6 l=16e-6 ng=1 m=1
 * weak pull-up: four 0.15/25 um devices in series, W/L of 0.0015 in all, so that the
 * sense device wins by far and hold sits within 15 mV of ground in use (buffer_loop bench)
 XMHW1 hold vss weak1 vdd sg13_lv_pmos w=0.15e-6 l=25e-6 ng=1 m=1

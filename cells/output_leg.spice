@@ -3,8 +3,8 @@
 .subckt output_leg vdd vss en low_power pmirror vraw
 
 * local complements
-XILN on low_power vss vss sg13_lv_nmos w=0.3u l=10u ng=1 m=1
-XILP on low_power vdd vdd sg13_lv_pmos w=0.6u l=10u ng=1 m=1
+XILN on low_power vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 m=1
+XILP on low_power vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 m=1
 XIEN enb en vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 m=1
 XIEP enb en vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 m=1
 

@@ -3,10 +3,16 @@
 .subckt ptat_core vdd vss en low_power pgate pmirror ngate ibias
 
 * local complements
-XILN on low_power vss vss sg13_lv_nmos w=0.3u l=10u ng=1 m=1
-XILP on low_power vdd vdd sg13_lv_pmos w=0.6u l=10u ng=1 m=1
-XION off on vss vss sg13_lv_nmos w=0.3u l=10u ng=1 m=1
-XIOP off on vdd vdd sg13_lv_pmos w=0.6u l=10u ng=1 m=1
+XILN on low_power vss vss sg13_lv_nmos w=0.3u l=8u ng=1 m=1
+XILP on low_power vdd vdd sg13_lv_pmos w=0.3u l=5u ng=1 m=1
+XION off on vss vss sg13_lv_nmos w=0.3u l=8u ng=1 m=1
+XIOP off on vdd vdd sg13_lv_pmos w=0.3u l=5u ng=1 m=1
+XIMP1 late low_power vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 m=1
+XIMP2 late off vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 m=1
+XIMN1 late low_power late_pull vss sg13_lv_nmos w=0.3u l=8u ng=1 m=1
+XIMN2 late_pull off vss vss sg13_lv_nmos w=0.3u l=8u ng=1 m=1
+XINN late_b late vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 m=1
+XINP late_b late vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 m=1
 XIEN enb en vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 m=1
 XIEP enb en vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 m=1
 
@@ -17,28 +23,25 @@ XPB ibias enb vss vss sg13_lv_nmos w=0.3u l=2u ng=1 m=1
 XNG ngate enb vss vss sg13_lv_nmos w=0.3u l=2u ng=1 m=1
 
 * slice 0
-XSNG_0 ngate vss ngate_0 vdd sg13_lv_pmos w=2u l=1u ng=1 m=1  $ gate link
-XHNG_0 ngate_0 vss vss vss sg13_lv_nmos w=0.3u l=1u ng=1 m=1  $ holds the gates off, so their leakage does not load the bus
+XHNG_0 ngate vss vss vss sg13_lv_nmos w=0.3u l=1u ng=1 m=1  $ parks the gates at vss, so that the off slice draws nothing
 XM1_0 drain1_0 pgate vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=1  $ peaking diode unit, IC about 0.25
-XSAN_0 drain1_0 vdd pmirror vss sg13_lv_nmos w=10u l=1u ng=1 m=1  $ drain switch, conducts at slow_cold
-XSAP_0 drain1_0 vss pmirror vdd sg13_lv_pmos w=4u l=2u ng=1 m=1  $ drain switch, conducts at fast_hot, long to leak little when off
-XR_0_0 pmirror r_0_1 vss rppd w=1u l=20u b=0 m=1  $ sets I = n VT ln3 / R
+XSAN_0 drain1_0 vdd pmirror vss sg13_lv_nmos w=10u l=1u ng=1 m=1  $ tap, conducts at slow_cold
+XSAP_0 drain1_0 vss pmirror vdd sg13_lv_pmos w=4u l=2u ng=1 m=1  $ tap, conducts at fast_hot, long to leak little when off
+XR_0_0 drain1_0 r_0_1 vss rppd w=1u l=20u b=0 m=1  $ sets I = n VT ln3 / R
 XR_0_1 r_0_1 r_0_2 vss rppd w=1u l=20u b=0 m=1
 XR_0_2 r_0_2 r_0_3 vss rppd w=1u l=20u b=0 m=1
 XR_0_3 r_0_3 r_0_4 vss rppd w=1u l=20u b=0 m=1
 XR_0_4 r_0_4 r_0_5 vss rppd w=1u l=20u b=0 m=1
 XR_0_5 r_0_5 r_0_6 vss rppd w=1u l=20u b=0 m=1
 XR_0_6 r_0_6 rbottom_0 vss rppd w=1u l=20u b=0 m=1
-XSRN_0 rbottom_0 vdd pgate vss sg13_lv_nmos w=120u l=1u ng=12 m=1  $ string switch, below 1 % of R at slow_cold
-XSRP_0 rbottom_0 vss pgate vdd sg13_lv_pmos w=60u l=0.5u ng=6 m=1  $ string switch, below 1 % of R at fast_hot
-XMF1_0 force1_0 ngate_0 vss vss sg13_lv_nmos w=2u l=30u ng=1 m=1  $ forcing mirror
-XSCN_0 force1_0 vdd pgate vss sg13_lv_nmos w=10u l=1u ng=1 m=1  $ drain switch
-XSCP_0 force1_0 vss pgate vdd sg13_lv_pmos w=4u l=2u ng=1 m=1  $ drain switch
+XSRN_0 rbottom_0 vdd pgate vss sg13_lv_nmos w=10u l=1u ng=1 m=1  $ tap, conducts at slow_cold
+XSRP_0 rbottom_0 vss pgate vdd sg13_lv_pmos w=4u l=2u ng=1 m=1  $ tap, conducts at fast_hot
+XMF1_0 rbottom_0 ngate vss vss sg13_lv_nmos w=2u l=30u ng=1 m=1  $ forcing mirror
 XM2_0_0 drain2_0 pmirror vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=1  $ peaking unit, K = 3 a slice
 XM2_0_1 drain2_0 pmirror vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=1  $ peaking unit, K = 3 a slice
 XM2_0_2 drain2_0 pmirror vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=1  $ peaking unit, K = 3 a slice
 XSD_0 drain2_0 vdd ngate vss sg13_lv_nmos w=2u l=0.5u ng=1 m=1  $ drain switch
-XMF2_0 force2_0 ngate_0 vss vss sg13_lv_nmos w=2u l=30u ng=1 m=1  $ forcing mirror diode
+XMF2_0 force2_0 ngate vss vss sg13_lv_nmos w=2u l=30u ng=1 m=1  $ forcing mirror diode
 XSE_0 force2_0 vdd ngate vss sg13_lv_nmos w=2u l=0.5u ng=1 m=1  $ drain switch
 XMB_0_0 bias_0 pmirror vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=1  $ PTAT copy for the buffer, 1 uA a slice
 XMB_0_1 bias_0 pmirror vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=1  $ PTAT copy for the buffer, 1 uA a slice
@@ -46,203 +49,182 @@ XMB_0_2 bias_0 pmirror vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=1  $ PTAT copy for
 XSB_0 bias_0 vdd ibias vss sg13_lv_nmos w=2u l=0.5u ng=1 m=1  $ drain switch
 
 * slice 1
-XSNG_1 ngate off ngate_1 vdd sg13_lv_pmos w=2u l=1u ng=1 m=1  $ gate link
-XHNG_1 ngate_1 off vss vss sg13_lv_nmos w=0.3u l=1u ng=1 m=1  $ holds the gates off, so their leakage does not load the bus
+XHNG_1 ngate_1 late_b vss vss sg13_lv_nmos w=0.3u l=1u ng=1 m=1  $ parks the gates at vss, so that the off slice draws nothing
 XM1_1 drain1_1 pgate vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=1  $ peaking diode unit, IC about 0.25
-XSAN_1 drain1_1 on pmirror vss sg13_lv_nmos w=10u l=1u ng=1 m=1  $ drain switch, conducts at slow_cold
-XSAP_1 drain1_1 off pmirror vdd sg13_lv_pmos w=4u l=2u ng=1 m=1  $ drain switch, conducts at fast_hot, long to leak little when off
-XR_1_0 pmirror r_1_1 vss rppd w=1u l=20u b=0 m=1  $ sets I = n VT ln3 / R
+XSAN_1 drain1_1 on pmirror vss sg13_lv_nmos w=10u l=1u ng=1 m=1  $ tap, conducts at slow_cold
+XSAP_1 drain1_1 off pmirror vdd sg13_lv_pmos w=4u l=2u ng=1 m=1  $ tap, conducts at fast_hot, long to leak little when off
+XR_1_0 drain1_1 r_1_1 vss rppd w=1u l=20u b=0 m=1  $ sets I = n VT ln3 / R
 XR_1_1 r_1_1 r_1_2 vss rppd w=1u l=20u b=0 m=1
 XR_1_2 r_1_2 r_1_3 vss rppd w=1u l=20u b=0 m=1
 XR_1_3 r_1_3 r_1_4 vss rppd w=1u l=20u b=0 m=1
 XR_1_4 r_1_4 r_1_5 vss rppd w=1u l=20u b=0 m=1
 XR_1_5 r_1_5 r_1_6 vss rppd w=1u l=20u b=0 m=1
 XR_1_6 r_1_6 rbottom_1 vss rppd w=1u l=20u b=0 m=1
-XSRN_1 rbottom_1 on pgate vss sg13_lv_nmos w=120u l=1u ng=12 m=1  $ string switch, below 1 % of R at slow_cold
-XSRP_1 rbottom_1 off pgate vdd sg13_lv_pmos w=60u l=0.5u ng=6 m=1  $ string switch, below 1 % of R at fast_hot
-XMF1_1 force1_1 ngate_1 vss vss sg13_lv_nmos w=2u l=30u ng=1 m=1  $ forcing mirror
-XSCN_1 force1_1 on pgate vss sg13_lv_nmos w=10u l=1u ng=1 m=1  $ drain switch
-XSCP_1 force1_1 off pgate vdd sg13_lv_pmos w=4u l=2u ng=1 m=1  $ drain switch
+XSRN_1 rbottom_1 on pgate vss sg13_lv_nmos w=10u l=1u ng=1 m=1  $ tap, conducts at slow_cold
+XSRP_1 rbottom_1 off pgate vdd sg13_lv_pmos w=4u l=2u ng=1 m=1  $ tap, conducts at fast_hot
+XMF1_1 rbottom_1 ngate_1 vss vss sg13_lv_nmos w=2u l=30u ng=1 m=1  $ forcing mirror
 XM2_1_0 drain2_1 pmirror vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=1  $ peaking unit, K = 3 a slice
 XM2_1_1 drain2_1 pmirror vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=1  $ peaking unit, K = 3 a slice
 XM2_1_2 drain2_1 pmirror vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=1  $ peaking unit, K = 3 a slice
-XSD_1 drain2_1 on ngate vss sg13_lv_nmos w=2u l=0.5u ng=1 m=1  $ drain switch
+XSD_1 drain2_1 late ngate_1 vss sg13_lv_nmos w=2u l=0.5u ng=1 m=1  $ drain switch
 XMF2_1 force2_1 ngate_1 vss vss sg13_lv_nmos w=2u l=30u ng=1 m=1  $ forcing mirror diode
-XSE_1 force2_1 on ngate vss sg13_lv_nmos w=2u l=0.5u ng=1 m=1  $ drain switch
+XSE_1 force2_1 late ngate_1 vss sg13_lv_nmos w=2u l=0.5u ng=1 m=1  $ drain switch
 XMB_1_0 bias_1 pmirror vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=1  $ PTAT copy for the buffer, 1 uA a slice
 XMB_1_1 bias_1 pmirror vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=1  $ PTAT copy for the buffer, 1 uA a slice
 XMB_1_2 bias_1 pmirror vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=1  $ PTAT copy for the buffer, 1 uA a slice
 XSB_1 bias_1 on ibias vss sg13_lv_nmos w=2u l=0.5u ng=1 m=1  $ drain switch
 
 * slice 2
-XSNG_2 ngate off ngate_2 vdd sg13_lv_pmos w=2u l=1u ng=1 m=1  $ gate link
-XHNG_2 ngate_2 off vss vss sg13_lv_nmos w=0.3u l=1u ng=1 m=1  $ holds the gates off, so their leakage does not load the bus
+XHNG_2 ngate_2 late_b vss vss sg13_lv_nmos w=0.3u l=1u ng=1 m=1  $ parks the gates at vss, so that the off slice draws nothing
 XM1_2 drain1_2 pgate vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=1  $ peaking diode unit, IC about 0.25
-XSAN_2 drain1_2 on pmirror vss sg13_lv_nmos w=10u l=1u ng=1 m=1  $ drain switch, conducts at slow_cold
-XSAP_2 drain1_2 off pmirror vdd sg13_lv_pmos w=4u l=2u ng=1 m=1  $ drain switch, conducts at fast_hot, long to leak little when off
-XR_2_0 pmirror r_2_1 vss rppd w=1u l=20u b=0 m=1  $ sets I = n VT ln3 / R
+XSAN_2 drain1_2 on pmirror vss sg13_lv_nmos w=10u l=1u ng=1 m=1  $ tap, conducts at slow_cold
+XSAP_2 drain1_2 off pmirror vdd sg13_lv_pmos w=4u l=2u ng=1 m=1  $ tap, conducts at fast_hot, long to leak little when off
+XR_2_0 drain1_2 r_2_1 vss rppd w=1u l=20u b=0 m=1  $ sets I = n VT ln3 / R
 XR_2_1 r_2_1 r_2_2 vss rppd w=1u l=20u b=0 m=1
 XR_2_2 r_2_2 r_2_3 vss rppd w=1u l=20u b=0 m=1
 XR_2_3 r_2_3 r_2_4 vss rppd w=1u l=20u b=0 m=1
 XR_2_4 r_2_4 r_2_5 vss rppd w=1u l=20u b=0 m=1
 XR_2_5 r_2_5 r_2_6 vss rppd w=1u l=20u b=0 m=1
 XR_2_6 r_2_6 rbottom_2 vss rppd w=1u l=20u b=0 m=1
-XSRN_2 rbottom_2 on pgate vss sg13_lv_nmos w=120u l=1u ng=12 m=1  $ string switch, below 1 % of R at slow_cold
-XSRP_2 rbottom_2 off pgate vdd sg13_lv_pmos w=60u l=0.5u ng=6 m=1  $ string switch, below 1 % of R at fast_hot
-XMF1_2 force1_2 ngate_2 vss vss sg13_lv_nmos w=2u l=30u ng=1 m=1  $ forcing mirror
-XSCN_2 force1_2 on pgate vss sg13_lv_nmos w=10u l=1u ng=1 m=1  $ drain switch
-XSCP_2 force1_2 off pgate vdd sg13_lv_pmos w=4u l=2u ng=1 m=1  $ drain switch
+XSRN_2 rbottom_2 on pgate vss sg13_lv_nmos w=10u l=1u ng=1 m=1  $ tap, conducts at slow_cold
+XSRP_2 rbottom_2 off pgate vdd sg13_lv_pmos w=4u l=2u ng=1 m=1  $ tap, conducts at fast_hot
+XMF1_2 rbottom_2 ngate_2 vss vss sg13_lv_nmos w=2u l=30u ng=1 m=1  $ forcing mirror
 XM2_2_0 drain2_2 pmirror vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=1  $ peaking unit, K = 3 a slice
 XM2_2_1 drain2_2 pmirror vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=1  $ peaking unit, K = 3 a slice
 XM2_2_2 drain2_2 pmirror vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=1  $ peaking unit, K = 3 a slice
-XSD_2 drain2_2 on ngate vss sg13_lv_nmos w=2u l=0.5u ng=1 m=1  $ drain switch
+XSD_2 drain2_2 late ngate_2 vss sg13_lv_nmos w=2u l=0.5u ng=1 m=1  $ drain switch
 XMF2_2 force2_2 ngate_2 vss vss sg13_lv_nmos w=2u l=30u ng=1 m=1  $ forcing mirror diode
-XSE_2 force2_2 on ngate vss sg13_lv_nmos w=2u l=0.5u ng=1 m=1  $ drain switch
+XSE_2 force2_2 late ngate_2 vss sg13_lv_nmos w=2u l=0.5u ng=1 m=1  $ drain switch
 XMB_2_0 bias_2 pmirror vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=1  $ PTAT copy for the buffer, 1 uA a slice
 XMB_2_1 bias_2 pmirror vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=1  $ PTAT copy for the buffer, 1 uA a slice
 XMB_2_2 bias_2 pmirror vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=1  $ PTAT copy for the buffer, 1 uA a slice
 XSB_2 bias_2 on ibias vss sg13_lv_nmos w=2u l=0.5u ng=1 m=1  $ drain switch
 
 * slice 3
-XSNG_3 ngate off ngate_3 vdd sg13_lv_pmos w=2u l=1u ng=1 m=1  $ gate link
-XHNG_3 ngate_3 off vss vss sg13_lv_nmos w=0.3u l=1u ng=1 m=1  $ holds the gates off, so their leakage does not load the bus
+XHNG_3 ngate_3 late_b vss vss sg13_lv_nmos w=0.3u l=1u ng=1 m=1  $ parks the gates at vss, so that the off slice draws nothing
 XM1_3 drain1_3 pgate vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=1  $ peaking diode unit, IC about 0.25
-XSAN_3 drain1_3 on pmirror vss sg13_lv_nmos w=10u l=1u ng=1 m=1  $ drain switch, conducts at slow_cold
-XSAP_3 drain1_3 off pmirror vdd sg13_lv_pmos w=4u l=2u ng=1 m=1  $ drain switch, conducts at fast_hot, long to leak little when off
-XR_3_0 pmirror r_3_1 vss rppd w=1u l=20u b=0 m=1  $ sets I = n VT ln3 / R
+XSAN_3 drain1_3 on pmirror vss sg13_lv_nmos w=10u l=1u ng=1 m=1  $ tap, conducts at slow_cold
+XSAP_3 drain1_3 off pmirror vdd sg13_lv_pmos w=4u l=2u ng=1 m=1  $ tap, conducts at fast_hot, long to leak little when off
+XR_3_0 drain1_3 r_3_1 vss rppd w=1u l=20u b=0 m=1  $ sets I = n VT ln3 / R
 XR_3_1 r_3_1 r_3_2 vss rppd w=1u l=20u b=0 m=1
 XR_3_2 r_3_2 r_3_3 vss rppd w=1u l=20u b=0 m=1
 XR_3_3 r_3_3 r_3_4 vss rppd w=1u l=20u b=0 m=1
 XR_3_4 r_3_4 r_3_5 vss rppd w=1u l=20u b=0 m=1
 XR_3_5 r_3_5 r_3_6 vss rppd w=1u l=20u b=0 m=1
 XR_3_6 r_3_6 rbottom_3 vss rppd w=1u l=20u b=0 m=1
-XSRN_3 rbottom_3 on pgate vss sg13_lv_nmos w=120u l=1u ng=12 m=1  $ string switch, below 1 % of R at slow_cold
-XSRP_3 rbottom_3 off pgate vdd sg13_lv_pmos w=60u l=0.5u ng=6 m=1  $ string switch, below 1 % of R at fast_hot
-XMF1_3 force1_3 ngate_3 vss vss sg13_lv_nmos w=2u l=30u ng=1 m=1  $ forcing mirror
-XSCN_3 force1_3 on pgate vss sg13_lv_nmos w=10u l=1u ng=1 m=1  $ drain switch
-XSCP_3 force1_3 off pgate vdd sg13_lv_pmos w=4u l=2u ng=1 m=1  $ drain switch
+XSRN_3 rbottom_3 on pgate vss sg13_lv_nmos w=10u l=1u ng=1 m=1  $ tap, conducts at slow_cold
+XSRP_3 rbottom_3 off pgate vdd sg13_lv_pmos w=4u l=2u ng=1 m=1  $ tap, conducts at fast_hot
+XMF1_3 rbottom_3 ngate_3 vss vss sg13_lv_nmos w=2u l=30u ng=1 m=1  $ forcing mirror
 XM2_3_0 drain2_3 pmirror vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=1  $ peaking unit, K = 3 a slice
 XM2_3_1 drain2_3 pmirror vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=1  $ peaking unit, K = 3 a slice
 XM2_3_2 drain2_3 pmirror vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=1  $ peaking unit, K = 3 a slice
-XSD_3 drain2_3 on ngate vss sg13_lv_nmos w=2u l=0.5u ng=1 m=1  $ drain switch
+XSD_3 drain2_3 late ngate_3 vss sg13_lv_nmos w=2u l=0.5u ng=1 m=1  $ drain switch
 XMF2_3 force2_3 ngate_3 vss vss sg13_lv_nmos w=2u l=30u ng=1 m=1  $ forcing mirror diode
-XSE_3 force2_3 on ngate vss sg13_lv_nmos w=2u l=0.5u ng=1 m=1  $ drain switch
+XSE_3 force2_3 late ngate_3 vss sg13_lv_nmos w=2u l=0.5u ng=1 m=1  $ drain switch
 XMB_3_0 bias_3 pmirror vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=1  $ PTAT copy for the buffer, 1 uA a slice
 XMB_3_1 bias_3 pmirror vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=1  $ PTAT copy for the buffer, 1 uA a slice
 XMB_3_2 bias_3 pmirror vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=1  $ PTAT copy for the buffer, 1 uA a slice
 XSB_3 bias_3 on ibias vss sg13_lv_nmos w=2u l=0.5u ng=1 m=1  $ drain switch
 
 * slice 4
-XSNG_4 ngate off ngate_4 vdd sg13_lv_pmos w=2u l=1u ng=1 m=1  $ gate link
-XHNG_4 ngate_4 off vss vss sg13_lv_nmos w=0.3u l=1u ng=1 m=1  $ holds the gates off, so their leakage does not load the bus
+XHNG_4 ngate_4 late_b vss vss sg13_lv_nmos w=0.3u l=1u ng=1 m=1  $ parks the gates at vss, so that the off slice draws nothing
 XM1_4 drain1_4 pgate vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=1  $ peaking diode unit, IC about 0.25
-XSAN_4 drain1_4 on pmirror vss sg13_lv_nmos w=10u l=1u ng=1 m=1  $ drain switch, conducts at slow_cold
-XSAP_4 drain1_4 off pmirror vdd sg13_lv_pmos w=4u l=2u ng=1 m=1  $ drain switch, conducts at fast_hot, long to leak little when off
-XR_4_0 pmirror r_4_1 vss rppd w=1u l=20u b=0 m=1  $ sets I = n VT ln3 / R
+XSAN_4 drain1_4 on pmirror vss sg13_lv_nmos w=10u l=1u ng=1 m=1  $ tap, conducts at slow_cold
+XSAP_4 drain1_4 off pmirror vdd sg13_lv_pmos w=4u l=2u ng=1 m=1  $ tap, conducts at fast_hot, long to leak little when off
+XR_4_0 drain1_4 r_4_1 vss rppd w=1u l=20u b=0 m=1  $ sets I = n VT ln3 / R
 XR_4_1 r_4_1 r_4_2 vss rppd w=1u l=20u b=0 m=1
 XR_4_2 r_4_2 r_4_3 vss rppd w=1u l=20u b=0 m=1
 XR_4_3 r_4_3 r_4_4 vss rppd w=1u l=20u b=0 m=1
 XR_4_4 r_4_4 r_4_5 vss rppd w=1u l=20u b=0 m=1
 XR_4_5 r_4_5 r_4_6 vss rppd w=1u l=20u b=0 m=1
 XR_4_6 r_4_6 rbottom_4 vss rppd w=1u l=20u b=0 m=1
-XSRN_4 rbottom_4 on pgate vss sg13_lv_nmos w=120u l=1u ng=12 m=1  $ string switch, below 1 % of R at slow_cold
-XSRP_4 rbottom_4 off pgate vdd sg13_lv_pmos w=60u l=0.5u ng=6 m=1  $ string switch, below 1 % of R at fast_hot
-XMF1_4 force1_4 ngate_4 vss vss sg13_lv_nmos w=2u l=30u ng=1 m=1  $ forcing mirror
-XSCN_4 force1_4 on pgate vss sg13_lv_nmos w=10u l=1u ng=1 m=1  $ drain switch
-XSCP_4 force1_4 off pgate vdd sg13_lv_pmos w=4u l=2u ng=1 m=1  $ drain switch
+XSRN_4 rbottom_4 on pgate vss sg13_lv_nmos w=10u l=1u ng=1 m=1  $ tap, conducts at slow_cold
+XSRP_4 rbottom_4 off pgate vdd sg13_lv_pmos w=4u l=2u ng=1 m=1  $ tap, conducts at fast_hot
+XMF1_4 rbottom_4 ngate_4 vss vss sg13_lv_nmos w=2u l=30u ng=1 m=1  $ forcing mirror
 XM2_4_0 drain2_4 pmirror vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=1  $ peaking unit, K = 3 a slice
 XM2_4_1 drain2_4 pmirror vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=1  $ peaking unit, K = 3 a slice
 XM2_4_2 drain2_4 pmirror vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=1  $ peaking unit, K = 3 a slice
-XSD_4 drain2_4 on ngate vss sg13_lv_nmos w=2u l=0.5u ng=1 m=1  $ drain switch
+XSD_4 drain2_4 late ngate_4 vss sg13_lv_nmos w=2u l=0.5u ng=1 m=1  $ drain switch
 XMF2_4 force2_4 ngate_4 vss vss sg13_lv_nmos w=2u l=30u ng=1 m=1  $ forcing mirror diode
-XSE_4 force2_4 on ngate vss sg13_lv_nmos w=2u l=0.5u ng=1 m=1  $ drain switch
+XSE_4 force2_4 late ngate_4 vss sg13_lv_nmos w=2u l=0.5u ng=1 m=1  $ drain switch
 XMB_4_0 bias_4 pmirror vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=1  $ PTAT copy for the buffer, 1 uA a slice
 XMB_4_1 bias_4 pmirror vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=1  $ PTAT copy for the buffer, 1 uA a slice
 XMB_4_2 bias_4 pmirror vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=1  $ PTAT copy for the buffer, 1 uA a slice
 XSB_4 bias_4 on ibias vss sg13_lv_nmos w=2u l=0.5u ng=1 m=1  $ drain switch
 
 * slice 5
-XSNG_5 ngate off ngate_5 vdd sg13_lv_pmos w=2u l=1u ng=1 m=1  $ gate link
-XHNG_5 ngate_5 off vss vss sg13_lv_nmos w=0.3u l=1u ng=1 m=1  $ holds the gates off, so their leakage does not load the bus
+XHNG_5 ngate_5 late_b vss vss sg13_lv_nmos w=0.3u l=1u ng=1 m=1  $ parks the gates at vss, so that the off slice draws nothing
 XM1_5 drain1_5 pgate vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=1  $ peaking diode unit, IC about 0.25
-XSAN_5 drain1_5 on pmirror vss sg13_lv_nmos w=10u l=1u ng=1 m=1  $ drain switch, conducts at slow_cold
-XSAP_5 drain1_5 off pmirror vdd sg13_lv_pmos w=4u l=2u ng=1 m=1  $ drain switch, conducts at fast_hot, long to leak little when off
-XR_5_0 pmirror r_5_1 vss rppd w=1u l=20u b=0 m=1  $ sets I = n VT ln3 / R
+XSAN_5 drain1_5 on pmirror vss sg13_lv_nmos w=10u l=1u ng=1 m=1  $ tap, conducts at slow_cold
+XSAP_5 drain1_5 off pmirror vdd sg13_lv_pmos w=4u l=2u ng=1 m=1  $ tap, conducts at fast_hot, long to leak little when off
+XR_5_0 drain1_5 r_5_1 vss rppd w=1u l=20u b=0 m=1  $ sets I = n VT ln3 / R
 XR_5_1 r_5_1 r_5_2 vss rppd w=1u l=20u b=0 m=1
 XR_5_2 r_5_2 r_5_3 vss rppd w=1u l=20u b=0 m=1
 XR_5_3 r_5_3 r_5_4 vss rppd w=1u l=20u b=0 m=1
 XR_5_4 r_5_4 r_5_5 vss rppd w=1u l=20u b=0 m=1
 XR_5_5 r_5_5 r_5_6 vss rppd w=1u l=20u b=0 m=1
 XR_5_6 r_5_6 rbottom_5 vss rppd w=1u l=20u b=0 m=1
-XSRN_5 rbottom_5 on pgate vss sg13_lv_nmos w=120u l=1u ng=12 m=1  $ string switch, below 1 % of R at slow_cold
-XSRP_5 rbottom_5 off pgate vdd sg13_lv_pmos w=60u l=0.5u ng=6 m=1  $ string switch, below 1 % of R at fast_hot
-XMF1_5 force1_5 ngate_5 vss vss sg13_lv_nmos w=2u l=30u ng=1 m=1  $ forcing mirror
-XSCN_5 force1_5 on pgate vss sg13_lv_nmos w=10u l=1u ng=1 m=1  $ drain switch
-XSCP_5 force1_5 off pgate vdd sg13_lv_pmos w=4u l=2u ng=1 m=1  $ drain switch
+XSRN_5 rbottom_5 on pgate vss sg13_lv_nmos w=10u l=1u ng=1 m=1  $ tap, conducts at slow_cold
+XSRP_5 rbottom_5 off pgate vdd sg13_lv_pmos w=4u l=2u ng=1 m=1  $ tap, conducts at fast_hot
+XMF1_5 rbottom_5 ngate_5 vss vss sg13_lv_nmos w=2u l=30u ng=1 m=1  $ forcing mirror
 XM2_5_0 drain2_5 pmirror vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=1  $ peaking unit, K = 3 a slice
 XM2_5_1 drain2_5 pmirror vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=1  $ peaking unit, K = 3 a slice
 XM2_5_2 drain2_5 pmirror vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=1  $ peaking unit, K = 3 a slice
-XSD_5 drain2_5 on ngate vss sg13_lv_nmos w=2u l=0.5u ng=1 m=1  $ drain switch
+XSD_5 drain2_5 late ngate_5 vss sg13_lv_nmos w=2u l=0.5u ng=1 m=1  $ drain switch
 XMF2_5 force2_5 ngate_5 vss vss sg13_lv_nmos w=2u l=30u ng=1 m=1  $ forcing mirror diode
-XSE_5 force2_5 on ngate vss sg13_lv_nmos w=2u l=0.5u ng=1 m=1  $ drain switch
+XSE_5 force2_5 late ngate_5 vss sg13_lv_nmos w=2u l=0.5u ng=1 m=1  $ drain switch
 XMB_5_0 bias_5 pmirror vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=1  $ PTAT copy for the buffer, 1 uA a slice
 XMB_5_1 bias_5 pmirror vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=1  $ PTAT copy for the buffer, 1 uA a slice
 XMB_5_2 bias_5 pmirror vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=1  $ PTAT copy for the buffer, 1 uA a slice
 XSB_5 bias_5 on ibias vss sg13_lv_nmos w=2u l=0.5u ng=1 m=1  $ drain switch
 
 * slice 6
-XSNG_6 ngate off ngate_6 vdd sg13_lv_pmos w=2u l=1u ng=1 m=1  $ gate link
-XHNG_6 ngate_6 off vss vss sg13_lv_nmos w=0.3u l=1u ng=1 m=1  $ holds the gates off, so their leakage does not load the bus
+XHNG_6 ngate_6 late_b vss vss sg13_lv_nmos w=0.3u l=1u ng=1 m=1  $ parks the gates at vss, so that the off slice draws nothing
 XM1_6 drain1_6 pgate vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=1  $ peaking diode unit, IC about 0.25
-XSAN_6 drain1_6 on pmirror vss sg13_lv_nmos w=10u l=1u ng=1 m=1  $ drain switch, conducts at slow_cold
-XSAP_6 drain1_6 off pmirror vdd sg13_lv_pmos w=4u l=2u ng=1 m=1  $ drain switch, conducts at fast_hot, long to leak little when off
-XR_6_0 pmirror r_6_1 vss rppd w=1u l=20u b=0 m=1  $ sets I = n VT ln3 / R
+XSAN_6 drain1_6 on pmirror vss sg13_lv_nmos w=10u l=1u ng=1 m=1  $ tap, conducts at slow_cold
+XSAP_6 drain1_6 off pmirror vdd sg13_lv_pmos w=4u l=2u ng=1 m=1  $ tap, conducts at fast_hot, long to leak little when off
+XR_6_0 drain1_6 r_6_1 vss rppd w=1u l=20u b=0 m=1  $ sets I = n VT ln3 / R
 XR_6_1 r_6_1 r_6_2 vss rppd w=1u l=20u b=0 m=1
 XR_6_2 r_6_2 r_6_3 vss rppd w=1u l=20u b=0 m=1
 XR_6_3 r_6_3 r_6_4 vss rppd w=1u l=20u b=0 m=1
 XR_6_4 r_6_4 r_6_5 vss rppd w=1u l=20u b=0 m=1
 XR_6_5 r_6_5 r_6_6 vss rppd w=1u l=20u b=0 m=1
 XR_6_6 r_6_6 rbottom_6 vss rppd w=1u l=20u b=0 m=1
-XSRN_6 rbottom_6 on pgate vss sg13_lv_nmos w=120u l=1u ng=12 m=1  $ string switch, below 1 % of R at slow_cold
-XSRP_6 rbottom_6 off pgate vdd sg13_lv_pmos w=60u l=0.5u ng=6 m=1  $ string switch, below 1 % of R at fast_hot
-XMF1_6 force1_6 ngate_6 vss vss sg13_lv_nmos w=2u l=30u ng=1 m=1  $ forcing mirror
-XSCN_6 force1_6 on pgate vss sg13_lv_nmos w=10u l=1u ng=1 m=1  $ drain switch
-XSCP_6 force1_6 off pgate vdd sg13_lv_pmos w=4u l=2u ng=1 m=1  $ drain switch
+XSRN_6 rbottom_6 on pgate vss sg13_lv_nmos w=10u l=1u ng=1 m=1  $ tap, conducts at slow_cold
+XSRP_6 rbottom_6 off pgate vdd sg13_lv_pmos w=4u l=2u ng=1 m=1  $ tap, conducts at fast_hot
+XMF1_6 rbottom_6 ngate_6 vss vss sg13_lv_nmos w=2u l=30u ng=1 m=1  $ forcing mirror
 XM2_6_0 drain2_6 pmirror vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=1  $ peaking unit, K = 3 a slice
 XM2_6_1 drain2_6 pmirror vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=1  $ peaking unit, K = 3 a slice
 XM2_6_2 drain2_6 pmirror vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=1  $ peaking unit, K = 3 a slice
-XSD_6 drain2_6 on ngate vss sg13_lv_nmos w=2u l=0.5u ng=1 m=1  $ drain switch
+XSD_6 drain2_6 late ngate_6 vss sg13_lv_nmos w=2u l=0.5u ng=1 m=1  $ drain switch
 XMF2_6 force2_6 ngate_6 vss vss sg13_lv_nmos w=2u l=30u ng=1 m=1  $ forcing mirror diode
-XSE_6 force2_6 on ngate vss sg13_lv_nmos w=2u l=0.5u ng=1 m=1  $ drain switch
+XSE_6 force2_6 late ngate_6 vss sg13_lv_nmos w=2u l=0.5u ng=1 m=1  $ drain switch
 XMB_6_0 bias_6 pmirror vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=1  $ PTAT copy for the buffer, 1 uA a slice
 XMB_6_1 bias_6 pmirror vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=1  $ PTAT copy for the buffer, 1 uA a slice
 XMB_6_2 bias_6 pmirror vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=1  $ PTAT copy for the buffer, 1 uA a slice
 XSB_6 bias_6 on ibias vss sg13_lv_nmos w=2u l=0.5u ng=1 m=1  $ drain switch
 
 * slice 7
-XSNG_7 ngate off ngate_7 vdd sg13_lv_pmos w=2u l=1u ng=1 m=1  $ gate link
-XHNG_7 ngate_7 off vss vss sg13_lv_nmos w=0.3u l=1u ng=1 m=1  $ holds the gates off, so their leakage does not load the bus
+XHNG_7 ngate_7 late_b vss vss sg13_lv_nmos w=0.3u l=1u ng=1 m=1  $ parks the gates at vss, so that the off slice draws nothing
 XM1_7 drain1_7 pgate vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=1  $ peaking diode unit, IC about 0.25
-XSAN_7 drain1_7 on pmirror vss sg13_lv_nmos w=10u l=1u ng=1 m=1  $ drain switch, conducts at slow_cold
-XSAP_7 drain1_7 off pmirror vdd sg13_lv_pmos w=4u l=2u ng=1 m=1  $ drain switch, conducts at fast_hot, long to leak little when off
-XR_7_0 pmirror r_7_1 vss rppd w=1u l=20u b=0 m=1  $ sets I = n VT ln3 / R
+XSAN_7 drain1_7 on pmirror vss sg13_lv_nmos w=10u l=1u ng=1 m=1  $ tap, conducts at slow_cold
+XSAP_7 drain1_7 off pmirror vdd sg13_lv_pmos w=4u l=2u ng=1 m=1  $ tap, conducts at fast_hot, long to leak little when off
+XR_7_0 drain1_7 r_7_1 vss rppd w=1u l=20u b=0 m=1  $ sets I = n VT ln3 / R
 XR_7_1 r_7_1 r_7_2 vss rppd w=1u l=20u b=0 m=1
 XR_7_2 r_7_2 r_7_3 vss rppd w=1u l=20u b=0 m=1
 XR_7_3 r_7_3 r_7_4 vss rppd w=1u l=20u b=0 m=1
 XR_7_4 r_7_4 r_7_5 vss rppd w=1u l=20u b=0 m=1
 XR_7_5 r_7_5 r_7_6 vss rppd w=1u l=20u b=0 m=1
 XR_7_6 r_7_6 rbottom_7 vss rppd w=1u l=20u b=0 m=1
-XSRN_7 rbottom_7 on pgate vss sg13_lv_nmos w=120u l=1u ng=12 m=1  $ string switch, below 1 % of R at slow_cold
-XSRP_7 rbottom_7 off pgate vdd sg13_lv_pmos w=60u l=0.5u ng=6 m=1  $ string switch, below 1 % of R at fast_hot
-XMF1_7 force1_7 ngate_7 vss vss sg13_lv_nmos w=2u l=30u ng=1 m=1  $ forcing mirror
-XSCN_7 force1_7 on pgate vss sg13_lv_nmos w=10u l=1u ng=1 m=1  $ drain switch
-XSCP_7 force1_7 off pgate vdd sg13_lv_pmos w=4u l=2u ng=1 m=1  $ drain switch
+XSRN_7 rbottom_7 on pgate vss sg13_lv_nmos w=10u l=1u ng=1 m=1  $ tap, conducts at slow_cold
+XSRP_7 rbottom_7 off pgate vdd sg13_lv_pmos w=4u l=2u ng=1 m=1  $ tap, conducts at fast_hot
+XMF1_7 rbottom_7 ngate_7 vss vss sg13_lv_nmos w=2u l=30u ng=1 m=1  $ forcing mirror
 XM2_7_0 drain2_7 pmirror vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=1  $ peaking unit, K = 3 a slice
 XM2_7_1 drain2_7 pmirror vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=1  $ peaking unit, K = 3 a slice
 XM2_7_2 drain2_7 pmirror vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=1  $ peaking unit, K = 3 a slice
-XSD_7 drain2_7 on ngate vss sg13_lv_nmos w=2u l=0.5u ng=1 m=1  $ drain switch
+XSD_7 drain2_7 late ngate_7 vss sg13_lv_nmos w=2u l=0.5u ng=1 m=1  $ drain switch
 XMF2_7 force2_7 ngate_7 vss vss sg13_lv_nmos w=2u l=30u ng=1 m=1  $ forcing mirror diode
-XSE_7 force2_7 on ngate vss sg13_lv_nmos w=2u l=0.5u ng=1 m=1  $ drain switch
+XSE_7 force2_7 late ngate_7 vss sg13_lv_nmos w=2u l=0.5u ng=1 m=1  $ drain switch
 XMB_7_0 bias_7 pmirror vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=1  $ PTAT copy for the buffer, 1 uA a slice
 XMB_7_1 bias_7 pmirror vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=1  $ PTAT copy for the buffer, 1 uA a slice
 XMB_7_2 bias_7 pmirror vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=1  $ PTAT copy for the buffer, 1 uA a slice

@@ -32,27 +32,27 @@ MOS = {
     # leg diode, VGS above 0.16 V at fast_hot
     "diode": Mos(8, 0.15, 1),
 
-    # string switches: R below 1 %, R1 below 0.1 % of the string
-    "r_switch_n": Mos(120, 1, 12),
-    "r_switch_p": Mos(60, 0.5, 6),
+    # R1 string switch, below 0.1 % of the string
     "r1_switch": Mos(30, 0.5, 3),
 
-    # drain switches
+    # taps of a slice onto the buses, and drain switches
     "drain_n": Mos(10, 1, 1),
     "drain_p": Mos(4, 2, 1),
     "drain_small": Mos(2, 0.5, 1),
 
-    # links with no DC current, and the off-slice hold
+    # leg link with no DC current, and the off-slice hold
     "link": Mos(2, 1, 1),
     "hold": Mos(0.3, 1, 1),
+
+    # range sequencer: weak devices against the tap gates of seven slices space its steps,
+    # and the strong pull-up of late waits for off to be fully high
+    "slow_n": Mos(0.3, 8, 1),
+    "slow_p": Mos(0.3, 5, 1),
+    "strong_p": Mos(4, 0.5, 1),
 
     # local inverters and the disable pulls, long and narrow to leak little
     "inverter_n": Mos(0.5, 0.5, 1),
     "inverter_p": Mos(1, 0.5, 1),
-
-    # range inverters, weak so that the switch gates move in microseconds
-    "range_n": Mos(0.3, 10, 1),
-    "range_p": Mos(0.6, 10, 1),
     "disable": Mos(0.3, 2, 1),
 
     # start-up: weak stack at most a fifth of the sense unit at ff and -40 C
@@ -108,41 +108,49 @@ def switch_gates(k):
     return ("vdd", "vss") if k == 0 else ("on", "off")
 
 
+def late_gates(k):
+    return ("vdd", "vss") if k == 0 else ("late", "late_b")
+
+
+# A slice is one branch, M1 through its own R into its own forcing-mirror sink MF1, fed from
+# its own M2 and MF2. Its drain1 and rbottom nodes are only tapped onto the pmirror and pgate
+# buses, so the taps carry the mismatch between slices and nothing else. A range change opens
+# the taps first and stops the branch at M2 afterwards (and in the other order to wake), so
+# the running slice never sees a slice half cut.
+
+
 def core_slice(k):
     gate, off = switch_gates(k)
+    late, late_b = late_gates(k)
+    ngate = "ngate" if k == 0 else f"ngate_{k}"
     lines = [f"* slice {k}"]
 
-    # forcing-mirror gates behind a link, held at vss when off
-    # A PMOS link, because an NMOS one would sit at VGS = 0 when off and leak off the bus at
-    # fast_hot.
-    lines.append(pmos(f"SNG_{k}", "ngate", off, f"ngate_{k}", "link", "gate link"))
-    lines.append(nmos(f"HNG_{k}", f"ngate_{k}", off, "vss", "hold",
-                      "holds the gates off, so their leakage does not load the bus"))
+    # forcing-mirror gates of the slice, held at vss when off
+    lines.append(nmos(f"HNG_{k}", ngate, late_b, "vss", "hold",
+                      "parks the gates at vss, so that the off slice draws nothing"))
 
-    # peaking diode and its string
+    # peaking diode and its string, tapped onto the buses
     lines.append(pmos(f"M1_{k}", f"drain1_{k}", "pgate", "vdd", "unit",
                       "peaking diode unit, IC about 0.25"))
     lines.append(nmos(f"SAN_{k}", f"drain1_{k}", gate, "pmirror", "drain_n",
-                      "drain switch, conducts at slow_cold"))
+                      "tap, conducts at slow_cold"))
     lines.append(pmos(f"SAP_{k}", f"drain1_{k}", off, "pmirror", "drain_p",
-                      "drain switch, conducts at fast_hot, long to leak little when off"))
-    lines += string(f"R_{k}", "pmirror", f"rbottom_{k}", R_UNITS, "sets I = n VT ln3 / R")
-    lines.append(nmos(f"SRN_{k}", f"rbottom_{k}", gate, "pgate", "r_switch_n",
-                      "string switch, below 1 % of R at slow_cold"))
-    lines.append(pmos(f"SRP_{k}", f"rbottom_{k}", off, "pgate", "r_switch_p",
-                      "string switch, below 1 % of R at fast_hot"))
+                      "tap, conducts at fast_hot, long to leak little when off"))
+    lines += string(f"R_{k}", f"drain1_{k}", f"rbottom_{k}", R_UNITS, "sets I = n VT ln3 / R")
+    lines.append(nmos(f"SRN_{k}", f"rbottom_{k}", gate, "pgate", "drain_n",
+                      "tap, conducts at slow_cold"))
+    lines.append(pmos(f"SRP_{k}", f"rbottom_{k}", off, "pgate", "drain_p",
+                      "tap, conducts at fast_hot"))
 
     # forcing mirror
-    lines.append(nmos(f"MF1_{k}", f"force1_{k}", f"ngate_{k}", "vss", "force", "forcing mirror"))
-    lines.append(nmos(f"SCN_{k}", f"force1_{k}", gate, "pgate", "drain_n", "drain switch"))
-    lines.append(pmos(f"SCP_{k}", f"force1_{k}", off, "pgate", "drain_p", "drain switch"))
+    lines.append(nmos(f"MF1_{k}", f"rbottom_{k}", ngate, "vss", "force", "forcing mirror"))
     for unit in range(PAIR_RATIO):
         lines.append(pmos(f"M2_{k}_{unit}", f"drain2_{k}", "pmirror", "vdd", "unit",
                           "peaking unit, K = 3 a slice"))
-    lines.append(nmos(f"SD_{k}", f"drain2_{k}", gate, "ngate", "drain_small", "drain switch"))
-    lines.append(nmos(f"MF2_{k}", f"force2_{k}", f"ngate_{k}", "vss", "force",
+    lines.append(nmos(f"SD_{k}", f"drain2_{k}", late, ngate, "drain_small", "drain switch"))
+    lines.append(nmos(f"MF2_{k}", f"force2_{k}", ngate, "vss", "force",
                       "forcing mirror diode"))
-    lines.append(nmos(f"SE_{k}", f"force2_{k}", gate, "ngate", "drain_small", "drain switch"))
+    lines.append(nmos(f"SE_{k}", f"force2_{k}", late, ngate, "drain_small", "drain switch"))
 
     # bias copy, three units as drawn
     for unit in range(PAIR_RATIO):
@@ -171,11 +179,32 @@ def inverter(name, a, y, size="inverter"):
     return [nmos(f"{name}N", y, a, "vss", f"{size}_n"), pmos(f"{name}P", y, a, "vdd", f"{size}_p")]
 
 
+def sequencer():
+    """Idle: on falls, then off rises, then late falls. Wake: late rises, then on, then off.
+
+    Every gate reads only signals that come before it, so that each node is a function of
+    low_power alone in DC and Newton's first solve converges (design notes, "Range sequencer
+    in a loop").
+    """
+    return [
+        # on and off: weak inverters, slow against the load of seven slices' taps
+        *inverter("IL", "low_power", "on", "slow"),
+        *inverter("IO", "on", "off", "slow"),
+
+        # late = NAND(low_power, off): the strong pull-up gated by off holds late high until off
+        # is fully high, and the one gated by low_power raises late first at the wake edge
+        pmos("IMP1", "late", "low_power", "vdd", "strong_p"),
+        pmos("IMP2", "late", "off", "vdd", "strong_p"),
+        nmos("IMN1", "late", "low_power", "late_pull", "slow_n"),
+        nmos("IMN2", "late_pull", "off", "vss", "slow_n"),
+        *inverter("IN", "late", "late_b"),
+    ]
+
+
 def core_lines():
     lines = [
         "* local complements",
-        *inverter("IL", "low_power", "on", "range"),
-        *inverter("IO", "on", "off", "range"),
+        *sequencer(),
         *inverter("IE", "en", "enb"),
         "",
         "* disable",
@@ -193,7 +222,7 @@ def core_lines():
 def leg_lines():
     lines = [
         "* local complements",
-        *inverter("IL", "low_power", "on", "range"),
+        *inverter("IL", "low_power", "on"),
         *inverter("IE", "en", "enb"),
         "",
         "* disable",

@@ -52,8 +52,8 @@ ROLE = {"A": ["M1_{k}"], "B": ["M2_{k}_0", "M2_{k}_1", "M2_{k}_2"],
         "C": ["MB_{k}_0", "MB_{k}_1", "MB_{k}_2"], "D": ["MC_{k}_0", "MC_{k}_1", "MC_{k}_2"]}
 
 # devices beside the PMOS row of a slice, left to right
-SLICE_PMOS = ["SAP_{k}", "SCP_{k}", "SRP_{k}", "SNG_{k}"]
-SLICE_NMOS = ["SAN_{k}", "SCN_{k}", "SRN_{k}", "HNG_{k}", "SD_{k}", "SE_{k}", "SB_{k}",
+SLICE_PMOS = ["SAP_{k}", "SRP_{k}"]
+SLICE_NMOS = ["SAN_{k}", "SRN_{k}", "HNG_{k}", "SD_{k}", "SE_{k}", "SB_{k}",
               "forcing", "SF_{k}", "MD_{k}", "SG_{k}"]
 
 # M3 tracks of a slice band, bottom to top; nets that share a row never overlap
@@ -61,14 +61,15 @@ SLICE_TRACKS = [
     ["pmirror"],
     ["pgate"],
     ["xcore_drain1_{k}", "xleg_diode_{k}"],
-    ["xcore_force1_{k}"],
+    ["xcore_rbottom_{k}"],
     ["xcore_drain2_{k}"],
     ["xcore_bias_{k}"],
     ["xleg_top_{k}"],
     ["{on}"],
     ["{off}"],
+    ["{late_b}"],
     ["xcore_ngate_{k}"],
-    ["xcore_rbottom_{k}"],
+    ["{late}"],
     ["xcore_force2_{k}"],
     ["ngate"],
     ["ibias"],
@@ -78,13 +79,15 @@ SLICE_TRACKS = [
 ]
 
 # start-up and control band
-TOP_PMOS = ["MS", "MH", "MI", "start.IEP", "core.ILP", "core.IOP", "core.IEP", "PG", "PM",
-            "leg.ILP", "leg.IEP"]
-TOP_NMOS = ["stack", "start.IEN", "core.ILN", "core.ION", "core.IEN", "PB", "NG",
-            "leg.ILN", "leg.IEN", "PV"]
+# the series pair of the range sequencer's NAND stands side by side
+TOP_PMOS = ["MS", "MH", "MI", "start.IEP", "core.ILP", "core.IOP", "core.IMP1", "core.IMP2",
+            "core.INP", "core.IEP", "PG", "PM", "leg.ILP", "leg.IEP"]
+TOP_NMOS = ["stack", "start.IEN", "core.ILN", "core.ION", "core.IMN1", "core.IMN2", "core.INN",
+            "core.IEN", "PB", "NG", "leg.ILN", "leg.IEN", "PV"]
 TOP_TRACKS = [[net] for net in [
     "pgate", "pmirror", "ngate", "ibias", "vraw", "en", "low_power", "xcore_on", "xcore_off",
-    "xleg_on", "xstart_sense", "xstart_enb", "xcore_enb", "xleg_enb"]]
+    "xleg_on", "xstart_sense", "xstart_enb", "xcore_enb", "xleg_enb", "xcore_late",
+    "xcore_late_b", "xcore_late_pull"]]
 
 # resistor block: groups of R_UNITS + R1_UNITS units, R spread evenly among R1
 GROUP = slices.R_UNITS + slices.R1_UNITS
@@ -94,7 +97,7 @@ RES_PITCH = 1.2
 RES_GROUPS_PER_ROW = 4
 RES_ROW_PITCH = 24.0
 RES_DUMMIES = 2
-RES_TRACKS = ["pmirror", "xleg_top_{k}", "xleg_r1bottom_{k}", "xcore_rbottom_{k}"]
+RES_TRACKS = ["xcore_drain1_{k}", "xleg_top_{k}", "xleg_r1bottom_{k}", "xcore_rbottom_{k}"]
 
 # inner nets that benches probe, labelled in the top cell
 PROBED = ["xstart_sense", "pgate", "pmirror", "ngate"] + [
@@ -370,7 +373,9 @@ def nwell(draw, x1, x2, y, top):
 
 def slice_band(draw, devices, k, y, mirror):
     on, off, on_leg = ("vdd", "vss", "vdd") if k == 0 else ("xcore_on", "xcore_off", "xleg_on")
-    rows = [[net.format(k=k, on=on, off=off, on_leg=on_leg) for net in nets] for nets in SLICE_TRACKS]
+    late, late_b = ("vdd", "vss") if k == 0 else ("xcore_late", "xcore_late_b")
+    rows = [[net.format(k=k, on=on, off=off, on_leg=on_leg, late=late, late_b=late_b) for net in nets]
+            for nets in SLICE_TRACKS]
     band = Band(draw, y, rows, f"slice {k}")
 
     # PMOS row with a dummy at each end, then the PMOS switches
@@ -479,7 +484,7 @@ def resistor_rows(draw, devices, y0, first_group):
     """Rows of rppd units, each slice a group of R units spread among R1 units."""
     pitch = RES_PITCH
     groups = range(first_group, first_group + RES_GROUPS_PER_ROW)
-    row = Band(draw, y0, [[net.format(k=k)] for k in groups for net in RES_TRACKS[1:]] + [["pmirror"], ["vss"]],
+    row = Band(draw, y0, [[net.format(k=k)] for k in groups for net in RES_TRACKS] + [["vss"]],
                f"resistors {first_group}", base=2.0)
     size = {"w": devices["core.R_0_0"].params["w"], "l": devices["core.R_0_0"].params["l"], "b": "0"}
     length = float(size["l"].rstrip("u"))
@@ -536,7 +541,7 @@ def resistor_rows(draw, devices, y0, first_group):
             draw.link(string_r, OHM_SQ["Metal1"] * ((xs[b] - xs[a]) / 0.4 + 2 * 0.85 / 0.3))
 
         # free ends to their tracks
-        ends = [("pmirror", r[0], bottom), (f"xcore_rbottom_{k}", r[-1], top),
+        ends = [(f"xcore_drain1_{k}", r[0], bottom), (f"xcore_rbottom_{k}", r[-1], top),
                 (f"xleg_top_{k}", r1[0], bottom), (f"xleg_r1bottom_{k}", r1[-1], bottom)]
         for net, slot, head in ends:
             draw.box("Metal1", xs[slot] + 0.02, y0 + head - 0.15, xs[slot] + 0.98, y0 + head + 0.15)
