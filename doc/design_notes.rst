@@ -68,11 +68,14 @@ Departures from the plan
 
 Three details of the slices differ from the plan, each for a failure recorded below.
 
-* Only the forcing-mirror gates of an off slice are held at their rail. The PMOS gates stay on the
-  pgate and pmirror buses, and an off slice is cut by switches in its drains and strings, so no
-  switch sits between the peaking pair and its bus.
-* The M1 drain switch, the forcing-mirror drain switch and the R string switch are transmission
-  gates, because these nodes sit near 0.55 V at slow_cold and near 1.1 V at fast_hot.
+* Each slice is a whole peaking branch of its own: M1 through its own R into its own forcing-mirror
+  sink, fed from its own M2 units and forcing-mirror diode. Only the gates of M1 and M2 are on the
+  pgate and pmirror buses, so no switch sits between the peaking pair and its bus. The slice's M1
+  drain and the bottom of its R are tapped onto the pmirror and pgate nodes of slice 0 through
+  transmission gates, which carry only the mismatch between slices (design notes, "Range change
+  while running").
+* The taps are transmission gates, because these nodes sit near 0.55 V at slow_cold and near
+  1.1 V at fast_hot. The forcing-mirror drain switches are NMOS, on the low side.
 * Every switch that is off sees a negative gate drive, which keeps the leakage of seven off slices
   off the buses at fast_hot.
 
@@ -230,13 +233,27 @@ bench of its own at the corner that signoff sets (``lento_peak/blocks.py``):
    * - Vos(T)
      - the buffer as a follower into 10 pF, at the predicted vraw and the core's bias current
 
+The leg diode carries current that never passes the copy's channel, so the model takes a leakage
+term from a block bench of the output leg. That bench runs ``output_leg`` alone, with its pmirror
+input driven at the M2 gate voltage that the ``ptat_core`` bench gives and vraw unloaded, one
+operating point a temperature. It reads the copy's channel current from the devices' ``ids``, and
+the drain and source currents of the string switch SF of slice 0. The drain current less the
+copy's channel is the leakage into R1, and the source current less the copy's channel is the
+leakage into the diode. The model adds each of them to the intended copy of the core current, so
+the copy ratio stays 1 and a copy that is drawn wrong still shows as model error. At fast_hot and
+105 C the leakage into the diode is 36 nA in the low-noise range and 31 nA in the low-power range.
+Most of it is the gate current of SF, whose gate is at vdd. The leakage into R1 stays within
+2.6 nA.
+
 No voltage or current of the whole circuit enters the prediction. The bench runs the tempco and
 noise decks of ``benches/`` on the extracted reference only to compare their vout and noise with
-the model's. The fit of A + B T + C T ln(T) to the prediction
-leaves at most 0.33 mV. The noise is built at the corner's temperature from the reference's density
-at vraw, the filter's transfer and own density at vfilt, and the buffer's gain and input-referred
-density. The runs below are ``signoff sim signoff/lento_peak.toml model --corner
-typical,slow_cold,fast_hot --at low_power=0,1 --samples 0`` (reference extracted).
+the model's. The fit of A + B T + C T ln(T) to the prediction leaves at most 0.51 mV, at fast_hot
+in the low-noise range, where the leakage adds curvature. The noise is built at the corner's
+temperature from the reference's density at vraw, the filter's transfer and own density at vfilt,
+and the buffer's gain and input-referred density. The runs below are ``signoff sim
+signoff/lento_peak.toml model --corner typical,slow_cold,fast_hot --at low_power=0,1 --samples 0``
+(reference extracted), made on the revision that added the leakage term, before the range
+inverters of "Range change while running" were weakened.
 
 .. list-table:: Model against the whole circuit, -40 to 105 C
    :header-rows: 1
@@ -249,63 +266,66 @@ typical,slow_cold,fast_hot --at low_power=0,1 --samples 0`` (reference extracted
      - Noise, model (uVrms)
      - Noise, circuit (uVrms)
    * - typical, low-noise
-     - 0.64
-     - 0.4823
-     - 0.695
-     - -102.3
+     - 0.33
+     - 0.4873
+     - 0.574
+     - -84.0
      - 25.4
      - 25.5
    * - typical, low-power
-     - 0.41
-     - 0.4690
-     - 1.018
-     - -151.6
-     - 64.1
-     - 64.0
+     - 0.27
+     - 0.4705
+     - 0.984
+     - -146.5
+     - 63.8
+     - 63.2
    * - slow_cold, low-noise
-     - 0.55
-     - 0.5132
-     - 1.157
-     - -170.9
+     - 0.54
+     - 0.5171
+     - 1.063
+     - -156.8
      - 21.6
      - 21.7
    * - slow_cold, low-power
-     - 0.50
-     - 0.4999
-     - 1.483
-     - -220.8
-     - 54.6
-     - 55.2
+     - 0.49
+     - 0.5030
+     - 1.410
+     - -209.9
+     - 54.3
+     - 53.9
    * - fast_hot, low-noise
-     - 1.62
-     - 0.4485
-     - 0.313
-     - -41.4
+     - 0.22
+     - 0.4557
+     - 0.129
+     - -13.1
      - 29.9
      - 30.0
    * - fast_hot, low-power
-     - 0.50
-     - 0.4337
-     - 0.660
-     - -93.9
-     - 75.1
-     - 74.3
+     - 0.15
+     - 0.4277
+     - 0.799
+     - -114.5
+     - 74.9
+     - 73.7
 
-The largest difference, 1.62 mV at 105 C at fast_hot in the low-noise range, grows with
-temperature, and the model lies below the circuit. The same run with the schematic reference
-differs from the extracted one by under 0.04 mV, so extraction is not the cause. An operating
-point of the schematic circuit at 105 C (scratch, the tempco deck with the devices'
-``ids`` printed) gives 1.590 uA in the copy's channels against 1.588 uA in M2's, so the copy's
-drain voltage costs only 0.12 %, but 1.626 uA in the leg diode. The extra 2.4 % reaches the leg's
-nodes outside the copy's channel, most likely as junction and gate-induced leakage at 105 C, which
-the isolated diode and string benches do not carry. It raises VGS by about 1 mV. The row is met
-with 0.38 mV to spare, so the model was left without a leakage term.
+Without the leakage term the same run gave 0.64, 0.41, 0.55, 0.50, 1.62 and 0.50 mV in the order
+of the table. The largest, 1.62 mV at 105 C at fast_hot in the low-noise range, grew with
+temperature, with the model below the circuit, because the diode carried 1.626 uA against
+1.590 uA in the copy's channels. The leakage term brings it to 0.22 mV, and the largest difference
+at any corner is now 0.54 mV (slow_cold, low-noise range).
+
+On the circuit of "Range change while running" (each slice a branch of its own, the sequencer and
+the buffer's bias filter) the sign-off run gives 0.34, 0.28, 0.54, 0.49, 0.21 and 0.48 mV in the
+order of the table (row ``model_agreement``, ``signoff run signoff/lento_peak.toml`` on revision
+6e7d25f); the 2 mV limit holds at every corner.
 
 The planted fault ``wide_leg_copy`` draws the leg copy 5 % wider in the size table. On a patched
 copy (``make cells gds``), the drawn checks pass (``signoff run signoff/reference.toml --only
-drawn``: drc, lvs and pex), and the model bench at typical in the low-power range gives 15.65 mV
-against 0.41 mV unpatched (``signoff sim signoff/lento_peak.toml model --corner typical --at
-low_power=1 --samples 0``), while A, B and C stay as they were.
+drawn``: drc, lvs and pex), and the model bench at typical in the low-power range gives 15.46 mV
+against 0.27 mV unpatched (``signoff sim signoff/lento_peak.toml model --corner typical --at
+low_power=1 --samples 0``, with the leakage term), while A, B and C stay as they were. The leg
+bench does not hide the fault, because a wider copy raises the copy's channel and the leg's totals
+alike, and the model takes only their differences.
 
 Crossings
 ---------
@@ -317,18 +337,17 @@ crossings`` runs each block's shortest bench there with ``signoff sim``: the sta
 the core and leg (tempco, which prints the headroom rows), the filter (noise), the buffer
 (stability) and the switches. It runs outside CI.
 
-It was run once on the schematic after the change to unit strings, and once more on the extracted
-reference. The two runs agree within 1 mV on vout. The largest change is the low-power tempco at ff
-with wcs passives, 15.7 ppm/C on the schematic and 20.0 ppm/C extracted. It was run a third time on
-the extracted reference after the buffer gained its power-up hold (below, "Output overshoot at
-power-up"), which moved that tempco to 20.7 ppm/C and no other figure by more than 0.3 ppm/C,
-0.1 uVrms or 0.1 degree. The table below is a fourth run, made after the buffer's supply-rejection
-change (below, "Supply rejection at 100 kHz"), once the stability bench printed the gain margin
-and the switches bench read the buffer's Rz2 switch (``make crossings``, filter and buffer on their
-schematics). Against the third run, the least phase margin moved from 68.9 to 74.4 degrees, the
-low-power noise by up to 1.3 uVrms, and the switch share at ss, 1.08 V and 105 C from 0.75 to
-0.98 %, which is now the Rz2 switch. The tempco sweep sets its own temperature, so crossings that
-differ only in temperature give the same tempco row.
+It was run once on the schematic after the change to unit strings, then on the extracted reference
+after each change that moved its figures: the power-up hold, the buffer's supply rejection and, for
+the table below, "Range change while running". The table is a ``make crossings`` run on revision
+6e7d25f, with the reference extracted and the filter and the buffer on their schematics. It adds
+the startup bench (the peak of vout above its final value during the 1 ms ramp) and the
+range_change bench, which changes the range itself. The tempco sweep sets its own temperature, so
+crossings that differ only in temperature give the same tempco row. ``python3
+scripts/crossings_table.py`` prints the table from the logs in ``build/crossings``.
+
+.. begin generated crossings table
+.. Generated by scripts/crossings_table.py from the logs of make crossings; do not edit.
 
 .. list-table:: Crossings on the extracted reference (``make crossings``), low-noise / low-power range
    :header-rows: 1
@@ -342,162 +361,232 @@ differ only in temperature give the same tempco row.
    * - ss, 1.32 V, -40 C, passives wcs
      - settle
      - LN / LP
-     - vout 0.566 / 0.566 V, settled in 0.82 / 0.88 ms, injector VSG 6.3 / 6.3 mV
+     - vout 0.567 / 0.567 V, settled in 0.82 / 0.88 ms, injector VSG 6.3 / 6.3 mV
      - 0.4 to 0.95 V, 2 ms, 0.1 V
    * - 
      - tempco
      - LN / LP
-     - 32.2 / 27.9 ppm/C, least VSD of M1 8.18 / 8.17 VT, least diode VGS 0.288 / 0.288 V, injector VSG at most 6.3 / 6.3 mV
+     - 39.2 / 32.4 ppm/C, least VSD of M1 8.53 / 8.53 VT, least diode VGS 0.289 / 0.289 V, injector VSG at most 6.3 / 6.3 mV
      - 200 ppm/C, 5 VT, 0.16 V, 0.1 V
    * - 
      - noise
      - LN
-     - 21.5 uVrms (low-power range 53.5, judged by no row)
+     - 21.6 uVrms (low-power range 53.6, judged by no row)
      - 50 uVrms
    * - 
      - stability
      - LN / LP
-     - phase margin 79.5 / 101.3 deg, gain margin 25.2 / 31.1 dB, input pair VDS 0.487 / 0.534 V
+     - phase margin 81.3 / 101.4 deg, gain margin 24.5 / 31.0 dB, input pair VDS 0.486 / 0.534 V
      - 55 deg, 10 dB, 0.1 V
    * - 
      - switches
      - LN
-     - 0.40 % (Rz2 switch 29 Ohm)
+     - 0.19 % (Rz2 switch 29 Ohm)
      - 1 %
+   * - 
+     - startup
+     - LN / LP
+     - peak above final during the 1 ms ramp 0.0 / 0.0 mV, settled 0.31 / 0.39 ms after the ramp and 0.82 / 0.88 ms after en
+     - none, 2 ms, 2 ms
+   * - 
+     - range_change
+     - idle / wake
+     - excursion 7.85 / 4.19 mV, injector VSG 0.661 / 0.013 V, hold 0.40 / 0.46 mV, least ibias 12.2 / 12.1 % of final, back within 0.1 % in 177 / 1 us
+     - 5 mV, 0.1 V, 0.1 V (own rows, at the corners)
    * - ff, 1.08 V, 105 C, passives bcs
      - settle
      - LN / LP
-     - vout 0.474 / 0.470 V, settled in 0.29 / 0.33 ms, injector VSG 2.2 / 2.2 mV
+     - vout 0.475 / 0.471 V, settled in 0.29 / 0.34 ms, injector VSG 2.2 / 2.2 mV
      - 0.4 to 0.95 V, 2 ms, 0.1 V
    * - 
      - tempco
      - LN / LP
-     - 91.6 / 49.0 ppm/C, least VSD of M1 5.46 / 5.46 VT, least diode VGS 0.185 / 0.185 V, injector VSG at most 4.4 / 4.5 mV
+     - 94.9 / 52.4 ppm/C, least VSD of M1 5.87 / 5.87 VT, least diode VGS 0.185 / 0.185 V, injector VSG at most 4.4 / 4.4 mV
      - 200 ppm/C, 5 VT, 0.16 V, 0.1 V
    * - 
      - noise
      - LN
-     - 30.2 uVrms (low-power range 74.5, judged by no row)
+     - 30.4 uVrms (low-power range 75.2, judged by no row)
      - 50 uVrms
    * - 
      - stability
      - LN / LP
-     - phase margin 74.4 / 98.6 deg, gain margin 21.4 / 26.9 dB, input pair VDS 0.285 / 0.372 V
+     - phase margin 76.2 / 98.6 deg, gain margin 20.9 / 26.8 dB, input pair VDS 0.285 / 0.371 V
      - 55 deg, 10 dB, 0.1 V
    * - 
      - switches
      - LN
-     - 0.53 % (Rz2 switch 60 Ohm)
+     - 0.46 % (Rz2 switch 61 Ohm)
      - 1 %
+   * - 
+     - startup
+     - LN / LP
+     - peak above final during the 1 ms ramp 110.1 / 0.0 mV, settled 0.00 / 0.00 ms after the ramp and 0.30 / 0.34 ms after en
+     - none, 2 ms, 2 ms
+   * - 
+     - range_change
+     - idle / wake
+     - excursion 3.71 / 3.71 mV, injector VSG 0.007 / 0.004 V, hold 0.40 / 0.70 mV, least ibias 70.9 / 12.3 % of final, back within 0.1 % in 148 / 143 us
+     - 5 mV, 0.1 V, 0.1 V (own rows, at the corners)
    * - ss, 1.08 V, 105 C, passives bcs
      - settle
      - LN / LP
-     - vout 0.585 / 0.582 V, settled in 0.29 / 0.34 ms, injector VSG 1.7 / 1.8 mV
+     - vout 0.587 / 0.586 V, settled in 0.29 / 0.34 ms, injector VSG 1.7 / 1.7 mV
      - 0.4 to 0.95 V, 2 ms, 0.1 V
    * - 
      - tempco
      - LN / LP
-     - 108.1 / 85.6 ppm/C, least VSD of M1 8.36 / 8.35 VT, least diode VGS 0.297 / 0.297 V, injector VSG at most 3.2 / 3.2 mV
+     - 119.0 / 103.2 ppm/C, least VSD of M1 8.84 / 8.84 VT, least diode VGS 0.297 / 0.297 V, injector VSG at most 3.2 / 3.2 mV
      - 200 ppm/C, 5 VT, 0.16 V, 0.1 V
    * - 
      - noise
      - LN
-     - 32.0 uVrms (low-power range 78.1, judged by no row)
+     - 32.3 uVrms (low-power range 78.5, judged by no row)
      - 50 uVrms
    * - 
      - stability
      - LN / LP
-     - phase margin 75.7 / 98.2 deg, gain margin 21.1 / 26.5 dB, input pair VDS 0.150 / 0.238 V
+     - phase margin 77.4 / 98.5 deg, gain margin 20.6 / 26.3 dB, input pair VDS 0.147 / 0.235 V
      - 55 deg, 10 dB, 0.1 V
    * - 
      - switches
      - LN
-     - 0.98 % (Rz2 switch 130 Ohm)
+     - 1.00 % (Rz2 switch 132 Ohm)
      - 1 %
+   * - 
+     - startup
+     - LN / LP
+     - peak above final during the 1 ms ramp 90.7 / 0.0 mV, settled 0.00 / 0.00 ms after the ramp and 0.30 / 0.34 ms after en
+     - none, 2 ms, 2 ms
+   * - 
+     - range_change
+     - idle / wake
+     - excursion 1.91 / 3.03 mV, injector VSG 0.007 / 0.004 V, hold 0.31 / 0.58 mV, least ibias 71.2 / 12.4 % of final, back within 0.1 % in 77 / 88 us
+     - 5 mV, 0.1 V, 0.1 V (own rows, at the corners)
    * - ff, 1.32 V, -40 C, passives wcs
      - settle
      - LN / LP
-     - vout 0.457 / 0.457 V, settled in 0.82 / 0.87 ms, injector VSG 8.1 / 8.1 mV
+     - vout 0.458 / 0.457 V, settled in 0.82 / 0.88 ms, injector VSG 8.1 / 8.1 mV
      - 0.4 to 0.95 V, 2 ms, 0.1 V
    * - 
      - tempco
      - LN / LP
-     - 24.9 / 20.7 ppm/C, least VSD of M1 5.26 / 5.26 VT, least diode VGS 0.177 / 0.177 V, injector VSG at most 8.1 / 8.1 mV
+     - 27.3 / 27.0 ppm/C, least VSD of M1 5.57 / 5.56 VT, least diode VGS 0.177 / 0.177 V, injector VSG at most 8.1 / 8.1 mV
      - 200 ppm/C, 5 VT, 0.16 V, 0.1 V
    * - 
      - noise
      - LN
-     - 20.6 uVrms (low-power range 51.0, judged by no row)
+     - 20.6 uVrms (low-power range 51.2, judged by no row)
      - 50 uVrms
    * - 
      - stability
      - LN / LP
-     - phase margin 79.6 / 101.5 deg, gain margin 25.5 / 31.5 dB, input pair VDS 0.618 / 0.665 V
+     - phase margin 81.4 / 101.4 deg, gain margin 24.6 / 31.4 dB, input pair VDS 0.618 / 0.665 V
      - 55 deg, 10 dB, 0.1 V
    * - 
      - switches
      - LN
-     - 0.31 % (Rz2 switch 19 Ohm)
+     - 0.12 % (Rz2 switch 19 Ohm)
      - 1 %
+   * - 
+     - startup
+     - LN / LP
+     - peak above final during the 1 ms ramp 0.0 / 0.0 mV, settled 0.19 / 0.27 ms after the ramp and 0.82 / 0.88 ms after en
+     - none, 2 ms, 2 ms
+   * - 
+     - range_change
+     - idle / wake
+     - excursion 8.16 / 5.80 mV, injector VSG 0.627 / 0.015 V, hold 0.48 / 0.54 mV, least ibias 1.8 / 12.1 % of final, back within 0.1 % in 227 / 1 us
+     - 5 mV, 0.1 V, 0.1 V (own rows, at the corners)
    * - ff, 1.32 V, 105 C, passives wcs
      - settle
      - LN / LP
-     - vout 0.459 / 0.456 V, settled in 0.59 / 0.64 ms, injector VSG 3.6 / 3.6 mV
+     - vout 0.459 / 0.456 V, settled in 0.59 / 0.65 ms, injector VSG 3.6 / 3.6 mV
      - 0.4 to 0.95 V, 2 ms, 0.1 V
    * - 
      - tempco
      - LN / LP
-     - 24.9 / 20.7 ppm/C, least VSD of M1 5.26 / 5.26 VT, least diode VGS 0.177 / 0.177 V, injector VSG at most 8.1 / 8.1 mV
+     - 27.3 / 27.0 ppm/C, least VSD of M1 5.57 / 5.56 VT, least diode VGS 0.177 / 0.177 V, injector VSG at most 8.1 / 8.1 mV
      - 200 ppm/C, 5 VT, 0.16 V, 0.1 V
    * - 
      - noise
      - LN
-     - 28.2 uVrms (low-power range 68.5, judged by no row)
+     - 28.4 uVrms (low-power range 69.2, judged by no row)
      - 50 uVrms
    * - 
      - stability
      - LN / LP
-     - phase margin 79.5 / 103.1 deg, gain margin 22.7 / 28.9 dB, input pair VDS 0.547 / 0.624 V
+     - phase margin 81.0 / 102.9 deg, gain margin 22.1 / 28.8 dB, input pair VDS 0.547 / 0.624 V
      - 55 deg, 10 dB, 0.1 V
    * - 
      - switches
      - LN
-     - 0.36 % (Rz2 switch 39 Ohm)
+     - 0.24 % (Rz2 switch 39 Ohm)
      - 1 %
+   * - 
+     - startup
+     - LN / LP
+     - peak above final during the 1 ms ramp 0.0 / 0.0 mV, settled 0.00 / 0.03 ms after the ramp and 0.59 / 0.65 ms after en
+     - none, 2 ms, 2 ms
+   * - 
+     - range_change
+     - idle / wake
+     - excursion 3.37 / 3.97 mV, injector VSG 0.011 / 0.007 V, hold 0.55 / 0.74 mV, least ibias 59.8 / 12.2 % of final, back within 0.1 % in 240 / 265 us
+     - 5 mV, 0.1 V, 0.1 V (own rows, at the corners)
    * - ss, 1.08 V, -40 C, passives bcs
      - settle
      - LN / LP
-     - vout 0.576 / 0.575 V, settled in 0.40 / 0.45 ms, injector VSG 3.2 / 3.2 mV
+     - vout 0.577 / 0.577 V, settled in 0.40 / 0.45 ms, injector VSG 3.2 / 3.2 mV
      - 0.4 to 0.95 V, 2 ms, 0.1 V
    * - 
      - tempco
      - LN / LP
-     - 108.1 / 85.6 ppm/C, least VSD of M1 8.36 / 8.35 VT, least diode VGS 0.297 / 0.297 V, injector VSG at most 3.2 / 3.2 mV
+     - 119.0 / 103.2 ppm/C, least VSD of M1 8.84 / 8.84 VT, least diode VGS 0.297 / 0.297 V, injector VSG at most 3.2 / 3.2 mV
      - 200 ppm/C, 5 VT, 0.16 V, 0.1 V
    * - 
      - noise
      - LN
-     - 23.0 uVrms (low-power range 57.7, judged by no row)
+     - 23.1 uVrms (low-power range 57.9, judged by no row)
      - 50 uVrms
    * - 
      - stability
      - LN / LP
-     - phase margin 75.3 / 97.4 deg, gain margin 23.3 / 29.0 dB, input pair VDS 0.234 / 0.287 V
+     - phase margin 77.1 / 97.6 deg, gain margin 22.8 / 28.8 dB, input pair VDS 0.232 / 0.286 V
      - 55 deg, 10 dB, 0.1 V
    * - 
      - switches
      - LN
-     - 0.76 % (Rz2 switch 98 Ohm)
+     - 0.77 % (Rz2 switch 99 Ohm)
      - 1 %
+   * - 
+     - startup
+     - LN / LP
+     - peak above final during the 1 ms ramp 0.0 / 0.0 mV, settled 0.06 / 0.13 ms after the ramp and 0.41 / 0.45 ms after en
+     - none, 2 ms, 2 ms
+   * - 
+     - range_change
+     - idle / wake
+     - excursion 3.77 / 1.92 mV, injector VSG 0.013 / 0.008 V, hold 0.27 / 0.34 mV, least ibias 38.2 / 12.2 % of final, back within 0.1 % in 36 / 19 us
+     - 5 mV, 0.1 V, 0.1 V (own rows, at the corners)
 
-Every row is met at every crossing, and no operating point fell back to a transient one. The
-supply current is judged at typical only, and at 1.08 V and 105 C with bcs resistors it reaches
-253.6 uA in the low-noise range and 34.8 uA in the low-power range, above the typical limits of 240
-and 30 uA. The tightest margins are the Rz2 switch at ss, 1.08 V and 105 C with bcs passives (0.98 % of
-Rz2 against 1 %), the headroom of M1 at ff with wcs passives (5.26 VT against 5), the input pair's
-VDS at ss, 1.08 V and 105 C (0.150 V against 0.1 V) and vout at ff with wcs passives (0.456 V,
-inside the 0.4 V limit of every corner and just over the 0.45 V of typical).
-No block stopped working, so no row was added.
+.. end generated crossings table
+
+Every row of the specification is met at every crossing, and no operating point fell back to a
+transient one (the target counts none: "crossings: 0 failed"). The supply current is judged at
+typical only, and at 1.08 V and 105 C with bcs resistors it reaches 254.6 uA in the low-noise range
+and 35.2 uA in the low-power range, above the typical limits of 240 and 30 uA. The tightest margins
+are the Rz2 switch at ss, 1.08 V and 105 C with bcs passives (1.00 % of Rz2 against 1 %, 0.9987 %
+as printed), the headroom of M1 at ff with wcs passives (5.56 VT against 5), the input pair's VDS
+at ss, 1.08 V and 105 C (0.147 V against 0.1 V) and vout at ff with wcs passives (0.456 V, inside
+the 0.4 V limit of every corner and just over the 0.45 V of typical).
+
+The project's own range rows, which hold at the three corners, are missed at the two crossings at
+1.32 V and -40 C with wcs passives. On the idle edge vout moves by 7.85 mV at ss and 8.16 mV at ff,
+the core's current falls to 12.2 % and 1.8 % of its final value, and the start-up injects (VSG 0.66
+and 0.63 V); on the wake edge vout moves by 5.80 mV at ff. The hold stays under 1 mV at every
+crossing. "Range change while running" gives the cause, and ``signoff/pending`` lists it. The
+startup bench shows the slow-ramp overshoot of "Output overshoot on a slow supply ramp" at the two
+hot crossings at 1.08 V.
 
 Design failures
 ---------------
@@ -656,6 +745,33 @@ Output overshoot at power-up
    bench), the supply current from 23.94 to 24.00 uA in the low-power range, and the settling time
    by under 0.01 ms (settle bench). In the same sign-off run the worst phase margin stayed 68.9
    degrees and the integrated noise 30.0 uVrms.
+
+Range sequencer in a loop
+   The first sequencer of "Range change while running" made on, off and late from each other:
+   late = NAND(low_power, off), on = NOR(low_power, off) and off from late and on, so that each
+   step waited for the one before it. Its DC state is unique, but its gates form a loop, and on the
+   extracted reference Newton's first solve failed in the low-power range: gmin and source stepping
+   failed too, and ngspice fell back to its transient operating point in the tempco, mismatch,
+   switches, psrr and stability benches (``signoff run signoff/lento_peak.toml`` on that revision).
+   Its default 10 us ended before the filter and the core settled, so the box tempco at fast_hot
+   came out at 6857 ppm/C (vout near 0 V from -40 to -20 C), and at typical the stability bench
+   found a loop gain of 0.0005 at 10 Hz. In the extracted netlist of that stability run (scratch:
+   the run's own deck with ``op`` alone), the operating point converged at once when the
+   sequencer's outputs were ideal sources, and also when its devices kept their sizes but read
+   low_power or its complement in place of on, off and late. The sequencer is now loop
+   free: on and off are two weak inverters in a chain from low_power, late = NAND(low_power, off),
+   and late_b its complement, so every node is a function of low_power alone in DC. The order of
+   the steps is kept: at the idle edge late falls only once off is fully high, and at the wake
+   edge late rises first, through the strong pull-up gated by low_power, while on and off follow
+   through the weak inverters.
+
+   The ``[spice]`` settings of both configurations also set ngspice's transient operating point
+   to 3 ms in 1 us steps (``optran``), in place of 10 us, so that a fallback, where one still
+   happens, returns a settled point. With the loop in place, an operating point of the fast_hot
+   tempco deck at -40 C (scratch) gave vout 0.4690 V with it, the value that the same sweep run
+   from 105 C down to -40 C reaches, against 0.0056 V with the default. It changes nothing where
+   Newton or the stepping converges. signoff still notes each run that needed the fallback, and
+   ``make crossings`` counts such a run as failed.
 
 Supply rejection at 100 kHz
 ---------------------------
@@ -907,3 +1023,254 @@ the pair approaches triode. With vraw replaced by a 0.55 V source instead of its
 buffer's bias by an ideal current, the same circuit gives 54.8 dB, against 38.4 dB at 0.582 V
 (scratch: the psrr deck at that crossing). Scans of CM and Rz1 moved it by under 0.4 dB. The phase
 margin at the crossings lies between 74.4 and 103.1 degrees.
+
+Range change while running
+--------------------------
+
+The low_power pin is static, but the lanes that it serves go idle and wake while the chip runs, so
+the pin changes while the IP runs. ``benches/range_change.sp`` ramps the supply in 10 us, raises
+low_power at 2.5 ms (the idle edge, from the low-noise to the low-power range) and lowers it at
+4 ms (the wake edge), each in 100 ns through the 10 kOhm of the other benches, with 10 pF on vout.
+``python3 -m lento_peak.measure range-change`` reads its record and prints for each edge the
+largest excursion of vout from its last value before the edge, the time until vout stays within
+1 % and within 0.1 % of the value that it reaches at the end of the edge's window (the next edge,
+or the end of the run), the peak of the buffer's hold node, the peak VSG of the start-up injector
+and the least ibias as a share of its value at the end of the window. On the wake edge ibias
+starts at its low-power value, about 12 % of the final one, so a figure near 12 % there shows no
+dip. The project's own rows hold the excursion to 5 mV (1 % of vout) on both edges, and the
+injector VSG and the hold's peak to 0.1 V, at the three corners.
+
+Cause
+~~~~~
+
+Before the change (the circuit of the first sign-off, with this bench added: ``signoff sim
+signoff/lento_peak.toml range_change --corner typical --samples 0``, reference extracted), vout
+jumped by 55.9 mV on the idle edge and 43.8 mV on the wake edge at typical, and the injector VSG
+reached 0.39 V. The same bench on the schematic (``--schematic``) gave excursions of 38 to 82 mV
+at the three corners and at ff, 1.32 V, -40 C with wcs passives, and injector VSG of 0.43 V at
+typical, 0.38 V at fast_hot and 0.84 V at that crossing. Three things added up:
+
+* Strong inverters drove all range switches within nanoseconds, and the switches did not open
+  together. The NMOS-only drain switches of a slice's forcing mirror cut first, while the PMOS
+  halves of the M1 drain and R string transmission gates still conducted, so for a moment seven
+  M1 units fed strings with no sink, and the peaking loop's current fell towards its zero-current
+  state until the start-up injected again.
+* The R string switches carried their string's current and sat in series with the loop's R, so
+  while they opened, their rising resistance changed R of the running loop.
+* The 120/1 um and 60/0.5 um string switches moved their channel charge onto the pgate bus at
+  each edge.
+
+The buffer's tail and sink copy ibias with no filter, so every dip of the core's current reached
+the output stage at once, and a deep dip released the sense of the power-up hold, which engaged
+and pulled vout to ground.
+
+Attempt 1, weak range inverters and a latched hold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The hold was latched once released (XMHK1 and XMHK2 in ``cells/buffer.spice``), and opens again
+only with en low, so it acts at power-up alone. The range inverters of the core, the leg and the
+buffer were made weak (0.3/10 and 0.6/10 um). Run: ``signoff sim signoff/lento_peak.toml
+range_change --corner typical,slow_cold,fast_hot --samples 0`` on that revision, reference
+extracted.
+
+.. list-table:: Attempt 1, idle / wake edge
+   :header-rows: 1
+
+   * - Corner
+     - Excursion of vout
+     - Injector VSG at most
+     - Hold at most
+   * - typical
+     - 6.80 / 8.02 mV
+     - 0.281 V
+     - 2 mV
+   * - slow_cold
+     - 5.02 / 9.78 mV
+     - 0.022 / 0.059 V
+     - 2 mV
+   * - fast_hot
+     - 21.27 / 6.81 mV
+     - 0.712 V
+     - 2 mV
+
+The hold no longer engaged, but the core's current still collapsed at the idle edge at fast_hot,
+and no corner met 5 mV on both edges.
+
+Attempt 2, a sequencer and a forcing mirror of each slice
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A sequencer of three weak gates (on, off, late) opened the string and drain transmission gates
+before the forcing-mirror drain switches at the idle edge, and in the other order at the wake
+edge, and each slice got its own forcing-mirror gate, parked at vss when off. Run: the same bench
+on the schematic (``--schematic``), at the three corners and at the crossing ff, 1.32 V, -40 C,
+wcs passives (``crossings/crossings.toml``).
+
+The excursion at typical fell to 5.3 / 11.1 mV and the injector VSG to 0.05 V there, but at
+slow_cold and at the crossing the injector VSG reached 0.62 V on the idle edge, and the hold rose to
+0.19 V at the crossing. The string switches still carried their string's current while they
+opened.
+
+Attempt 3, taps, a sequencer and a bias filter (kept)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each slice became a whole peaking branch: M1 through its own R into its own forcing-mirror sink
+MF1, fed from its own M2 units and forcing-mirror diode MF2 (``core_slice`` in
+``cells/slices.py``). Only the gates of M1 and M2 stay on the buses. The slice's M1 drain and the
+bottom of its R are tapped onto pmirror and pgate through transmission gates of 10/1 and 4/2 um,
+which carry only the mismatch between slices, so no switch carries a string's current and the
+120/1 um string switches are gone. A sequencer in the core orders the steps. At the idle edge on
+falls (the taps' NMOS halves open), then off rises (their PMOS halves), then late falls: the
+slice's forcing-mirror drain switches open and its forcing-mirror gates are parked at vss. At the
+wake edge late rises first and the taps close after it. The buffer's tail, sink and hold sense take
+their gates through a 368 um rhigh resistor from the bias mirror (XRB), about 4 us with their
+gates, so that a step of ibias reaches the output stage as a ramp. The leg's range inverter is an
+ordinary one again.
+
+The first form of this sequencer made its gates from each other in a loop, which stopped Newton's
+first solve on the extracted reference (below, "Range sequencer in a loop"). With it, the bench at
+the three corners gave 3.27 / 3.53 mV at typical, 4.96 / 2.23 mV at slow_cold and 3.52 / 4.23 mV
+at fast_hot. The kept sequencer is loop free, and the table below is its run: ``signoff sim
+signoff/lento_peak.toml range_change --corner typical,slow_cold,fast_hot --samples 0``, reference
+extracted, on the revision that made it.
+
+.. list-table:: Attempt 3 (kept), idle / wake edge, reference extracted
+   :header-rows: 1
+
+   * - Figure
+     - typical
+     - slow_cold
+     - fast_hot
+     - Limit
+   * - Excursion of vout
+     - 3.26 / 3.00 mV
+     - 4.93 / 1.92 mV
+     - 3.31 / 4.13 mV
+     - 5 mV (own row)
+   * - Back within 1 %
+     - 0 / 0 us
+     - 0 / 0 us
+     - 0 / 0.52 us
+     - 
+   * - Back within 0.1 %
+     - 9.3 / 78.1 us
+     - 21.7 / 1.5 us
+     - 113.8 / 130.6 us
+     - 
+   * - Injector VSG at most
+     - 12.2 / 8.8 mV
+     - 23.9 / 8.9 mV
+     - 9.6 / 6.1 mV
+     - 0.1 V (own row)
+   * - Hold at most
+     - 0.38 / 0.50 mV
+     - 0.27 / 0.32 mV
+     - 0.55 / 0.87 mV
+     - 0.1 V (own row)
+   * - Least ibias, share of final
+     - 47.3 / 12.2 %
+     - 35.2 / 12.2 %
+     - 65.5 / 12.2 %
+     - 
+
+A time of 0 us means that vout never left the 1 % band. The slow part of the 0.1 % settling is
+the filter: the core's vraw moves to the new range's value, which differs by a few millivolts, and
+vfilt follows with the filter's 0.1 ms. Both edges meet 5 mV at the three corners, with the least
+margin at slow_cold on the idle edge (4.93 mV). On the idle edge the core's current still dips, to
+35 % of its final value at slow_cold, but the start-up does not inject and the hold stays within
+1 mV of ground.
+
+What is still open
+~~~~~~~~~~~~~~~~~~
+
+At the crossing ff, 1.32 V, -40 C with wcs passives the idle edge still lets the core's current
+collapse: ibias falls to 1.8 % of its final value and the start-up injects (VSG 0.63 V), while the
+hold stays at 0.5 mV. vout moves by 8.2 mV on the idle edge and 5.8 mV on the wake edge (``signoff
+sim crossings/crossings.toml range_change --corner ff_cold_wcs_passives --samples 0``, reference
+extracted, kept design). With the sequencer in a loop the same run gave 17.7 %, 0.49 V, 8.2 mV and
+6.5 mV. It stays in ``signoff/pending``, with the figures of the other crossings in "Crossings"
+below.
+
+A record of the core's nodes at that crossing and at typical (scratch: the bench with the bus,
+sequencer and slice-1 nodes written out, schematic, edges at 1.2 and 2 ms, with the sequencer in a
+loop) shows the cause. The sequencer is not slow: on falls within 0.15 us of the pin and late
+falls about 1 us after it, at typical as at the crossing. When late falls, the seven cut slices'
+M2 drains rise from about 0.4 V to vdd and their M1 drains from about 1 V to vdd, and their
+gate-drain capacitance lifts pmirror by 15 to 20 mV and pgate by 26 to 36 mV within a microsecond.
+The running slice's current then falls until the loop recovers, in about 5 us. At ff and -40 C
+the same lift costs more of the current. A capacitor of 150 fF from late to each bus, which moves
+against the drains (scratch: ideal capacitors added to the same record's netlist), kept the
+injector under 35 mV and the least ibias at 47 % on the idle edge at the crossing, but it raised
+the injector to 0.20 V on the wake edge, where late rises about a microsecond before the slices'
+drains fall. It was not adopted. A late edge slowed to tens of microseconds, or a bus capacitance
+several times larger, would spread or shrink the lift; neither is built, and the reference's area
+(39,565 um2 against the project's own 40,000 um2) leaves no room for the second.
+
+The excursion of 8.2 mV at the crossing is not the core's: vout is back within 1 % after 0.23 us,
+while the core's dip lasts microseconds, and with the capacitors above it stayed at 8.1 mV. It is
+most likely the buffer's own edge, the channel charge of the 160/1 um Rz2 switch, which its weak
+inverter moves faster at ff and 1.32 V. That was not run apart from the rest.
+
+Miller capacitor in two plates
+------------------------------
+
+Cc and its copy CM were each one cap_cmim of 81.6 by 81.6 um (6,659 um2), and the kit's rule MIM.g
+allows at most 5,625 um2 in one MIM device, so the buffer would fail drc once drawn. Each is now two
+parallel plates of 57.7 by 57.7 um (3,329 um2 each, 6,659 um2 in all), XCCa and XCCb for Cc and
+XCMa and XCMb for CM, split alike so that the two still match. The runs before and after are
+``signoff sim signoff/lento_peak.toml stability psrr --corner typical,slow_cold,fast_hot --at
+low_power=0,1 --samples 0`` (reference extracted) on the revision before the split and on the same
+revision with the split alone.
+
+.. list-table:: Before / after the split, low-noise range; low-power range where it differs
+   :header-rows: 1
+
+   * - Corner
+     - Phase margin (deg)
+     - Gain margin (dB)
+     - psrr at 100 kHz (dB)
+   * - typical
+     - 79.00 / 79.01; low-power 100.27 / 100.27
+     - 22.84 / 22.84; low-power 29.23 / 29.23
+     - 51.10 / 51.10; low-power 48.10 / 48.09
+   * - slow_cold
+     - 81.45 / 81.46; low-power 100.61 / 100.62
+     - 23.64 / 23.64; low-power 30.30 / 30.30
+     - 51.25 / 51.25; low-power 43.81 / 43.80
+   * - fast_hot
+     - 76.33 / 76.34; low-power 99.24 / 99.25
+     - 21.24 / 21.24; low-power 27.35 / 27.35
+     - 49.78 / 49.78; low-power 49.09 / 49.09
+
+The split moves no figure by more than 0.01. The drc of the drawn buffer is not run yet, since the
+buffer is not drawn.
+
+Output overshoot on a slow supply ramp
+--------------------------------------
+
+The startup bench ramps the supply in 1 ms and now prints ``ramp_overshoot_mv``, the peak of vout
+from the start of the ramp to 2.99 ms less its value at 2.99 ms. On the kept design it is 77.7 mV
+at fast_hot in the low-noise range (peak 0.555 V against a final 0.477 V) and under 0.1 mV at
+every other corner and range (``signoff run signoff/lento_peak.toml``, reference extracted). At the
+crossings (``make crossings``, table above) it is 110.1 mV at ff, 1.08 V, 105 C with bcs passives
+and 90.7 mV at ss, 1.08 V, 105 C with bcs passives, both in the low-noise range, and 0 elsewhere.
+These figures bound it: at most 110 mV above the final value, in the low-noise range when hot,
+while the supply passes about 0.5 to 0.8 V. The 10 us ramp of the settle bench shows none at any
+corner or crossing.
+
+A record of the buffer's nodes during the ramp at fast_hot in the low-noise range (scratch: the
+startup bench with vdd, vfilt, drive, tail, mirror and hold written out, schematic) shows the
+cause. The reference runs, and the hold releases, from about 0.25 V of supply, long before the
+buffer has the headroom of its first stage. While vdd is near 0.6 V, the load diode M3 holds the
+mirror node at vdd less its VSG, about 0.22 V, and the tail follows the input at vout less the
+pair's VGS, also near 0.21 V. The pair device on the feedback side, M1, is left with a few
+millivolts across it, so a rising vout squeezes its current instead of raising it. The feedback
+of the follower then has the wrong sign, drive stays low and M5 pulls vout up with the supply, to
+0.16 V above vfilt at 0.5 ms. Once vdd passes about 0.8 V, M1 leaves triode, the loop takes over,
+and vout falls back to vfilt within the settling time of the table. It needs hot devices, the
+low-noise range's eight-fold current (a larger VSG of M3), and a ramp slow enough to spend about
+0.2 ms in that window, which is why the cold corners, the low-power range and the 10 us ramp show
+none.
+
+The cause is not removed. A fix would hold the output stage off until the supply gives the first
+stage its headroom, with a supply-level sense in the hold, and was not built; the figure is bound
+here and in the datasheet instead, and no row of the project's own holds it.

@@ -6,7 +6,9 @@ the specification and the plan. Each finding below is a failing case worked by h
 process data, then checked against the first-cut simulations. The plan was corrected, and no limit
 was eased. A second reading of the plan and the specification added case 10. The review of the
 first cut, before the reference was drawn, added cases 11 to 15 (one reader, the netlists and
-benches of the first cut, no simulation).
+benches of the first cut, no simulation). The review of the drawing plan, once the specification
+was built, added cases 16 to 20 (one reader, the netlists, the drawn checks and the kit's rule
+decks, and one transient run of a range change outside the project for case 19).
 
 .. list-table::
    :header-rows: 1
@@ -142,6 +144,58 @@ benches of the first cut, no simulation).
        buffer's bias input, both ranges) and the ``[spice]`` options of ``lento_peak.toml``.
      - Row ``reference_function`` at three corners in both ranges on the extracted cell
        (``signoff run signoff/reference.toml``).
+   * - 16
+     - Cc and its copy CM were each one cap_cmim of 81.6 by 81.6 um (6,659 um2), while the kit's
+       rule MIM.g allows at most 5,625 um2 in one MIM device, so the buffer would fail drc once
+       drawn.
+     - high
+     - Cc and CM are each two parallel plates of 57.7 by 57.7 um, split alike.
+     - Stability, gain margin and supply rejection before and after the split at the three corners
+       in both ranges (design notes, "Miller capacitor in two plates"). The drc of the drawn buffer
+       is not covered yet.
+   * - 17
+     - ``cells/lento_peak.spice`` holds the estimated wire loads as plain capacitors and includes
+       none of its blocks, so as the macro's schematic lvs would report ideal elements and
+       undefined subcircuits.
+     - high
+     - The wire estimates move to an include that only the benches load, and the macro's lvs gets
+       the three blocks' schematics.
+     - Not covered yet. It is covered when the macro is drawn and its configuration runs lvs.
+   * - 18
+     - The filter's top plate carries vfilt, a 2 MOhm node. A LEF that obstructs only the metal
+       that the macro draws leaves TopMetal2 open, and the chip's supply grid over the plates
+       couples 15 to 30 uVrms of digital noise into vout.
+     - high
+     - The LEF obstructs every metal layer through TopMetal2 over the whole macro, and the filter's
+       plates put vss on the side that faces up where the kit allows.
+     - Not covered yet. It is covered by the LEF test and the lef check once the macro is drawn.
+   * - 19
+     - The range pin changes while the macro runs, when a lane goes idle or wakes. The edge from the
+       low-noise to the low-power range let the core's current collapse until the start-up
+       injected again, and at ff, 1.32 V, -40 C with wcs passives the buffer's power-up hold
+       engaged and vout fell to 0 V for about 5 us. At the other corners vout jumped by 34 to
+       70 mV for a few microseconds at each edge.
+     - high
+     - The hold is latched once released and opens again only with en low, so it acts at power-up
+       alone. Each slice of the core is a whole branch, tapped onto the buses through switches
+       that carry only the mismatch between slices, and a loop-free sequencer opens the taps
+       before it stops the cut slices, and the other way round at the wake edge. The buffer's
+       bias reaches its tail and sink through a filter of about 4 us (design notes, "Range
+       change while running").
+     - Bench ``range_change`` at the three corners (rows ``range_idle_excursion``,
+       ``range_wake_excursion``, ``range_idle_injector``, ``range_wake_injector``,
+       ``range_idle_hold`` and ``range_wake_hold``, met in ``signoff run
+       signoff/lento_peak.toml``) and at the six crossings (``make crossings``). At the two
+       crossings at 1.32 V and -40 C with wcs passives the idle edge still lets the core's
+       current collapse and moves vout by up to 8.2 mV; that is listed in ``signoff/pending``.
+   * - 20
+     - The blocks share one vss, and the buffer returns 140 uA in the low-noise range. Any vss
+       metal that the leg diode shares with that return adds its drop to vout (20 Ohm of shared
+       Metal1 gives 2.8 mV), and extraction is capacitance only, so no simulation sees it.
+     - medium
+     - A star ground, where the reference's and the filter's vss meet the buffer's return only at
+       the vss pin, with the shared resistance summed by the layout script.
+     - Not covered yet. It is covered by the shared-ground test once the macro is drawn.
 
 The reviewers also found sound: the supply current sums, the sign and size of the peaking loop gain,
 the absence of a zero-current state, filter settling at slow_cold, the on-resistance of the R and
