@@ -18,7 +18,7 @@ identical slices. The `low_power` pin switches seven of them off, so both ranges
 current densities and share one tempco.
 
 ```
-                 en, low_power (static pins, to every block that switches)
+                 en, low_power (pins, to every block that switches)
                        |
   +----------------------------- reference -----------------------------------+
   |  startup --inject--> ngate   ptat_core   pmirror --> output_leg --vraw------+--> noise_filter --vfilt--> buffer --+--> vout
@@ -33,61 +33,56 @@ current densities and share one tempco.
 |---|---|
 | vdd, vss | Supply, 1.08 to 1.32 V |
 | en | High to run. Low stops every current, disables the start-up and pulls vout to vss. |
-| low_power | High selects the low-power range (one slice of eight), low the low-noise range. Static. |
+| low_power | High selects the low-power range (one slice of eight), low the low-noise range. It may change while the IP runs (datasheet, "Using the ranges and the enable"). |
 | vout | Buffered reference into 10 pF and no DC load |
 
 ## Results
 
 The table holds every row of the specification and the project's own rows. Its figures come from
-the `make datasheet` run on commit e2e5ece, which ran every bench of these rows with `signoff sim`
+the `make datasheet` run on commit 0ae49ca, which ran every bench of these rows with `signoff sim`
 at the typical, slow_cold and fast_hot corners in both ranges, and the mismatch bench at typical
 with 50 seeds. In those runs the reference cell (start-up, core and output leg) is the netlist
 extracted from its layout, and the noise filter and the buffer are simulated from their
-schematics, which are not drawn yet. Two figures come from other runs on the same circuit, as the
-table says. The sign-off itself, `signoff run` of both configurations, is run by CI, and only its
+schematics, which are not drawn yet. The rows marked (1) come from `signoff run
+signoff/lento_peak.toml` on commit 6e7d25f, the same circuit, whose benches the datasheet run does
+not hold. The sign-off itself, `signoff run` of both configurations, is run by CI, and only its
 last line of SIGNOFF PASS signs the design off.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Integrated output noise, 10 Hz to 1 MHz, low-noise range | at most 50 uVrms | 30.0 uVrms | fast_hot | met |
-| Box tempco, -40 to 105 C, low-noise range | at most 200 ppm/C | 104.8 ppm/C | fast_hot | met |
-| Box tempco, -40 to 105 C, low-power range | at most 200 ppm/C | 70.0 ppm/C | fast_hot | met |
-| Output sigma over mean, low-noise range, 50 seeds | at most 1.5 % | 0.30 % | typical | met |
-| Output sigma over mean, low-power range, 50 seeds | at most 1.5 % | 0.95 % | typical | met |
-| Buffer phase margin with 10 pF, both ranges | at least 55 deg | 74.2 deg | fast_hot, low-noise | met |
+| Integrated output noise, 10 Hz to 1 MHz, low-noise range | at most 50 uVrms | 30.2 uVrms | fast_hot | met |
+| Box tempco, -40 to 105 C, low-noise range | at most 200 ppm/C | 107.8 ppm/C | fast_hot | met |
+| Box tempco, -40 to 105 C, low-power range | at most 200 ppm/C | 66.8 ppm/C | fast_hot | met |
+| Output sigma over mean, low-noise range, 50 seeds | at most 1.5 % | 0.33 % | typical | met |
+| Output sigma over mean, low-power range, 50 seeds | at most 1.5 % | 0.92 % | typical | met |
+| Buffer phase margin with 10 pF, both ranges | at least 55 deg | 76.1 deg | fast_hot, low-noise | met |
 | Settling after a 10 us supply ramp, both ranges | at most 2 ms | 0.88 ms | slow_cold, low-power | met |
-| Supply current, low-noise range | at most 240 uA | 178.7 uA | typical | met |
-| Supply current, low-power range | at most 30 uA | 24.0 uA | typical | met |
-| Output after start-up at typical, both ranges | 0.45 to 0.9 V | 0.515 to 0.516 V | typical | met |
-| Output after start-up at every corner, both ranges | 0.4 to 0.95 V | 0.473 to 0.565 V | fast_hot to slow_cold | met |
+| Supply current, low-noise range | at most 240 uA | 179.0 uA | typical | met |
+| Supply current, low-power range | at most 30 uA | 24.1 uA | typical | met |
+| Output after start-up at typical, both ranges | 0.45 to 0.9 V | 0.516 to 0.517 V | typical | met |
+| Output after start-up at every corner, both ranges | 0.4 to 0.95 V | 0.474 to 0.566 V | fast_hot to slow_cold | met |
 | Settling after the end of a 1 ms supply ramp | at most 2 ms | 0.51 ms | slow_cold, low-power | met |
-| Settling after en rises again | at most 2 ms | 0.88 ms | slow_cold, low-power | met |
-| Range switch on-resistance, share of its segment (1) | at most 1 % | 0.62 % | slow_cold | met |
-| Model against transistors, -40 to 105 C, both ranges | at most 2 mV | 1.62 mV | fast_hot, low-noise | met |
-| Supply rejection at 100 kHz (stretch) | at least 40 dB | 43.8 dB | slow_cold, low-power | met |
-| Box tempco at typical, low-noise range (stretch) | at most 100 ppm/C | 31.8 ppm/C | typical | met |
-| Box tempco at typical, low-power range (stretch) | at most 100 ppm/C | 20.3 ppm/C | typical | met |
-| Least VSD of M1 over the sweep (own) | at least 5 VT | 5.49 VT | fast_hot | met |
+| Settling after en rises again | at most 2 ms | 0.89 ms | slow_cold, low-power | met |
+| Range switch on-resistance, share of its segment (1) | at most 1 % | 0.57 % | slow_cold | met |
+| Model against transistors, -40 to 105 C, both ranges | at most 2 mV | 0.54 mV | slow_cold, low-noise | met |
+| Supply rejection at 100 kHz (stretch) | at least 40 dB | 43.3 dB | slow_cold, low-power | met |
+| Box tempco at typical, low-noise range (stretch) | at most 100 ppm/C | 38.9 ppm/C | typical | met |
+| Box tempco at typical, low-power range (stretch) | at most 100 ppm/C | 24.8 ppm/C | typical | met |
+| Least VSD of M1 over the sweep (own) | at least 5 VT | 5.87 VT | fast_hot | met |
 | Least leg diode VGS over the sweep (own) | at least 0.16 V | 0.186 V | fast_hot | met |
 | Largest injector VSG over the sweep (own) | at most 0.1 V | 6.6 mV | fast_hot | met |
 | Injector VSG after settling (own) | at most 0.1 V | 3.9 mV | slow_cold | met |
-| Buffer gain margin with 10 pF (own) (2) | at least 10 dB | 22.0 dB | fast_hot, low-noise | met |
-| Least drain-source voltage of the buffer input pair (own) | at least 0.1 V | 0.253 V | slow_cold | met |
-| Peak of vout during power-up, above its final value (figure of the settle bench, no limit) | | under 1 uV | every corner, both ranges | printed |
+| Buffer gain margin with 10 pF (own) | at least 10 dB | 21.4 dB | fast_hot, low-noise | met |
+| Least drain-source voltage of the buffer input pair (own) | at least 0.1 V | 0.251 V | slow_cold | met |
+| Excursion of vout at a range change while running, both edges (own) (1) | at most 5 mV | 4.93 mV | slow_cold, idle edge | met at the corners; missed at two crossings, listed |
+| Injector VSG and power-up hold at a range change (own) (1) | at most 0.1 V | 23.9 mV and 0.87 mV | slow_cold and fast_hot | met at the corners; the injector is missed at two crossings, listed |
+| Peak of vout during power-up, above its final value, 10 us ramp (no limit) | | under 1 uV | every corner, both ranges | printed |
+| Peak of vout above its final value during a 1 ms supply ramp (no limit) (1) | | 77.7 mV | fast_hot, low-noise | printed; 110.1 mV at a crossing, bounded in the design notes |
 
-(1) The switches bench, which now also reads the buffer's Rz2 switch, was run after that change at
-each corner on its own (`signoff sim signoff/lento_peak.toml switches --corner C --at low_power=0
---samples 0`): 0.47 % at typical, 0.62 % at slow_cold and 0.43 % at fast_hot.
-
-(2) The gain margin was measured on the `loop.dat` of each stability run of the same `make
-datasheet` run with `python3 -m lento_peak.measure gain-margin`, the post step that the stability
-bench has since gained.
-
-The drawn reference, unchanged by this revision, has its own sign-off, `signoff run
-signoff/reference.toml`, with DRC, LVS and
-the row `reference_function` (vraw between 0.472 and 0.564 V at the three corners in both ranges,
-limit 0.4 to 0.95 V, with the cell alone loaded by the filter and the buffer's bias input), and its
-cell covers 39,904 um2 (own row, at most 40,000 um2).
+The drawn reference has its own sign-off, `signoff run signoff/reference.toml`, with DRC, LVS and
+the row `reference_function` (vraw at the three corners in both ranges, limit 0.4 to 0.95 V, with
+the cell alone loaded by the filter and the buffer's bias input), and its cell covers 39,565 um2
+(own row, at most 40,000 um2).
 
 What is not built yet, and every row not met, is listed in `signoff/pending`, which CI prints.
 
@@ -129,7 +124,7 @@ Both install the Python packages pinned in `requirements.txt`.
 | `lento_peak/blocks.py`, `lento_peak/model_bench.py` | The model's block benches and the command bench `model` that compares it with the whole circuit |
 | `layout/` | The layout script of the reference cell and the script of its picture |
 | `tests/` | pytest tests of the measurement code, the model and the layout, the inputs of the tests in `tests/cases/`, and the planted faults in `tests/faults/` |
-| `scripts/` | The datasheet's plots and tables (`make datasheet`), and the noise table by device group |
+| `scripts/` | The table of `make typical`, the datasheet's plots and tables (`make datasheet`), the crossings table of the design notes, and the noise table by device group |
 | `signoff/` | The sign-off configurations of the whole circuit and of the drawn reference, the locked limits and the pending list |
 | `crossings/` | The configuration of the crossing corners, with the benches of the sign-off |
 | `doc/` | The datasheet with its plots, the design review and the design notes |
@@ -137,5 +132,6 @@ Both install the Python packages pinned in `requirements.txt`.
 Other make targets run outside CI: `make datasheet` runs every bench at the three corners in both
 ranges and the mismatch bench at typical, and writes the datasheet's plots and tables from those
 runs. `make corners` runs every bench at the three corners, `make model` runs the model bench there,
-`make crossings` runs the settle, tempco, noise, stability and switches benches at six crossing
-corners, and `make noise-table` lists the output noise by device group.
+`make crossings` runs the settle, tempco, noise, stability, switches, startup and range_change
+benches at six crossing corners (`python3 scripts/crossings_table.py` then prints their table),
+and `make noise-table` lists the output noise by device group.
