@@ -116,7 +116,9 @@ def late_gates(k):
 # its own M2 and MF2. Its drain1 and rbottom nodes are only tapped onto the pmirror and pgate
 # buses, so the taps carry the mismatch between slices and nothing else. A range change opens
 # the taps first and stops the branch at M2 afterwards (and in the other order to wake), so
-# the running slice never sees a slice half cut.
+# no slice is half cut while its taps still join the buses. The drains of the stopped slices
+# still rise to vdd and lift the buses for a few microseconds (design notes, "Range change
+# while running").
 
 
 def core_slice(k):

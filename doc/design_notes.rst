@@ -765,13 +765,15 @@ Range sequencer in a loop
    edge late rises first, through the strong pull-up gated by low_power, while on and off follow
    through the weak inverters.
 
-   The ``[spice]`` settings of both configurations also set ngspice's transient operating point
-   to 3 ms in 1 us steps (``optran``), in place of 10 us, so that a fallback, where one still
-   happens, returns a settled point. With the loop in place, an operating point of the fast_hot
-   tempco deck at -40 C (scratch) gave vout 0.4690 V with it, the value that the same sweep run
-   from 105 C down to -40 C reaches, against 0.0056 V with the default. It changes nothing where
-   Newton or the stepping converges. signoff still notes each run that needed the fallback, and
-   ``make crossings`` counts such a run as failed.
+   A longer transient operating point (ngspice's ``optran`` at 3 ms in 1 us steps, in place of
+   10 us) was tried first. With the loop in place, an operating point of the fast_hot tempco deck
+   at -40 C (scratch) gave vout 0.4690 V with it, the value that the same sweep run from 105 C down
+   to -40 C reaches, against 0.0056 V with the default. It was left out of the ``[spice]``
+   settings: it only made the fallback's point look settled, while the loop-free sequencer removes
+   the need for the fallback. The runs of this document on revisions 6e7d25f and 0ae49ca still had
+   it set, and none of them needed the fallback (no run log of the sign-off, ``make crossings``,
+   ``make datasheet`` or ``make typical`` run holds "Transient op"), so their figures stand without
+   it. signoff notes each run that needs the fallback, and ``make crossings`` counts it as failed.
 
 Supply rejection at 100 kHz
 ---------------------------

@@ -90,6 +90,14 @@ def read_table(path, minimum_rows=2):
     return Table(path, names, np.array(rows, dtype=float))
 
 
+def _points_between(scale, low, high, unit):
+    """Mask of the points from low to high; at least three must lie there."""
+    inside = (scale >= low) & (scale <= high)
+    if np.count_nonzero(inside) < 3:
+        raise MeasureError(f"only {np.count_nonzero(inside)} points between {low:g} and {high:g} {unit}")
+    return inside
+
+
 def _check_increasing(scale, label):
     if np.any(np.diff(scale) <= 0):
         raise MeasureError(f"{label} is not strictly increasing")
@@ -172,9 +180,7 @@ def box_tempco(temperature, value, low=-40.0, high=105.0, reference=27.0, reach=
         )
 
     # Collect the box
-    inside = (temperature >= low) & (temperature <= high)
-    if np.count_nonzero(inside) < 3:
-        raise MeasureError(f"only {np.count_nonzero(inside)} points between {low:g} and {high:g} C")
+    inside = _points_between(temperature, low, high, "C")
     box = list(value[inside])
 
     # Add edge values
@@ -288,9 +294,7 @@ def range_edge(time, vout, hold, injector, ibias, edge, end):
             f"edge at {edge:g} s and window end at {end:g} s do not lie in order inside "
             f"{time[0]:g} to {time[-1]:g} s"
         )
-    inside = (time >= edge) & (time <= end)
-    if np.count_nonzero(inside) < 3:
-        raise MeasureError(f"only {np.count_nonzero(inside)} points between {edge:g} and {end:g} s")
+    inside = _points_between(time, edge, end, "s")
 
     # Excursion from the last sample before the edge
     before = vout[time < edge][-1]
