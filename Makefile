@@ -70,8 +70,8 @@ clean:
 # changes the range itself.
 CROSSING_CONFIG := crossings/crossings.toml
 CROSSINGS := ss_cold_high_supply ff_hot_low_supply ss_hot_low_supply \
-  ff_cold_wcs_passives ff_hot_wcs_passives ss_cold_bcs_passives
-CROSSING_BENCHES := settle tempco noise stability switches startup range_change
+  ff_cold_wcs_passives ff_hot_wcs_passives ss_cold_bcs_passives fs_hot_high_supply
+CROSSING_BENCHES := settle tempco noise stability switches startup range_change ramps brownout
 JOBS ?= 6
 FIGURES := [A-Za-z_0-9]+=[-+.0-9eE]+
 comma := ,

@@ -100,7 +100,12 @@ XRZ2 lower out vss rppd w=1e-6 l=56e-6 b=0 m=1
 * short Rz2 in the low-noise range
 * The switch sits on the output side, where VGS is at least 0.48 V at slow_cold, and stays under
 * 1 % of Rz2 there (switches bench). Its capacitance loads only the output.
-XMRZ lower low_power_b out vss sg13_lv_nmos w=160e-6 l=1e-6 ng=16 m=1
+XMRZ lower rz_gate out vss sg13_lv_nmos w=160e-6 l=1e-6 ng=16 m=1
+* drive its gate with edges of about 10 us
+* The channel charge of the switch, about 1 pC, moved vout by 5 mV at a range edge when its gate
+* followed the range inverter within a microsecond.
+XMZ1 rz_gate low_power vdd vdd sg13_lv_pmos w=0.15e-6 l=20e-6 ng=1 m=1
+XMZ2 rz_gate low_power vss vss sg13_lv_nmos w=0.15e-6 l=40e-6 ng=1 m=1
 
 * supply current of Cc: the same plate from the mirror node to vss
 * The drive node follows vdd, so Cc draws a current from it in proportion to the supply ripple,
@@ -114,30 +119,76 @@ XMOFF1 ibias en_b vss vss sg13_lv_nmos w=1e-6 l=0.13e-6 ng=1 m=1
 XMOFF2 drive en vdd vdd sg13_lv_pmos w=1e-6 l=0.5e-6 ng=1 m=1
 XMOFF3 out en_b vss vss sg13_lv_nmos w=1e-6 l=0.13e-6 ng=1 m=1
 
-* power-up hold: keep the second stage off and the output low until ibias flows
-* Without it the gate of M5 starts at ground with the supply ramp while the sink M6 has
-* no bias, and the output rose to 0.78 V at typical in the low-power range (design notes,
-* "Output overshoot at power-up").
-* sense: a quarter of the bias copy pulls hold low once ibias flows; L of 16 um keeps it small
-XMHS hold bias vss vss sg13_lv_nmos w=4e-6 l=16e-6 ng=1 m=1
-* weak pull-up: four 0.15/25 um devices in series, W/L of 0.0015 in all, so that the
-* sense device wins by far and hold sits within 15 mV of ground in use (buffer_loop bench)
-XMHW1 hold vss weak1 vdd sg13_lv_pmos w=0.15e-6 l=25e-6 ng=1 m=1
-XMHW2 weak1 vss weak2 vdd sg13_lv_pmos w=0.15e-6 l=25e-6 ng=1 m=1
-XMHW3 weak2 vss weak3 vdd sg13_lv_pmos w=0.15e-6 l=25e-6 ng=1 m=1
-XMHW4 weak3 vss vdd vdd sg13_lv_pmos w=0.15e-6 l=25e-6 ng=1 m=1
-* about 0.1 pF to vdd, so that hold follows the supply ramp before the pull-up can
-XCH hold vdd cap_cmim w=8e-6 l=8e-6 m=1
-* inverter: a weak PMOS and a strong NMOS, so that hold_b stays low while hold is high
-XMHI1 hold_b hold vdd vdd sg13_lv_pmos w=0.5e-6 l=2e-6 ng=1 m=1
-XMHI2 hold_b hold vss vss sg13_lv_nmos w=2e-6 l=0.5e-6 ng=1 m=1
-* clamp drive to vdd, stronger than the first stage's 32 uA, with a small drain on drive
-XMHD drive hold_b vdd vdd sg13_lv_pmos w=10e-6 l=1e-6 ng=1 m=1
-* hold the output at ground meanwhile; off in use, where hold sits near ground
-XMHO out hold vss vss sg13_lv_nmos w=2e-6 l=0.5e-6 ng=1 m=1
-* latch hold low once released, so that a dip of ibias while running (a range change) cannot
-* engage it again; en low opens the latch, so the hold acts again at the next enable
-XMHK1 hold hold_b keep vss sg13_lv_nmos w=0.5e-6 l=0.5e-6 ng=1 m=1
-XMHK2 keep en vss vss sg13_lv_nmos w=0.5e-6 l=0.5e-6 ng=1 m=1
+* power-up control: half a first stage that no clamp touches
+* A and B share a tail from the bias at the stage's own density. A's load has the density of M3
+* and an offset in its drain, so A loses its share of the tail once its drain-source voltage falls
+* to a few VT, the headroom that the real pair needs to keep the loop's sign. B's load is four
+* times as wide, which keeps B about 1.8 VT above A at any current, also with the bias collapsed.
+XMRA rdrain inp rtail vss sg13_lv_nmos w=20e-6 l=4e-6 ng=1 m=1
+XMRB rother inp rtail vss sg13_lv_nmos w=20e-6 l=4e-6 ng=1 m=1
+XMRT rtail bias vss vss sg13_lv_nmos w=4e-6 l=8e-6 ng=1 m=1
+XMRL rload rload vdd vdd sg13_lv_pmos w=4e-6 l=2e-6 ng=1 m=1
+XMRK rother rother vdd vdd sg13_lv_pmos w=16e-6 l=2e-6 ng=2 m=1
+
+* offset: about 2.5 VT of PTAT drop in A's drain, from the bias current through rppd
+* The low-power range has an eighth of the current, so a second segment of seven times the
+* first adds in there. Its switch closes at once at the wake edge and opens about 20 us after
+* the idle edge, once the bias has fallen, so the drop never exceeds its share at a range change.
+* The switch sits at the upper end, where its gate drive is largest.
+XRRO2 rload rmiddle vss rppd w=0.5e-6 l=1050e-6 b=0 m=1
+XMRW rload long_offset rmiddle vdd sg13_lv_pmos w=20e-6 l=0.5e-6 ng=4 m=1
+XRRO1 rmiddle rdrain vss rppd w=0.5e-6 l=150e-6 b=0 m=1
+* slow rise: two 0.15/20 um devices charge 3.75 pF, about 18 to 31 us to the switch's turn-off,
+* later than the bias filter brings the bias down to its new range
+* The cap to vdd keeps the switch open from the first millivolts of a ramp in either range. Two
+* devices in series hold the pull-down's leakage under the pull-up's, down to 0.4 V at fast_hot.
+XMLW1 long_offset low_power_b weak1 vdd sg13_lv_pmos w=0.15e-6 l=20e-6 ng=1 m=1
+XMLW2 weak1 low_power_b vdd vdd sg13_lv_pmos w=0.15e-6 l=20e-6 ng=1 m=1
+XMLN long_offset low_power_b lower_leak vss sg13_lv_nmos w=0.3e-6 l=1e-6 ng=1 m=1
+XMLM lower_leak low_power_b vss vss sg13_lv_nmos w=0.3e-6 l=1e-6 ng=1 m=1
+XCL long_offset vdd cap_cmim w=50e-6 l=50e-6 m=1
+
+* compare three copies of A's current with a saturated copy of the whole tail
+* While A carries more than a third of the tail, sense sits near vdd and every clamp is off. The
+* ratio holds at any bias, so a dip of ibias at a range change moves neither side. The copy's
+* drain sits higher than the tail's, which adds about 10 % to its current.
+XMRMa sense rload vdd vdd sg13_lv_pmos w=4e-6 l=2e-6 ng=1 m=1
+XMRMb sense rload vdd vdd sg13_lv_pmos w=4e-6 l=2e-6 ng=1 m=1
+XMRMc sense rload vdd vdd sg13_lv_pmos w=4e-6 l=2e-6 ng=1 m=1
+XMRS sense bias vss vss sg13_lv_nmos w=4e-6 l=8e-6 ng=1 m=1
+* keep the gates of the mirror at vdd while the replica carries no current
+XCR rload vdd cap_cmim w=15e-6 l=15e-6 m=1
+
+* shortfall: the rest of the copy's current flows through a diode, and its copies clamp
+* Every clamp is a current in proportion to the shortfall, with no voltage gain on the way. Clamps
+* switched by inverters from sense made slow power-up runs stop on 'timestep too small' at some
+* print steps, where they let go.
+XMCD sense sense vdd vdd sg13_lv_pmos w=4e-6 l=2e-6 ng=1 m=1
+* sixteen times the shortfall pulls drive to vdd, against up to the whole tail through M2
+XMHDa drive sense vdd vdd sg13_lv_pmos w=32e-6 l=2e-6 ng=4 m=1
+XMHDb drive sense vdd vdd sg13_lv_pmos w=32e-6 l=2e-6 ng=4 m=1
+* bias present: a copy of the bias against a weak pull-down that needs no bias
+* With the bias collapsed, from the first millivolts of a ramp or in a supply dip to 0.45 V at
+* slow_cold, no shortfall current flows, so this term holds drive at vdd until the bias is back.
+* It releases once the copy exceeds the 50 to 100 nA of the pull-down, a fraction of the
+* low-power bias, and the bias filter spreads any dip of ibias at a range change.
+XMNB present_mirror bias vss vss sg13_lv_nmos w=4e-6 l=8e-6 ng=1 m=1
+XMPB present_mirror present_mirror vdd vdd sg13_lv_pmos w=4e-6 l=2e-6 ng=1 m=1
+XMPQ present present_mirror vdd vdd sg13_lv_pmos w=4e-6 l=2e-6 ng=1 m=1
+XMWA present vdd weak5 vss sg13_lv_nmos w=0.15e-6 l=25e-6 ng=1 m=1
+XMWB weak5 vdd weak6 vss sg13_lv_nmos w=0.15e-6 l=25e-6 ng=1 m=1
+XMWC weak6 vdd weak7 vss sg13_lv_nmos w=0.15e-6 l=25e-6 ng=1 m=1
+XMWD weak7 vdd vss vss sg13_lv_nmos w=0.15e-6 l=25e-6 ng=1 m=1
+XCP present vss cap_cmim w=15e-6 l=15e-6 m=1
+XMHS drive present vdd vdd sg13_lv_pmos w=8e-6 l=1e-6 ng=1 m=1
+* and holds the output at vss, against the supply's step through Cc while drive follows vdd
+XMAI1 absent present vdd vdd sg13_lv_pmos w=1e-6 l=1e-6 ng=1 m=1
+XMAI2 absent present vss vss sg13_lv_nmos w=1e-6 l=1e-6 ng=1 m=1
+XMHA out absent vss vss sg13_lv_nmos w=4e-6 l=0.5e-6 ng=1 m=1
+
+* hold carries the shortfall, and twice it holds the output at vss
+XMCK hold sense vdd vdd sg13_lv_pmos w=4e-6 l=2e-6 ng=1 m=1
+XMKD hold hold vss vss sg13_lv_nmos w=1e-6 l=1e-6 ng=1 m=1
+XMHO out hold vss vss sg13_lv_nmos w=2e-6 l=1e-6 ng=1 m=1
 
 .ends buffer

@@ -318,6 +318,31 @@ def range_edge(time, vout, hold, injector, ibias, edge, end):
     }
 
 
+def supply_event(time, vout, start, back, end):
+    """Peak of vout above its final value from start on, and its settling time from back."""
+    time = np.asarray(time, dtype=float)
+    vout = np.asarray(vout, dtype=float)
+
+    # Check the window
+    if len(time) < 3:
+        raise MeasureError(f"only {len(time)} time points")
+    _check_increasing(time, "time")
+    if not time[0] <= start <= back < end <= time[-1]:
+        raise MeasureError(
+            f"start {start:g} s, return {back:g} s and window end {end:g} s do not lie in order "
+            f"inside {time[0]:g} to {time[-1]:g} s"
+        )
+    inside = _points_between(time, start, end, "s")
+
+    # Peak above the value at the window's end
+    final = np.interp(end, time, vout)
+    peak = np.max(vout[inside]) - final
+    return {
+        "peak_mv": max(peak, 0.0) * 1e3,
+        "settle_ms": settling_time(time, vout, back, 0.01, until=end) * 1e3,
+    }
+
+
 def _segment_values(frequency, density, points):
     # Interpolate log-log where both densities are positive, else linearly
     values = []
@@ -439,6 +464,13 @@ def _range_change(arguments):
     return figures
 
 
+def _supply(arguments):
+    table = read_table(resolve_path(arguments.file), minimum_rows=3)
+    end = table.scale[-1] if arguments.until is None else arguments.until
+    got = supply_event(table.scale, table.column(arguments.signal), arguments.start, arguments.back, end)
+    return [(f"{arguments.name}_{figure}", value) for figure, value in got.items()]
+
+
 def build_parser():
     parser = argparse.ArgumentParser(
         prog="python3 -m lento_peak.measure",
@@ -486,6 +518,17 @@ def build_parser():
     change.add_argument("--edges", type=float, nargs="+", required=True, help="edge times in s")
     change.add_argument("--names", nargs="+", required=True, help="a name for each edge")
     change.set_defaults(handler=_range_change)
+
+    supply = commands.add_parser(
+        "supply", help="peak above the final value and settling time after a supply event"
+    )
+    supply.add_argument("file")
+    supply.add_argument("--signal", required=True, help="column of the output")
+    supply.add_argument("--start", type=float, required=True, help="start of the event in s")
+    supply.add_argument("--back", type=float, required=True, help="time the supply is back in s")
+    supply.add_argument("--until", type=float, help="end of the window in s (default: end of record)")
+    supply.add_argument("--name", required=True)
+    supply.set_defaults(handler=_supply)
 
     noise = commands.add_parser("noise", help="integrated noise in uVrms")
     noise.add_argument("file")

@@ -21,6 +21,7 @@ CROSSINGS = {
     "ff_cold_wcs_passives": "ff, 1.32 V, -40 C, passives wcs",
     "ff_hot_wcs_passives": "ff, 1.32 V, 105 C, passives wcs",
     "ss_cold_bcs_passives": "ss, 1.08 V, -40 C, passives bcs",
+    "fs_hot_high_supply": "fs, 1.32 V, 105 C, passives typical",
 }
 LINE = re.compile(r"^(\w+) (\w+)(?: low_power=([01])\.0)?: (.*)$")
 
@@ -51,10 +52,21 @@ def pair(figures, crossing, name, form, ranges=("0", "1"), scale=1.0):
     return " / ".join(values)
 
 
+def pair_worst(figures, crossing, names, form, ranges=("0", "1")):
+    values = []
+    for key in ranges:
+        try:
+            values.append(form.format(max(figures[crossing][key][name] for name in names)))
+        except KeyError:
+            raise SystemExit(f"crossings_table: no {names} at {crossing}, range {key}")
+    return " / ".join(values)
+
+
 def rows(data, crossing):
     settle, tempco, noise = data["settle"], data["tempco"], data["noise"]
     stability, switches, startup = data["stability"], data["switches"], data["startup"]
     change = data["range_change"]
+    ramps, brownout = data["ramps"], data["brownout"]
     one = ("",)
     return [
         ("settle", "LN / LP",
@@ -99,11 +111,28 @@ def rows(data, crossing):
          f"back within 0.1 % in {pair(change, crossing, 'idle_settle_fine_us', '{:.0f}', one)} / "
          f"{pair(change, crossing, 'wake_settle_fine_us', '{:.0f}', one)} us",
          "5 mV, 0.1 V, 0.1 V (own rows, at the corners)"),
+        ("ramps", "LN / LP",
+         "peak above final on the 10 us, 100 us, 1 ms, 10 ms ramps and the 1 ms ramp with a "
+         "range edge " + ", ".join(pair(ramps, crossing, f"ramp_{name}_peak_mv", '{:.1f}')
+                                   for name in ("10us", "100us", "1ms", "10ms", "range"))
+         + " mV, settled at most "
+         + pair_worst(ramps, crossing, [f"ramp_{name}_settle_ms" for name in
+                                        ("10us", "100us", "1ms", "10ms", "range")], '{:.2f}')
+         + " ms",
+         "10 mV, 2 ms (own rows, at the corners)"),
+        ("brownout", "LN / LP",
+         f"peak above final from the dip to 0.8 V "
+         f"{pair(brownout, crossing, 'dip_800mv_peak_mv', '{:.1f}')} mV and to 0.45 V "
+         f"{pair(brownout, crossing, 'dip_450mv_peak_mv', '{:.1f}')} mV, back within 1 % in "
+         f"{pair(brownout, crossing, 'dip_800mv_settle_ms', '{:.2f}')} and "
+         f"{pair(brownout, crossing, 'dip_450mv_settle_ms', '{:.2f}')} ms",
+         "10 mV, 2 ms (own rows, at the corners)"),
     ]
 
 
 def main():
-    benches = ["settle", "tempco", "noise", "stability", "switches", "startup", "range_change"]
+    benches = ["settle", "tempco", "noise", "stability", "switches", "startup", "range_change",
+               "ramps", "brownout"]
     data = {bench: read(bench) for bench in benches}
     out = [
         ".. list-table:: Crossings on the extracted reference (``make crossings``), "

@@ -17,6 +17,7 @@ from lento_peak.measure import (
     phase_margin,
     range_edge,
     settling_time,
+    supply_event,
 )
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -514,6 +515,78 @@ def test_range_edge_rejects_bias_that_ends_at_zero():
     assert "not positive" in str(error.value)
 
 
+# Supply ramps and dips
+
+
+def supply_record(final, peak, tau, start=1e-3, back=1.1e-3, end=4e-3, points=40001):
+    """vout falls to zero during a dip, then rises with a decaying peak; known answers."""
+    time = np.linspace(0, end, points)
+    since = np.clip(time - back, 0, None)
+    rise = final * (1 - np.exp(-since / tau)) + peak * np.exp(-since / (4 * tau)) * (1 - np.exp(-since / tau))
+    vout = np.where(time < start, final, np.where(time < back, 0.0, rise))
+    return time, vout
+
+
+def test_supply_peak_and_settling():
+    tau = 20e-6
+    time, vout = supply_record(0.5, 0.05, tau)
+    got = supply_event(time, vout, 1e-3, 1.1e-3, 4e-3)
+    print(got)
+
+    # Peak of the sum, found on a fine grid
+    since = np.linspace(0, 20 * tau, 200001)
+    curve = 0.5 * (1 - np.exp(-since / tau)) + 0.05 * np.exp(-since / (4 * tau)) * (1 - np.exp(-since / tau))
+    assert got["peak_mv"] == pytest.approx((curve.max() - 0.5) * 1e3, rel=1e-3)
+
+    # Back within 1 % once the overshoot term falls under 5 mV
+    above = since[(curve > 0.505) & (since > tau)]
+    assert got["settle_ms"] == pytest.approx(above[-1] * 1e3, rel=1e-3)
+
+
+def test_supply_peak_is_zero_from_below():
+    time, vout = supply_record(0.5, 0.0, 20e-6)
+    got = supply_event(time, vout, 1e-3, 1.1e-3, 4e-3)
+    print(got)
+    assert got["peak_mv"] == 0.0
+    assert got["settle_ms"] == pytest.approx(20e-6 * math.log(100) * 1e3, rel=1e-3)
+
+
+def test_supply_peak_before_start_is_not_counted():
+    time, vout = supply_record(0.5, 0.0, 20e-6)
+    vout = np.where((time > 0.5e-3) & (time < 0.6e-3), 0.6, vout)
+    early = supply_event(time, vout, 0.2e-3, 1.1e-3, 4e-3)
+    late = supply_event(time, vout, 1e-3, 1.1e-3, 4e-3)
+    print(early, late)
+    assert early["peak_mv"] == pytest.approx(100.0, abs=0.01)
+    assert late["peak_mv"] == 0.0
+
+
+def test_supply_final_is_window_end():
+    time, vout = supply_record(0.5, 0.0, 20e-6)
+    vout = np.where(time > 3e-3, vout + 0.1, vout)
+    got = supply_event(time, vout, 1e-3, 1.1e-3, 2.9e-3)
+    print(got)
+    assert got["peak_mv"] == pytest.approx(0.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("start, back, end", [(1.1e-3, 1e-3, 4e-3), (1e-3, 1.1e-3, 5e-3),
+                                              (1e-3, 4e-3, 4e-3)],
+                         ids=["back_before_start", "past_record", "back_at_end"])
+def test_supply_rejects_window(start, back, end):
+    time, vout = supply_record(0.5, 0.05, 20e-6)
+    with pytest.raises(MeasureError) as error:
+        supply_event(time, vout, start, back, end)
+    print(error.value)
+
+
+def test_supply_rejects_output_held_at_zero():
+    time, vout = supply_record(0.5, 0.0, 20e-6)
+    vout = np.where(time > 1e-3, 0.0, vout)
+    with pytest.raises(MeasureError) as error:
+        supply_event(time, vout, 1e-3, 1.1e-3, 4e-3)
+    assert "not positive" in str(error.value)
+
+
 # Command line
 
 
@@ -600,6 +673,24 @@ def test_cli_range_change_missing_column(tmp_path):
     print(result.stderr)
     assert result.returncode == 2
     assert "'injector'" in result.stderr
+
+
+def test_cli_supply_two_dips(tmp_path):
+    time, first = supply_record(0.5, 0.05, 20e-6, start=1e-3, back=1.1e-3, end=6e-3, points=60001)
+    _, second = supply_record(0.5, 0.02, 20e-6, start=3e-3, back=3.1e-3, end=6e-3, points=60001)
+    vout = np.where(time < 3e-3, first, second)
+    write_table(tmp_path / "brownout.dat", ["time", "v(vout)"], [time, vout])
+    results = [run_cli("supply", "brownout.dat", "--signal", "v(vout)", "--start", start,
+                       "--back", back, *until, "--name", name, signoff_dir=tmp_path)
+               for start, back, until, name in [("1e-3", "1.1e-3", ["--until", "2.99e-3"], "dip1"),
+                                                ("3e-3", "3.1e-3", [], "dip2")]]
+    for result in results:
+        print(result.stdout, result.stderr)
+        assert result.returncode == 0
+    figures = dict(line.split(" = ") for result in results for line in result.stdout.splitlines())
+    assert list(figures) == ["dip1_peak_mv", "dip1_settle_ms", "dip2_peak_mv", "dip2_settle_ms"]
+    assert float(figures["dip1_peak_mv"]) > 2 * float(figures["dip2_peak_mv"]) > 0
+    assert float(figures["dip1_settle_ms"]) > float(figures["dip2_settle_ms"]) > 0
 
 
 def test_cli_tempco_and_noise(tmp_path):
