@@ -170,17 +170,19 @@ XMHDb drive sense vdd vdd sg13_lv_pmos w=32e-6 l=2e-6 ng=4 m=1
 * bias present: a copy of the bias against a weak pull-down that needs no bias
 * With the bias collapsed, from the first millivolts of a ramp or in a supply dip to 0.45 V at
 * slow_cold, no shortfall current flows, so this term holds drive at vdd until the bias is back.
-* It releases once the copy exceeds the 50 to 100 nA of the pull-down, a fraction of the
-* low-power bias, and the bias filter spreads any dip of ibias at a range change.
+* It releases once twice the copy exceeds the pull-down's 0.2 to 0.35 uA, under the low-power
+* bias, and the bias filter spreads any dip of ibias at a range change.
 XMNB present_mirror bias vss vss sg13_lv_nmos w=4e-6 l=8e-6 ng=1 m=1
 XMPB present_mirror present_mirror vdd vdd sg13_lv_pmos w=4e-6 l=2e-6 ng=1 m=1
-XMPQ present present_mirror vdd vdd sg13_lv_pmos w=4e-6 l=2e-6 ng=1 m=1
+XMPQ present present_mirror vdd vdd sg13_lv_pmos w=8e-6 l=2e-6 ng=2 m=1
 XMWA present vdd weak5 vss sg13_lv_nmos w=0.15e-6 l=25e-6 ng=1 m=1
 XMWB weak5 vdd weak6 vss sg13_lv_nmos w=0.15e-6 l=25e-6 ng=1 m=1
 XMWC weak6 vdd weak7 vss sg13_lv_nmos w=0.15e-6 l=25e-6 ng=1 m=1
 XMWD weak7 vdd vss vss sg13_lv_nmos w=0.15e-6 l=25e-6 ng=1 m=1
 XCP present vss cap_cmim w=15e-6 l=15e-6 m=1
-XMHS drive present vdd vdd sg13_lv_pmos w=8e-6 l=1e-6 ng=1 m=1
+* A small device is enough, since the tail is off with the bias. A wider one fought the first stage
+* in the operating point of the core's block bench, which then fell back to a transient one.
+XMHS drive present vdd vdd sg13_lv_pmos w=0.5e-6 l=4e-6 ng=1 m=1
 * and holds the output at vss, against the supply's step through Cc while drive follows vdd
 XMAI1 absent present vdd vdd sg13_lv_pmos w=1e-6 l=1e-6 ng=1 m=1
 XMAI2 absent present vss vss sg13_lv_nmos w=1e-6 l=1e-6 ng=1 m=1

@@ -8,7 +8,12 @@ was eased. A second reading of the plan and the specification added case 10. The
 first cut, before the reference was drawn, added cases 11 to 15 (one reader, the netlists and
 benches of the first cut, no simulation). The review of the drawing plan, once the specification
 was built, added cases 16 to 20 (one reader, the netlists, the drawn checks and the kit's rule
-decks, and one transient run of a range change outside the project for case 19).
+decks, and one transient run of a range change outside the project for case 19). The review of
+the range change while running added cases 21 to 25 (runs of the whole circuit outside the
+project's benches, with the reference extracted, at the three corners and five more corners and
+crossings), and the review of the power-up control's plan added cases 26 to 29 (two readers, the
+buffer's netlist, the design notes and the datasheet, no simulation; case 27 was confirmed by a
+run outside the project).
 
 .. list-table::
    :header-rows: 1
@@ -181,7 +186,8 @@ decks, and one transient run of a range change outside the project for case 19).
        that carry only the mismatch between slices, and a loop-free sequencer opens the taps
        before it stops the cut slices, and the other way round at the wake edge. The buffer's
        bias reaches its tail and sink through a filter of about 4 us (design notes, "Range
-       change while running").
+       change while running"). The latched hold was later replaced by the power-up control of
+       cases 21 to 29, whose ratio of currents holds at any bias.
      - Bench ``range_change`` at the three corners (rows ``range_idle_excursion``,
        ``range_wake_excursion``, ``range_idle_injector``, ``range_wake_injector``,
        ``range_idle_hold`` and ``range_wake_hold``, met in ``signoff run
@@ -196,6 +202,90 @@ decks, and one transient run of a range change outside the project for case 19).
      - A star ground, where the reference's and the filter's vss meet the buffer's return only at
        the vss pin, with the shared resistance summed by the layout script.
      - Not covered yet. It is covered by the shared-ground test once the macro is drawn.
+   * - 21
+     - A 1 ms supply ramp at slow_cold in the low-power range, with en tied to vdd through 10 kOhm
+       and a print step of 2 us, stopped with 'timestep too small' at 0.488 ms (vdd about 0.53 V),
+       where the latch that kept the hold from engaging at a range change flipped regeneratively
+       with every device deep in weak inversion. Whether a run stopped depended on its steps.
+     - high
+     - The hold, its latch and its sense are replaced by one power-up control with no
+       regenerative loop. Its clamps on the tail's shortfall are currents with no voltage gain on
+       the way (design notes, "Power-up control of the buffer").
+     - Bench ``ramps`` (10 us, 100 us, 1 ms and 10 ms ramps with en tied to vdd through 10 kOhm,
+       and a 1 ms ramp with a range edge) and ``brownout`` at the three corners in both ranges in
+       ``signoff run signoff/lento_peak.toml``, where a run that stops fails its rows, and at the
+       seven crossings (``make crossings``). Scratch decks of the buffer ran each ramp with six
+       pairs of print step and maximum step (design notes).
+   * - 22
+     - On a 1 ms ramp vout passed its final value by 138.6 mV at fs, 1.32 V, 105 C with typical
+       passives in the low-noise range, above the 110.1 mV that the datasheet and the design
+       notes gave as a bound. A worst of the corners run is no bound.
+     - high
+     - The cause is removed: the output stage stays off while the first stage lacks headroom.
+       Figures are stated with the corners and crossings where they were run.
+     - Rows ``ramp_*_peak`` and ``ramp_*_settle`` (at most 10 mV above the final value, settled
+       within 2 ms) at the three corners; the crossing fs, 1.32 V, 105 C with typical passives is
+       added to ``make crossings``.
+   * - 23
+     - On the 10 us ramp vout rose by up to 0.19 V for a few microseconds at fast_hot in the
+       low-power range before the hold acted.
+     - medium
+     - A bias-present term holds drive at vdd and the output at vss from the first millivolts,
+       until the core's bias flows.
+     - Row ``ramp_10us_peak`` at the three corners in both ranges.
+   * - 24
+     - The idle edge's 8.2 mV at the two cold crossings was put down to the Rz2 switch's channel
+       charge without a run that separated it, and at slow_cold the idle edge used 4.80 to
+       4.93 mV of its 5 mV row.
+     - medium
+     - A scratch run with the Rz2 switch's gate held through the edges separated the buffer's part
+       from the core's, and the switch's gate now moves in about 10 us (design notes).
+     - Rows ``range_idle_excursion`` and ``range_wake_excursion`` at the three corners; the
+       crossings table.
+   * - 25
+     - A supply step from 1.08 to 1.32 V moves vout by 2.9 to 9.6 mV/V, almost all of it in vraw,
+       because the core's PMOS pair runs at 5.5 to 8.5 VT of VSD with L of 2 um. No row of the
+       specification holds line regulation.
+     - medium
+     - Planned with the reference's next drawing, with the other margins.
+     - Not covered yet.
+   * - 26
+     - A plain supply threshold cannot release the output stage: the input pair's VDS falls one
+       for one with vdd and is only 0.15 to 0.18 V at ss, 1.08 V, 105 C in the low-noise range.
+     - high
+     - The control judges the first stage's own headroom on a replica, not the supply.
+     - The ramp rows, and the release supply of the ``release`` bench at the corners and
+       crossings, with mismatch (design notes).
+   * - 27
+     - A brown-out to 0.8 V leaves the core running and ibias flowing, so a hold that acts at
+       power-up only, on loss of bias, or until en falls never sees the dip, and on the return
+       vout rides vdd up by 0.3 to 0.5 V.
+     - high
+     - The control has no memory: it engages on lost headroom within about a microsecond, and the
+       bias term only gates its release.
+     - Bench ``brownout`` (dips to 0.8 V and 0.45 V for 100 us while running), rows
+       ``dip_800mv_*`` and ``dip_450mv_*`` at the three corners in both ranges, and the
+       crossings.
+   * - 28
+     - A release that senses the real first stage is fooled by the clamp, since inn at vss cuts M1
+       off and its VDS reads about 0.3 V high, so the control would cycle on a slow ramp.
+     - high
+     - The replica is half a first stage that no clamp touches, and its verdict is a ratio of
+       currents (A's share of the tail against a saturated copy of it), not a gate-source
+       voltage.
+     - Rows ``ramp_10ms_peak`` and ``ramp_1ms_peak``; the release supply of the ``release``
+       bench.
+   * - 29
+     - The low-noise range has about 70 mV less first-stage headroom than the low-power range, so
+       a replica at the present range's density releases earlier in the low-power range, and a
+       lane that wakes part-way up the ramp then rides the supply.
+     - medium
+     - The replica runs at the present range's density from the filtered bias, so it follows the
+       stage's own density through a range edge, and its offset grows by eight in the low-power
+       range (design notes, where the choice against a replica at the low-noise density in both
+       ranges is given).
+     - Row ``ramp_range_peak``: a 1 ms ramp on which the range pin changes at 60 % of the supply,
+       into the run's range from the other.
 
 The reviewers also found sound: the supply current sums, the sign and size of the peaking loop gain,
 the absence of a zero-current state, filter settling at slow_cold, the on-resistance of the R and
