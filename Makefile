@@ -114,7 +114,7 @@ noise-table: gds
 # typical or to one range, so only an exit status above 1 stops the target. The script fails
 # on a run that printed no figure or met an ngspice error.
 DATASHEET := build/datasheet
-DATASHEET_BENCHES := settle tempco noise stability startup psrr line model
+DATASHEET_BENCHES := settle tempco noise stability startup psrr line model ramps brownout release
 DATASHEET_CORNERS := $(SIGNOFF) sim $(CONFIG) $(DATASHEET_BENCHES) \
   --corner typical,slow_cold,fast_hot --at low_power=0,1 --samples 0 --out $(DATASHEET)/corners -j 4
 DATASHEET_MISMATCH := $(SIGNOFF) sim $(CONFIG) mismatch \

@@ -1208,9 +1208,10 @@ several times larger, would spread or shrink the lift; neither is built, and the
 (39,565 um2 against the project's own 40,000 um2) leaves no room for the second.
 
 The excursion of 8.2 mV at the crossing is not the core's: vout is back within 1 % after 0.23 us,
-while the core's dip lasts microseconds, and with the capacitors above it stayed at 8.1 mV. It is
-most likely the buffer's own edge, the channel charge of the 160/1 um Rz2 switch, which its weak
-inverter moves faster at ff and 1.32 V. That was not run apart from the rest.
+while the core's dip lasts microseconds, and with the capacitors above it stayed at 8.1 mV. A later
+scratch run with the Rz2 switch's gate held through the edges showed that it is the buffer's, from
+the switch's channel charge, and the switch's gate now moves in about 10 us ("Power-up control of
+the buffer", "The range edge's spike").
 
 Miller capacitor in two plates
 ------------------------------
@@ -1255,9 +1256,9 @@ at fast_hot in the low-noise range (peak 0.555 V against a final 0.477 V) and un
 every other corner and range (``signoff run signoff/lento_peak.toml``, reference extracted). At the
 crossings (``make crossings``, table above) it is 110.1 mV at ff, 1.08 V, 105 C with bcs passives
 and 90.7 mV at ss, 1.08 V, 105 C with bcs passives, both in the low-noise range, and 0 elsewhere.
-These figures bound it: at most 110 mV above the final value, in the low-noise range when hot,
-while the supply passes about 0.5 to 0.8 V. The 10 us ramp of the settle bench shows none at any
-corner or crossing.
+These figures were written here as a bound, which they were not: they are the worst of the corners
+and crossings run, and a later run found 138.6 mV at fs, 1.32 V, 105 C ("Power-up control of the
+buffer", design failure). The 10 us ramp of the settle bench showed none at any corner or crossing.
 
 A record of the buffer's nodes during the ramp at fast_hot in the low-noise range (scratch: the
 startup bench with vdd, vfilt, drive, tail, mirror and hold written out, schematic) shows the
@@ -1273,6 +1274,145 @@ low-noise range's eight-fold current (a larger VSG of M3), and a ramp slow enoug
 0.2 ms in that window, which is why the cold corners, the low-power range and the 10 us ramp show
 none.
 
-The cause is not removed. A fix would hold the output stage off until the supply gives the first
-stage its headroom, with a supply-level sense in the hold, and was not built; the figure is bound
-here and in the datasheet instead, and no row of the project's own holds it.
+The cause was not removed in this revision. "Power-up control of the buffer" below removes it.
+
+Power-up control of the buffer
+------------------------------
+
+The hold of "Output overshoot at power-up", its latch and its sense are gone. The review of the
+range change (design review, cases 21 to 29) found that the latch flipped where every device is in
+weak inversion and stopped a 1 ms ramp at slow_cold on 'timestep too small', that the slow-ramp
+overshoot of the section above reached 138.6 mV at a crossing that had not been run, that a
+brown-out to 0.8 V rode vout up on its return, and that the idle edge's spike had not been put to
+a run. One control in ``cells/buffer.spice`` now keeps the output stage from raising vout whenever
+the first stage lacks the headroom to keep the loop's sign, from the first millivolts of supply and
+with no memory.
+
+How it judges the headroom
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A replica of half the first stage sits beside it, with its gates on vfilt and its tail from the
+same filtered bias as the tail of the first stage, so that no clamp touches it and it follows the
+stage's own density in both ranges. Two pair units, A and B, share the replica's tail. A's load has
+the density of M3, and an rppd string in A's drain takes about 2.5 VT off A's drain-source voltage,
+since that drop is the bias current times an rppd resistor, which is PTAT. In the low-power range
+the current is an eighth, so a second segment of seven times the first adds in there. B's load is
+four times as wide as A's, which keeps B about 1.8 VT above A at any current, also while the bias
+collapses. When A's drain-source voltage falls to about 1 VT, A's share of the tail falls under a
+third. Three copies of A's current are compared with a saturated copy of the whole tail: above a
+third, the comparison node sits near vdd and every clamp is off. Below, the rest of the copy's
+current flows through a diode, and copies of it clamp: sixteen times it pulls drive to vdd, against
+up to the whole tail through M2, and twice it holds vout at vss. The ratio holds at any bias, so a
+dip of ibias at a range change moves neither side, and the clamps are currents with no voltage
+gain on the way.
+
+A bias-present term covers the case where no current flows at all: from the first millivolts of a
+ramp, and in a supply dip to 0.45 V at slow_cold, where the core's bias collapses. Twice a copy of
+the bias is compared with a weak pull-down that needs no bias (four 0.15/25 um NMOS devices in
+series, 0.2 to 0.35 uA at 1.2 V). Until the copy wins, a small PMOS holds drive at vdd and an NMOS
+holds vout at vss against the supply's step through Cc while drive follows vdd. The term only gates
+the release, so the control still engages on lost headroom with the bias present.
+
+The offset's second segment is switched by a PMOS whose gate rises in 18 to 31 us after the idle
+edge (two 0.15/20 um devices charging 3.75 pF), later than the bias filter brings the bias down,
+and falls at once at the wake edge, so the offset never exceeds its share at a range change. Two
+devices in series hold the pull-down's leakage under the pull-up down to 0.4 V at fast_hot; with one
+1/0.5 um device the gate sat at 26 mV at 0.5 V of supply at fast_hot and left the low-power range
+with an eighth of its offset (scratch operating points of the buffer alone).
+
+The control adds 10.1 uA to the supply current in the low-noise range and 1.4 uA in the low-power
+range at typical (rows below). Its devices sit off the signal path, and the noise row did not move.
+
+Attempts on the ramp and brown-out rows
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The rows are the project's own (``ramp_*_peak`` at most 10 mV above the final value and
+``ramp_*_settle`` within 2 ms, on the 10 us, 100 us, 1 ms and 10 ms ramps and on a 1 ms ramp on
+which low_power changes at 60 % of the supply; ``dip_800mv_*`` and ``dip_450mv_*`` after 100 us
+dips while running). The benches are ``benches/ramps.sp`` and ``benches/brownout.sp``, with en
+tied to vdd through 10 kOhm. Each attempt below was run with ``signoff sim
+signoff/lento_peak.toml ramps`` or ``brownout`` at the corner named, ``--samples 0``, with the
+reference extracted and the filter and the buffer on their schematics.
+
+1. The buffer as it was (revision f047edd with these benches): the 10 ms ramp at typical in the
+   low-noise range peaked 131.0 mV above its final value, and every other ramp there and in the
+   low-power range met the rows.
+2. A replica with its verdict switched to the clamps by a chain of inverters: runs stopped on
+   'timestep too small' where the clamps let go, at some print and maximum steps (below). A
+   replica with a single rail-to-rail comparison node had the same stops.
+3. Proportional clamps, with the tail switched off by the shortfall and ramped back over about
+   5 us: no run stopped, but the loop came back with a starved tail, and the 10 ms ramp peaked
+   32.1 mV above final at slow_cold and 23.5 mV at typical in the low-noise range, and 15.9 mV at
+   typical in the low-power range. The tail stays on in the kept design.
+4. Proportional clamps with the tail on: the 10 ms ramps met (at most 0.01 mV), but the 10 us
+   ramp at typical in the low-power range peaked 30.0 to 35.0 mV above final, because drive
+   followed vdd and pushed vout up through Cc while the bias was still absent, and the 0.45 V dip
+   at slow_cold peaked 319.7 mV above final in the low-power range.
+5. The replica's tail and copy on the filtered bias instead of ibias, so that they follow the first
+   stage's tail through a dip: the 0.45 V dip at slow_cold fell to 243.2 mV in the low-power range
+   and stayed at 90.7 mV in the low-noise range.
+6. The bias-present term: the 10 us ramp at typical in the low-power range fell to under 0.001 mV,
+   and the 0.45 V dip at slow_cold to 11.6 mV in the low-power range.
+7. B's load four times as wide, so that B keeps its lead over A with the bias collapsed: the 0.45 V
+   dip at slow_cold in the low-noise range fell from 90.7 to 5.7 mV, and stayed at 11.4 mV in the
+   low-power range.
+
+The kept design meets every ramp and dip row at the three corners in both ranges, except the
+0.45 V dip at slow_cold in the low-power range (table below). There the core's bias collapses
+during the dip, the bias-present term holds vout at vss until the bias returns about 7 us after
+the supply, and the loop then slews vout up from vss in the low-power range's 4 uA of tail; the
+peak is the overshoot at the end of that slew. Attempts 5 to 7 are the three recorded attempts on
+that row, and it stays in ``signoff/pending`` with its figure.
+
+Runs that stopped
+~~~~~~~~~~~~~~~~~
+
+Attempt 2 failed on the simulator, not on a row. Scratch decks of the buffer alone, with its bias
+from an ideal PTAT source and vfilt from a source through the filter's RC, ran each supply ramp at
+six pairs of print step and maximum step (2/5, 0.5/5, 1/2, 2/10, 5/20 and 0.2/1 us). With two
+inverters between the replica and the clamp on drive, 2 to 5 of 18 to 36 such runs stopped where
+the clamps let go, and with one inverter and a rail-to-rail clamp on drive, 4 of 48 slow-ramp runs
+stopped, all of them with a 20 us maximum step. The buffer as it was stopped in none of 18. With
+the clamps as currents and a slower release, none of 48 stopped. Each bench of the project keeps
+a maximum step of 5 us. A rail-to-rail term stays in the bias-present branch, whose PMOS on drive
+is 0.5/4 um: with 8/1 um it fought the first stage in the operating point of the model's core
+block bench at typical in the low-power range, which fell back to a transient operating point and
+voided ``model_agreement``.
+
+Release supply
+~~~~~~~~~~~~~~
+
+The bench ``release`` ramps the supply in 2 ms with en tied to vdd and prints the supply at which
+vout first comes within 1 % of its final value.
+
+RELEASE_TABLE
+
+The range edge's spike
+~~~~~~~~~~~~~~~~~~~~~~
+
+A scratch run separated the buffer's part of the idle edge from the core's: the range_change bench
+at ff, 1.32 V, -40 C with wcs passives, once as it was and once with the Rz2 switch's gate held at
+its low-noise level through the edges (``signoff sim`` of a scratch configuration that includes
+``crossings/crossings.toml`` and replaces the buffer's netlist by a copy with the switch's gate on
+an ideal source; reference extracted). The idle edge moved vout by 7.45 mV as it was and by
+1.95 mV with the gate held, and the wake edge by 5.38 and 2.53 mV, while the core's current fell to
+2.2 and 1.5 % of its final value in the two runs alike. The spike was the buffer's, from the
+switch's channel charge. The switch's gate now has a driver of its own with edges of about 10 us
+(a 0.15/20 um PMOS and a 0.15/40 um NMOS). With it, the same crossing gives 1.89 mV on the idle
+edge and 1.30 mV on the wake edge, and slow_cold 1.11 and 0.92 mV, against 4.93 and 1.92 mV on
+revision 6e7d25f (``signoff sim crossings/crossings.toml range_change --corner
+typical,slow_cold,fast_hot,ff_cold_wcs_passives --samples 0``). The start-up still injects at the
+cold crossings (0.63 V at ff), which is the core's, as "What is still open" above gives.
+
+Rows before and after
+~~~~~~~~~~~~~~~~~~~~~
+
+ROWS_TABLE
+
+Design failure: a worst case written as a bound
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+"Output overshoot on a slow supply ramp" and the datasheet called 110.1 mV a bound on the slow-ramp
+overshoot. It was the worst of the corners and crossings that had been run, and the review found
+138.6 mV at a crossing that had not. Cause: a figure was stretched beyond the runs that made it.
+Fix: the overshoot is removed, and figures now name the corners and crossings where they were run.

@@ -611,6 +611,49 @@ def characteristics(runs, statistics, area, rows):
     )
 
 
+def power_up(runs, rows):
+    """Release supply, ramps and dips at the three corners."""
+    events = [
+        ("10 us supply ramp", "ramps", "ramp_10us"),
+        ("100 us supply ramp", "ramps", "ramp_100us"),
+        ("1 ms supply ramp", "ramps", "ramp_1ms"),
+        ("10 ms supply ramp", "ramps", "ramp_10ms"),
+        ("1 ms ramp, range pin changing at 60 % of the supply", "ramps", "ramp_range"),
+        ("100 us dip to 0.8 V while running", "brownout", "dip_800mv"),
+        ("100 us dip to 0.45 V while running", "brownout", "dip_450mv"),
+    ]
+    table = []
+
+    # release supply, judged by no row
+    for low_power in RANGES:
+        values = {corner: runs.figure("release", "release_v", corner, low_power)
+                  for corner in CORNERS}
+        table.append([
+            "Supply at which vout is within 1 % of final, 2 ms ramp", RANGES[low_power],
+            cell(min(values.values()), 3), cell(values["typical"], 3),
+            cell(max(values.values()), 3), "V", "none",
+        ])
+
+    # peak above final and settling of each event
+    for title, bench, name in events:
+        for suffix, label, unit in (("peak_mv", "peak above final", "mV"),
+                                    ("settle_ms", "back within 1 %", "ms")):
+            for low_power in RANGES:
+                values = {corner: runs.figure(bench, f"{name}_{suffix}", corner, low_power)
+                          for corner in CORNERS}
+                table.append([
+                    f"{title}, {label}", RANGES[low_power],
+                    cell(min(values.values()), 2), cell(values["typical"], 2),
+                    cell(max(values.values()), 2), unit,
+                    limit_text(rows, f"{bench}.{name}_{suffix}", low_power) or "none",
+                ])
+    header = ["Event", "Range", "Min", "Typ", "Max", "Unit", "Limit"]
+    return list_table(
+        "Power-up and brown-out (min and max over typical, slow_cold and fast_hot)",
+        header, table, widths=[40, 10, 8, 8, 8, 6, 20],
+    )
+
+
 def model_table(models, rows, record):
     table = []
     for corner in CORNERS:
@@ -664,7 +707,8 @@ def main(argv=None):
         record = read_record(arguments.runs)
         record["out"] = arguments.out
         runs = Runs(arguments.runs)
-        for bench in ("settle", "tempco", "noise", "stability", "startup", "psrr", "line"):
+        for bench in ("settle", "tempco", "noise", "stability", "startup", "psrr", "line",
+                      "ramps", "brownout", "release"):
             runs.require(bench)
             for corner in CORNERS:
                 for low_power in RANGES:
@@ -690,6 +734,7 @@ def main(argv=None):
         sheet = arguments.out / "datasheet.rst"
         insert(sheet, "characteristics", run_text(record) + characteristics(runs, statistics, area, rows))
         insert(sheet, "model", model_table(models, rows, record))
+        insert(sheet, "power-up", power_up(runs, rows))
     except (DatasheetError, MeasureError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1
