@@ -1385,7 +1385,55 @@ Release supply
 The bench ``release`` ramps the supply in 2 ms with en tied to vdd and prints the supply at which
 vout first comes within 1 % of its final value.
 
-RELEASE_TABLE
+.. list-table:: Supply at which vout first follows vfilt within 1 % of its final value, 2 ms ramp
+   :header-rows: 1
+
+   * - Corner or crossing
+     - Low-noise (V)
+     - Low-power (V)
+   * - typical (tt, 1.2 V, 27 C)
+     - 0.906
+     - 0.376
+   * - slow_cold (ss, 1.08 V, -40 C, wcs)
+     - 0.571
+     - 0.625
+   * - fast_hot (ff, 1.32 V, 105 C, bcs)
+     - 0.912
+     - 0.857
+   * - ss, 1.32 V, -40 C, passives wcs
+     - 0.602
+     - 0.651
+   * - ff, 1.08 V, 105 C, passives bcs
+     - 0.912
+     - 0.859
+   * - ss, 1.08 V, 105 C, passives bcs
+     - 1.055
+     - 0.992
+   * - ff, 1.32 V, -40 C, passives wcs
+     - 0.795
+     - 0.469
+   * - ff, 1.32 V, 105 C, passives wcs
+     - 0.875
+     - 0.827
+   * - ss, 1.08 V, -40 C, passives bcs
+     - 0.527
+     - 0.594
+   * - fs, 1.32 V, 105 C, passives typical
+     - 0.982
+     - 0.928
+
+The runs are ``signoff sim crossings/crossings.toml release --corner CORNERS --at low_power=0,1
+--samples 0`` with the three corners and the seven crossings, on revision 7b0eac3, whose circuit
+is that of a280125, reference extracted. The figure depends on vfilt as well as on the headroom:
+where the release comes early (0.38 V at typical in the low-power range), the reference's vfilt
+was still low enough on the ramp that the first stage had its headroom, and vout followed it from
+there. No run showed vout above vfilt during the ramp (at most 0.16 mV above the final value, at
+ss, 1.08 V, 105 C). The latest release is at ss, 1.08 V, 105 C in the low-noise range, the
+crossing with the least first-stage headroom, 25 mV under the least supply. With mismatch, ten
+fixed seeds (``--samples 10``) gave 1.046 to 1.057 V (sigma 3.5 mV) there in the low-noise range
+and 0.974 to 1.001 V (sigma 7.6 mV) in the low-power range, and 0.899 to 0.907 V and 0.369 to
+0.378 V at typical. Ten seeds pin a sigma only roughly, and the other corners and crossings were
+run without mismatch.
 
 The range edge's spike
 ~~~~~~~~~~~~~~~~~~~~~~
