@@ -47,7 +47,7 @@ signoff:
 
 # every bench at the three corners, outside CI
 corners: gds
-	for bench in settle tempco noise stability startup switches psrr model; do \
+	for bench in settle tempco noise stability startup switches psrr ramps brownout release model; do \
 	  for corner in typical slow_cold fast_hot; do \
 	    $(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner --at low_power=0,1 --samples 0 || exit 1; \
 	  done; \

@@ -331,19 +331,22 @@ Crossings
 ---------
 
 The specification asks for the corners where the slow and cold, the fast and hot at low supply, and
-the passives against the transistors cross. ``crossings/crossings.toml`` holds six such corners
+the passives against the transistors cross. ``crossings/crossings.toml`` holds seven such corners
 with the cells, layout key, options and benches of ``signoff/lento_peak.toml``, and ``make
 crossings`` runs each block's shortest bench there with ``signoff sim``: the start-up (settle),
 the core and leg (tempco, which prints the headroom rows), the filter (noise), the buffer
 (stability) and the switches. It runs outside CI.
 
 It was run once on the schematic after the change to unit strings, then on the extracted reference
-after each change that moved its figures: the power-up hold, the buffer's supply rejection and, for
-the table below, "Range change while running". The table is a ``make crossings`` run on revision
-6e7d25f, with the reference extracted and the filter and the buffer on their schematics. It adds
-the startup bench (the peak of vout above its final value during the 1 ms ramp) and the
-range_change bench, which changes the range itself. The tempco sweep sets its own temperature, so
-crossings that differ only in temperature give the same tempco row. ``python3
+after each change that moved its figures: the power-up hold, the buffer's supply rejection, the
+range change while running and, for the table below, the power-up control of the buffer. The table
+is a ``make crossings`` run on revision a280125, with the reference extracted and the filter and
+the buffer on their schematics. Later revisions change no circuit or bench of the table. Besides
+each block's shortest bench it holds the startup bench (the peak of vout above its final value
+during the 1 ms ramp), the range_change bench, which changes the range itself, and the ramps and
+brownout benches of the power-up control, and the crossing fs, 1.32 V, 105 C with typical passives,
+where the review found the slow-ramp overshoot at its largest. The tempco sweep sets its own
+temperature, so crossings that differ only in temperature give the same tempco row. ``python3
 scripts/crossings_table.py`` prints the table from the logs in ``build/crossings``.
 
 .. begin generated crossings table
@@ -366,17 +369,17 @@ scripts/crossings_table.py`` prints the table from the logs in ``build/crossings
    * - 
      - tempco
      - LN / LP
-     - 39.2 / 32.4 ppm/C, least VSD of M1 8.53 / 8.53 VT, least diode VGS 0.289 / 0.289 V, injector VSG at most 6.3 / 6.3 mV
+     - 38.7 / 32.3 ppm/C, least VSD of M1 8.53 / 8.53 VT, least diode VGS 0.289 / 0.289 V, injector VSG at most 6.3 / 6.3 mV
      - 200 ppm/C, 5 VT, 0.16 V, 0.1 V
    * - 
      - noise
      - LN
-     - 21.6 uVrms (low-power range 53.6, judged by no row)
+     - 21.5 uVrms (low-power range 53.6, judged by no row)
      - 50 uVrms
    * - 
      - stability
      - LN / LP
-     - phase margin 81.3 / 101.4 deg, gain margin 24.5 / 31.0 dB, input pair VDS 0.486 / 0.534 V
+     - phase margin 81.3 / 101.3 deg, gain margin 24.5 / 30.9 dB, input pair VDS 0.486 / 0.534 V
      - 55 deg, 10 dB, 0.1 V
    * - 
      - switches
@@ -386,13 +389,23 @@ scripts/crossings_table.py`` prints the table from the logs in ``build/crossings
    * - 
      - startup
      - LN / LP
-     - peak above final during the 1 ms ramp 0.0 / 0.0 mV, settled 0.31 / 0.39 ms after the ramp and 0.82 / 0.88 ms after en
+     - peak above final during the 1 ms ramp 0.0 / -0.0 mV, settled 0.31 / 0.40 ms after the ramp and 0.83 / 0.89 ms after en
      - none, 2 ms, 2 ms
    * - 
      - range_change
      - idle / wake
-     - excursion 7.85 / 4.19 mV, injector VSG 0.661 / 0.013 V, hold 0.40 / 0.46 mV, least ibias 12.2 / 12.1 % of final, back within 0.1 % in 177 / 1 us
+     - excursion 1.77 / 1.10 mV, injector VSG 0.662 / 0.013 V, hold 35.55 / 41.41 mV, least ibias 12.2 / 12.1 % of final, back within 0.1 % in 143 / 32 us
      - 5 mV, 0.1 V, 0.1 V (own rows, at the corners)
+   * - 
+     - ramps
+     - LN / LP
+     - peak above final on the 10 us, 100 us, 1 ms, 10 ms ramps and the 1 ms ramp with a range edge 0.0 / 0.0, 0.0 / 0.0, 0.0 / 0.0, 0.0 / 0.0, 0.0 / 0.0 mV, settled at most 0.82 / 0.88 ms
+     - 10 mV, 2 ms (own rows, at the corners)
+   * - 
+     - brownout
+     - LN / LP
+     - peak above final from the dip to 0.8 V 0.0 / 0.0 mV and to 0.45 V 9.3 / 10.2 mV, back within 1 % in 0.02 / 0.00 and 0.00 / 0.01 ms
+     - 10 mV, 2 ms (own rows, at the corners)
    * - ff, 1.08 V, 105 C, passives bcs
      - settle
      - LN / LP
@@ -401,52 +414,62 @@ scripts/crossings_table.py`` prints the table from the logs in ``build/crossings
    * - 
      - tempco
      - LN / LP
-     - 94.9 / 52.4 ppm/C, least VSD of M1 5.87 / 5.87 VT, least diode VGS 0.185 / 0.185 V, injector VSG at most 4.4 / 4.4 mV
+     - 89.0 / 49.5 ppm/C, least VSD of M1 5.87 / 5.87 VT, least diode VGS 0.185 / 0.185 V, injector VSG at most 4.4 / 4.4 mV
      - 200 ppm/C, 5 VT, 0.16 V, 0.1 V
    * - 
      - noise
      - LN
-     - 30.4 uVrms (low-power range 75.2, judged by no row)
+     - 30.4 uVrms (low-power range 75.4, judged by no row)
      - 50 uVrms
    * - 
      - stability
      - LN / LP
-     - phase margin 76.2 / 98.6 deg, gain margin 20.9 / 26.8 dB, input pair VDS 0.285 / 0.371 V
+     - phase margin 76.2 / 98.6 deg, gain margin 20.9 / 26.7 dB, input pair VDS 0.286 / 0.372 V
      - 55 deg, 10 dB, 0.1 V
    * - 
      - switches
      - LN
-     - 0.46 % (Rz2 switch 61 Ohm)
+     - 0.48 % (Rz2 switch 63 Ohm)
      - 1 %
    * - 
      - startup
      - LN / LP
-     - peak above final during the 1 ms ramp 110.1 / 0.0 mV, settled 0.00 / 0.00 ms after the ramp and 0.30 / 0.34 ms after en
+     - peak above final during the 1 ms ramp 0.0 / 0.0 mV, settled 0.00 / 0.00 ms after the ramp and 0.30 / 0.34 ms after en
      - none, 2 ms, 2 ms
    * - 
      - range_change
      - idle / wake
-     - excursion 3.71 / 3.71 mV, injector VSG 0.007 / 0.004 V, hold 0.40 / 0.70 mV, least ibias 70.9 / 12.3 % of final, back within 0.1 % in 148 / 143 us
+     - excursion 4.00 / 4.00 mV, injector VSG 0.007 / 0.004 V, hold 27.36 / 27.36 mV, least ibias 71.0 / 12.3 % of final, back within 0.1 % in 162 / 154 us
      - 5 mV, 0.1 V, 0.1 V (own rows, at the corners)
+   * - 
+     - ramps
+     - LN / LP
+     - peak above final on the 10 us, 100 us, 1 ms, 10 ms ramps and the 1 ms ramp with a range edge 0.0 / 0.0, 0.0 / 0.0, 0.0 / 0.0, 0.0 / 0.0, 0.0 / 0.0 mV, settled at most 0.29 / 0.34 ms
+     - 10 mV, 2 ms (own rows, at the corners)
+   * - 
+     - brownout
+     - LN / LP
+     - peak above final from the dip to 0.8 V 1.2 / 0.0 mV and to 0.45 V 0.0 / 0.0 mV, back within 1 % in 0.00 / 0.00 and 0.21 / 0.24 ms
+     - 10 mV, 2 ms (own rows, at the corners)
    * - ss, 1.08 V, 105 C, passives bcs
      - settle
      - LN / LP
-     - vout 0.587 / 0.586 V, settled in 0.29 / 0.34 ms, injector VSG 1.7 / 1.7 mV
+     - vout 0.587 / 0.585 V, settled in 0.29 / 0.34 ms, injector VSG 1.7 / 1.7 mV
      - 0.4 to 0.95 V, 2 ms, 0.1 V
    * - 
      - tempco
      - LN / LP
-     - 119.0 / 103.2 ppm/C, least VSD of M1 8.84 / 8.84 VT, least diode VGS 0.297 / 0.297 V, injector VSG at most 3.2 / 3.2 mV
+     - 110.6 / 101.8 ppm/C, least VSD of M1 8.84 / 8.84 VT, least diode VGS 0.297 / 0.297 V, injector VSG at most 3.2 / 3.2 mV
      - 200 ppm/C, 5 VT, 0.16 V, 0.1 V
    * - 
      - noise
      - LN
-     - 32.3 uVrms (low-power range 78.5, judged by no row)
+     - 35.0 uVrms (low-power range 78.4, judged by no row)
      - 50 uVrms
    * - 
      - stability
      - LN / LP
-     - phase margin 77.4 / 98.5 deg, gain margin 20.6 / 26.3 dB, input pair VDS 0.147 / 0.235 V
+     - phase margin 77.3 / 98.4 deg, gain margin 20.6 / 26.3 dB, input pair VDS 0.148 / 0.235 V
      - 55 deg, 10 dB, 0.1 V
    * - 
      - switches
@@ -456,22 +479,32 @@ scripts/crossings_table.py`` prints the table from the logs in ``build/crossings
    * - 
      - startup
      - LN / LP
-     - peak above final during the 1 ms ramp 90.7 / 0.0 mV, settled 0.00 / 0.00 ms after the ramp and 0.30 / 0.34 ms after en
+     - peak above final during the 1 ms ramp 0.0 / 0.0 mV, settled 0.00 / 0.00 ms after the ramp and 0.30 / 0.34 ms after en
      - none, 2 ms, 2 ms
    * - 
      - range_change
      - idle / wake
-     - excursion 1.91 / 3.03 mV, injector VSG 0.007 / 0.004 V, hold 0.31 / 0.58 mV, least ibias 71.2 / 12.4 % of final, back within 0.1 % in 77 / 88 us
+     - excursion 1.29 / 2.22 mV, injector VSG 0.007 / 0.004 V, hold 126.22 / 126.21 mV, least ibias 71.2 / 12.4 % of final, back within 0.1 % in 113 / 109 us
      - 5 mV, 0.1 V, 0.1 V (own rows, at the corners)
+   * - 
+     - ramps
+     - LN / LP
+     - peak above final on the 10 us, 100 us, 1 ms, 10 ms ramps and the 1 ms ramp with a range edge 0.0 / 0.0, 0.0 / 0.0, 0.0 / 0.0, 0.0 / 0.0, 0.0 / 0.0 mV, settled at most 0.29 / 0.34 ms
+     - 10 mV, 2 ms (own rows, at the corners)
+   * - 
+     - brownout
+     - LN / LP
+     - peak above final from the dip to 0.8 V 0.0 / 0.0 mV and to 0.45 V 0.0 / 0.0 mV, back within 1 % in 0.11 / 0.13 and 0.23 / 0.19 ms
+     - 10 mV, 2 ms (own rows, at the corners)
    * - ff, 1.32 V, -40 C, passives wcs
      - settle
      - LN / LP
-     - vout 0.458 / 0.457 V, settled in 0.82 / 0.88 ms, injector VSG 8.1 / 8.1 mV
+     - vout 0.457 / 0.457 V, settled in 0.82 / 0.88 ms, injector VSG 8.1 / 8.1 mV
      - 0.4 to 0.95 V, 2 ms, 0.1 V
    * - 
      - tempco
      - LN / LP
-     - 27.3 / 27.0 ppm/C, least VSD of M1 5.57 / 5.56 VT, least diode VGS 0.177 / 0.177 V, injector VSG at most 8.1 / 8.1 mV
+     - 21.8 / 39.5 ppm/C, least VSD of M1 5.57 / 5.56 VT, least diode VGS 0.177 / 0.177 V, injector VSG at most 8.1 / 8.1 mV
      - 200 ppm/C, 5 VT, 0.16 V, 0.1 V
    * - 
      - noise
@@ -481,7 +514,7 @@ scripts/crossings_table.py`` prints the table from the logs in ``build/crossings
    * - 
      - stability
      - LN / LP
-     - phase margin 81.4 / 101.4 deg, gain margin 24.6 / 31.4 dB, input pair VDS 0.618 / 0.665 V
+     - phase margin 81.4 / 101.3 deg, gain margin 24.6 / 31.3 dB, input pair VDS 0.618 / 0.665 V
      - 55 deg, 10 dB, 0.1 V
    * - 
      - switches
@@ -496,32 +529,42 @@ scripts/crossings_table.py`` prints the table from the logs in ``build/crossings
    * - 
      - range_change
      - idle / wake
-     - excursion 8.16 / 5.80 mV, injector VSG 0.627 / 0.015 V, hold 0.48 / 0.54 mV, least ibias 1.8 / 12.1 % of final, back within 0.1 % in 227 / 1 us
+     - excursion 1.89 / 1.31 mV, injector VSG 0.629 / 0.015 V, hold 16.40 / 22.38 mV, least ibias 1.9 / 12.1 % of final, back within 0.1 % in 200 / 73 us
      - 5 mV, 0.1 V, 0.1 V (own rows, at the corners)
+   * - 
+     - ramps
+     - LN / LP
+     - peak above final on the 10 us, 100 us, 1 ms, 10 ms ramps and the 1 ms ramp with a range edge 0.0 / 0.0, 0.0 / 0.0, 0.0 / 0.0, 0.0 / 0.0, 0.0 / 0.0 mV, settled at most 0.82 / 0.88 ms
+     - 10 mV, 2 ms (own rows, at the corners)
+   * - 
+     - brownout
+     - LN / LP
+     - peak above final from the dip to 0.8 V 0.0 / 5.9 mV and to 0.45 V 0.0 / 47.6 mV, back within 1 % in 0.00 / 0.00 and 0.48 / 0.24 ms
+     - 10 mV, 2 ms (own rows, at the corners)
    * - ff, 1.32 V, 105 C, passives wcs
      - settle
      - LN / LP
-     - vout 0.459 / 0.456 V, settled in 0.59 / 0.65 ms, injector VSG 3.6 / 3.6 mV
+     - vout 0.459 / 0.455 V, settled in 0.59 / 0.65 ms, injector VSG 3.6 / 3.6 mV
      - 0.4 to 0.95 V, 2 ms, 0.1 V
    * - 
      - tempco
      - LN / LP
-     - 27.3 / 27.0 ppm/C, least VSD of M1 5.57 / 5.56 VT, least diode VGS 0.177 / 0.177 V, injector VSG at most 8.1 / 8.1 mV
+     - 21.8 / 39.5 ppm/C, least VSD of M1 5.57 / 5.56 VT, least diode VGS 0.177 / 0.177 V, injector VSG at most 8.1 / 8.1 mV
      - 200 ppm/C, 5 VT, 0.16 V, 0.1 V
    * - 
      - noise
      - LN
-     - 28.4 uVrms (low-power range 69.2, judged by no row)
+     - 28.4 uVrms (low-power range 69.6, judged by no row)
      - 50 uVrms
    * - 
      - stability
      - LN / LP
-     - phase margin 81.0 / 102.9 deg, gain margin 22.1 / 28.8 dB, input pair VDS 0.547 / 0.624 V
+     - phase margin 81.0 / 102.8 deg, gain margin 22.1 / 28.8 dB, input pair VDS 0.548 / 0.625 V
      - 55 deg, 10 dB, 0.1 V
    * - 
      - switches
      - LN
-     - 0.24 % (Rz2 switch 39 Ohm)
+     - 0.26 % (Rz2 switch 42 Ohm)
      - 1 %
    * - 
      - startup
@@ -531,17 +574,27 @@ scripts/crossings_table.py`` prints the table from the logs in ``build/crossings
    * - 
      - range_change
      - idle / wake
-     - excursion 3.37 / 3.97 mV, injector VSG 0.011 / 0.007 V, hold 0.55 / 0.74 mV, least ibias 59.8 / 12.2 % of final, back within 0.1 % in 240 / 265 us
+     - excursion 3.82 / 3.82 mV, injector VSG 0.012 / 0.007 V, hold 22.96 / 22.97 mV, least ibias 59.8 / 12.2 % of final, back within 0.1 % in 262 / 280 us
      - 5 mV, 0.1 V, 0.1 V (own rows, at the corners)
+   * - 
+     - ramps
+     - LN / LP
+     - peak above final on the 10 us, 100 us, 1 ms, 10 ms ramps and the 1 ms ramp with a range edge 0.0 / 0.0, 0.0 / 0.0, 0.0 / 0.0, 0.0 / 0.0, 0.0 / 0.0 mV, settled at most 0.59 / 0.65 ms
+     - 10 mV, 2 ms (own rows, at the corners)
+   * - 
+     - brownout
+     - LN / LP
+     - peak above final from the dip to 0.8 V 0.0 / 0.0 mV and to 0.45 V 0.0 / 0.0 mV, back within 1 % in 0.00 / 0.00 and 0.36 / 0.39 ms
+     - 10 mV, 2 ms (own rows, at the corners)
    * - ss, 1.08 V, -40 C, passives bcs
      - settle
      - LN / LP
-     - vout 0.577 / 0.577 V, settled in 0.40 / 0.45 ms, injector VSG 3.2 / 3.2 mV
+     - vout 0.577 / 0.577 V, settled in 0.41 / 0.45 ms, injector VSG 3.2 / 3.2 mV
      - 0.4 to 0.95 V, 2 ms, 0.1 V
    * - 
      - tempco
      - LN / LP
-     - 119.0 / 103.2 ppm/C, least VSD of M1 8.84 / 8.84 VT, least diode VGS 0.297 / 0.297 V, injector VSG at most 3.2 / 3.2 mV
+     - 110.6 / 101.8 ppm/C, least VSD of M1 8.84 / 8.84 VT, least diode VGS 0.297 / 0.297 V, injector VSG at most 3.2 / 3.2 mV
      - 200 ppm/C, 5 VT, 0.16 V, 0.1 V
    * - 
      - noise
@@ -551,7 +604,7 @@ scripts/crossings_table.py`` prints the table from the logs in ``build/crossings
    * - 
      - stability
      - LN / LP
-     - phase margin 77.1 / 97.6 deg, gain margin 22.8 / 28.8 dB, input pair VDS 0.232 / 0.286 V
+     - phase margin 77.0 / 97.5 deg, gain margin 22.7 / 28.7 dB, input pair VDS 0.232 / 0.286 V
      - 55 deg, 10 dB, 0.1 V
    * - 
      - switches
@@ -566,27 +619,90 @@ scripts/crossings_table.py`` prints the table from the logs in ``build/crossings
    * - 
      - range_change
      - idle / wake
-     - excursion 3.77 / 1.92 mV, injector VSG 0.013 / 0.008 V, hold 0.27 / 0.34 mV, least ibias 38.2 / 12.2 % of final, back within 0.1 % in 36 / 19 us
+     - excursion 1.32 / 1.39 mV, injector VSG 0.013 / 0.008 V, hold 28.03 / 28.42 mV, least ibias 38.3 / 12.2 % of final, back within 0.1 % in 8 / 59 us
      - 5 mV, 0.1 V, 0.1 V (own rows, at the corners)
+   * - 
+     - ramps
+     - LN / LP
+     - peak above final on the 10 us, 100 us, 1 ms, 10 ms ramps and the 1 ms ramp with a range edge 0.0 / 0.0, 0.0 / 0.0, 0.0 / 0.0, 0.0 / 0.0, 0.0 / 0.0 mV, settled at most 0.41 / 0.45 ms
+     - 10 mV, 2 ms (own rows, at the corners)
+   * - 
+     - brownout
+     - LN / LP
+     - peak above final from the dip to 0.8 V 0.0 / 0.0 mV and to 0.45 V 14.2 / 7.2 mV, back within 1 % in 0.10 / 0.00 and 0.00 / 0.07 ms
+     - 10 mV, 2 ms (own rows, at the corners)
+   * - fs, 1.32 V, 105 C, passives typical
+     - settle
+     - LN / LP
+     - vout 0.492 / 0.491 V, settled in 0.43 / 0.48 ms, injector VSG 3.3 / 3.3 mV
+     - 0.4 to 0.95 V, 2 ms, 0.1 V
+   * - 
+     - tempco
+     - LN / LP
+     - 50.3 / 34.1 ppm/C, least VSD of M1 7.94 / 7.94 VT, least diode VGS 0.207 / 0.207 V, injector VSG at most 7.0 / 7.0 mV
+     - 200 ppm/C, 5 VT, 0.16 V, 0.1 V
+   * - 
+     - noise
+     - LN
+     - 30.1 uVrms (low-power range 74.4, judged by no row)
+     - 50 uVrms
+   * - 
+     - stability
+     - LN / LP
+     - phase margin 78.5 / 101.1 deg, gain margin 21.8 / 27.9 dB, input pair VDS 0.451 / 0.534 V
+     - 55 deg, 10 dB, 0.1 V
+   * - 
+     - switches
+     - LN
+     - 0.30 % (Rz2 switch 44 Ohm)
+     - 1 %
+   * - 
+     - startup
+     - LN / LP
+     - peak above final during the 1 ms ramp 0.0 / 0.0 mV, settled 0.00 / 0.00 ms after the ramp and 0.44 / 0.49 ms after en
+     - none, 2 ms, 2 ms
+   * - 
+     - range_change
+     - idle / wake
+     - excursion 1.68 / 2.11 mV, injector VSG 0.011 / 0.007 V, hold 10.08 / 10.04 mV, least ibias 63.2 / 12.3 % of final, back within 0.1 % in 112 / 156 us
+     - 5 mV, 0.1 V, 0.1 V (own rows, at the corners)
+   * - 
+     - ramps
+     - LN / LP
+     - peak above final on the 10 us, 100 us, 1 ms, 10 ms ramps and the 1 ms ramp with a range edge 0.0 / 0.0, 0.0 / 0.0, 0.0 / 0.0, 0.0 / 0.0, 0.0 / 0.0 mV, settled at most 0.43 / 0.48 ms
+     - 10 mV, 2 ms (own rows, at the corners)
+   * - 
+     - brownout
+     - LN / LP
+     - peak above final from the dip to 0.8 V 2.4 / 0.0 mV and to 0.45 V 0.0 / 0.0 mV, back within 1 % in 0.00 / 0.00 and 0.30 / 0.32 ms
+     - 10 mV, 2 ms (own rows, at the corners)
 
 .. end generated crossings table
 
 Every row of the specification is met at every crossing, and no operating point fell back to a
 transient one (the target counts none: "crossings: 0 failed"). The supply current is judged at
-typical only, and at 1.08 V and 105 C with bcs resistors it reaches 254.6 uA in the low-noise range
-and 35.2 uA in the low-power range, above the typical limits of 240 and 30 uA. The tightest margins
-are the Rz2 switch at ss, 1.08 V and 105 C with bcs passives (1.00 % of Rz2 against 1 %, 0.9987 %
-as printed), the headroom of M1 at ff with wcs passives (5.56 VT against 5), the input pair's VDS
-at ss, 1.08 V and 105 C (0.147 V against 0.1 V) and vout at ff with wcs passives (0.456 V, inside
-the 0.4 V limit of every corner and just over the 0.45 V of typical).
+typical only, and at ss, 1.08 V and 105 C with bcs passives it reaches 273.8 uA in the low-noise
+range, and 38.1 uA at ff, 1.08 V and 105 C in the low-power range, above the typical limits of 240
+and 30 uA. The tightest margins are the Rz2 switch at ss, 1.08 V and 105 C with bcs passives
+(0.998 % of Rz2 against 1 %), the headroom of M1 at ff with wcs passives (5.56 VT against 5), the
+input pair's VDS at ss, 1.08 V and 105 C (0.148 V against 0.1 V) and vout at ff with wcs passives
+(0.455 V, inside the 0.4 V limit of every corner and just over the 0.45 V of typical).
 
-The project's own range rows, which hold at the three corners, are missed at the two crossings at
-1.32 V and -40 C with wcs passives. On the idle edge vout moves by 7.85 mV at ss and 8.16 mV at ff,
-the core's current falls to 12.2 % and 1.8 % of its final value, and the start-up injects (VSG 0.66
-and 0.63 V); on the wake edge vout moves by 5.80 mV at ff. The hold stays under 1 mV at every
-crossing. "Range change while running" gives the cause, and ``signoff/pending`` lists it. The
-startup bench shows the slow-ramp overshoot of "Output overshoot on a slow supply ramp" at the two
-hot crossings at 1.08 V.
+Every ramp of the power-up control stays within 0.1 mV of its final value at every crossing, the
+fs, 1.32 V, 105 C crossing of the review included, and the startup bench shows no slow-ramp
+overshoot at any crossing. The dip to 0.45 V misses the project's own 10 mV at three cold
+crossings (47.6 mV at ff, 1.32 V, -40 C with wcs passives in the low-power range, 14.2 mV at ss,
+1.08 V, -40 C with bcs passives in the low-noise range, 10.2 mV at ss, 1.32 V, -40 C in the
+low-power range), as at slow_cold in the low-power range; the dip to 0.8 V stays within 5.9 mV.
+
+The project's own range rows, which hold at the three corners, are still missed at some crossings.
+vout now stays within 4.0 mV of its value before each edge at every crossing, against up to
+8.16 mV before the Rz2 switch's edges were slowed. At the two crossings at 1.32 V and -40 C with
+wcs passives the idle edge still lets the core's current fall to 12.2 % and 1.9 % of its final
+value, and the start-up injects (VSG 0.66 and 0.63 V), which is the core's ("Range change while
+running"). At ss, 1.08 V, 105 C with bcs passives, the crossing with the least first-stage
+headroom, the power-up control's hold node peaks at 126 mV on both edges against the row's
+0.1 V, while vout moves by 1.3 and 2.2 mV. ``signoff/pending`` lists both.
 
 Design failures
 ---------------
@@ -1306,6 +1422,15 @@ up to the whole tail through M2, and twice it holds vout at vss. The ratio holds
 dip of ibias at a range change moves neither side, and the clamps are currents with no voltage
 gain on the way.
 
+The review proposed a replica at the low-noise range's density in both ranges (case 29). In the
+low-power range its tail and the copy would then need the low-noise current, about 5 uA at these
+sizes, beside the 26.2 uA that the range already draws against the limit of 30 uA at typical, and
+its mirror ratio would have to switch by eight at each range edge. The replica runs at the stage's
+own density instead, from the same filtered bias as the stage's tail, so that a lane that wakes
+part-way up a ramp brings the replica to the low-noise density with the stage itself. The row
+``ramp_range_peak`` holds that case (a 1 ms ramp on which low_power falls at 60 % of the supply,
+and the reverse in the other run), met at the three corners and the seven crossings.
+
 A bias-present term covers the case where no current flows at all: from the first millivolts of a
 ramp, and in a supply dip to 0.45 V at slow_cold, where the core's bias collapses. Twice a copy of
 the bias is compared with a weak pull-down that needs no bias (four 0.15/25 um NMOS devices in
@@ -1320,7 +1445,7 @@ devices in series hold the pull-down's leakage under the pull-up down to 0.4 V a
 1/0.5 um device the gate sat at 26 mV at 0.5 V of supply at fast_hot and left the low-power range
 with an eighth of its offset (scratch operating points of the buffer alone).
 
-The control adds 10.1 uA to the supply current in the low-noise range and 1.4 uA in the low-power
+The control adds 13.9 uA to the supply current in the low-noise range and 2.1 uA in the low-power
 range at typical (rows below). Its devices sit off the signal path, and the noise row did not move.
 
 Attempts on the ramp and brown-out rows
@@ -1355,10 +1480,13 @@ reference extracted and the filter and the buffer on their schematics.
    and the 0.45 V dip at slow_cold to 11.6 mV in the low-power range.
 7. B's load four times as wide, so that B keeps its lead over A with the bias collapsed: the 0.45 V
    dip at slow_cold in the low-noise range fell from 90.7 to 5.7 mV, and stayed at 11.4 mV in the
-   low-power range.
+   low-power range. The kept design's smaller PMOS on drive in the bias-present term (below,
+   "Runs that stopped") gives 10.85 mV there (``signoff run signoff/lento_peak.toml`` on revision
+   a280125).
 
 The kept design meets every ramp and dip row at the three corners in both ranges, except the
-0.45 V dip at slow_cold in the low-power range (table below). There the core's bias collapses
+0.45 V dip at slow_cold in the low-power range (``signoff run signoff/lento_peak.toml`` on revision
+a280125, and the datasheet's power-up table). There the core's bias collapses
 during the dip, the bias-present term holds vout at vss until the bias returns about 7 us after
 the supply, and the loop then slews vout up from vss in the low-power range's 4 uA of tail; the
 peak is the overshoot at the end of that slew. Attempts 5 to 7 are the three recorded attempts on
@@ -1369,15 +1497,22 @@ Runs that stopped
 
 Attempt 2 failed on the simulator, not on a row. Scratch decks of the buffer alone, with its bias
 from an ideal PTAT source and vfilt from a source through the filter's RC, ran each supply ramp at
-six pairs of print step and maximum step (2/5, 0.5/5, 1/2, 2/10, 5/20 and 0.2/1 us). With two
-inverters between the replica and the clamp on drive, 2 to 5 of 18 to 36 such runs stopped where
-the clamps let go, and with one inverter and a rail-to-rail clamp on drive, 4 of 48 slow-ramp runs
-stopped, all of them with a 20 us maximum step. The buffer as it was stopped in none of 18. With
-the clamps as currents and a slower release, none of 48 stopped. Each bench of the project keeps
-a maximum step of 5 us. A rail-to-rail term stays in the bias-present branch, whose PMOS on drive
-is 0.5/4 um: with 8/1 um it fought the first stage in the operating point of the model's core
-block bench at typical in the low-power range, which fell back to a transient operating point and
-voided ``model_agreement``.
+six pairs of print step and maximum step (2/5, 0.5/5, 1/2, 2/10, 5/20 and 0.2/1 us, or 2/20 us in
+place of the last on the slow ramps), at typical in both ranges, slow_cold and fast_hot. With the
+clamps switched by inverters from the replica, 2 to 5 runs of each 24 to 36 stopped where the
+clamps let go, against none of 18 for the buffer as it was. With the proportional clamps and the
+tail on, before the bias-present term, 4 of 48 slow-ramp runs stopped, all with a 20 us maximum
+step. The kept design stopped in none of 48 slow-ramp runs (1 ms and 10 ms ramps) and in 1 of 24
+runs with a 10 us ramp (typical, low-noise range, 2/10 us, at 68 us, where the control lets go).
+No run of the project's benches stopped in the sign-off, ``make crossings`` or ``make
+datasheet``; each keeps a maximum step of 5 us. The one stop is listed in ``signoff/pending``, since
+an integrator's power-up run with other steps can still meet it.
+
+A rail-to-rail term stays in the bias-present branch, whose PMOS on drive is 0.5/4 um: with 8/1 um
+it fought the first stage in the operating point of the model's core block bench at typical in the
+low-power range, which fell back to a transient operating point and voided ``model_agreement``.
+A single 0.15/100 um pull-down in place of the four in series carried no current in the kit's
+model at all, and one of 0.15/80 um did not mend the operating point, so the stack stays.
 
 Release supply
 ~~~~~~~~~~~~~~
@@ -1455,7 +1590,70 @@ cold crossings (0.63 V at ff), which is the core's, as "What is still open" abov
 Rows before and after
 ~~~~~~~~~~~~~~~~~~~~~
 
-ROWS_TABLE
+.. list-table:: Rows before (f047edd) / after (a280125), low-noise range; low-power range after the semicolon
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Row
+     - typical
+     - slow_cold
+     - fast_hot
+   * - Supply current (uA), typical only
+     - 179.0 / 192.9; 24.1 / 26.2
+     - 124.8 / 134.4; 16.8 / 18.2 (judged at typical only)
+     - 252.9 / 272.8; 35.6 / 38.7 (judged at typical only)
+   * - Output noise, low-noise range (uVrms)
+     - 25.6 / 25.6
+     - 21.7 / 21.7
+     - 30.2 / 30.2
+   * - Phase margin (deg)
+     - 79.03 / 78.99; 100.39 / 100.28
+     - 81.59 / 81.57; 100.82 / 100.74
+     - 76.14 / 76.15; 99.18 / 99.09
+   * - Gain margin (dB)
+     - 22.83 / 22.81; 29.18 / 29.11
+     - 23.56 / 23.55; 30.21 / 30.11
+     - 21.39 / 21.35; 27.38 / 27.32
+   * - Supply rejection at 100 kHz (dB)
+     - 50.47 / 48.92; 46.73 / 46.83
+     - 50.65 / 49.17; 43.28 / 43.53
+     - 49.13 / 47.54; 49.27 / 47.68
+   * - Settling after a 10 us ramp (ms)
+     - 0.514 / 0.516; 0.564 / 0.567
+     - 0.819 / 0.823; 0.881 / 0.884
+     - 0.288 / 0.289; 0.333 / 0.334
+   * - Settling after a 1 ms ramp (ms)
+     - 0.000 / 0.000; 0.051 / 0.052
+     - 0.422 / 0.425; 0.515 / 0.518
+     - 0.000 / 0.000; 0.000 / 0.000
+   * - Settling after en rises (ms)
+     - 0.520 / 0.522; 0.570 / 0.572
+     - 0.826 / 0.829; 0.886 / 0.889
+     - 0.293 / 0.295; 0.337 / 0.339
+   * - Peak above final on the 1 ms ramp of the startup bench (mV)
+     - 0.0 / 0.0; 0.0 / 0.0
+     - 0.0 / 0.0; 0.0 / 0.0
+     - 77.7 / 0.0; 0.0 / 0.0
+   * - vout after start-up (V)
+     - 0.5168 / 0.5168; 0.5161 / 0.5161
+     - 0.5662 / 0.5662; 0.5657 / 0.5657
+     - 0.4769 / 0.4765; 0.4735 / 0.4728
+   * - Range change, idle / wake excursion (mV)
+     - 3.26 / 3.00 before, 1.17 / 1.42 after
+     - 4.93 / 1.92 before, 1.11 / 0.92 after
+     - 3.31 / 4.13 before, 3.64 / 3.64 after
+
+The "before" runs are ``signoff sim signoff/lento_peak.toml settle noise stability psrr startup
+--corner typical,slow_cold,fast_hot --at low_power=0,1 --samples 0`` on revision f047edd, and the
+range change before is the datasheet's table of revision 6e7d25f (the same circuit). The "after"
+figures are the rows of ``signoff run signoff/lento_peak.toml`` on revision a280125. Both have the
+reference extracted. The control adds 13.9 uA (7.8 %) in the low-noise range and 2.1 uA in the
+low-power range at typical, against the limits of 240 and 30 uA, and moves no margin or noise
+figure by more than 0.1. Supply rejection at 100 kHz fell by 1.5 to 1.6 dB in the low-noise range
+and at fast_hot in the low-power range, to at least 47.5 dB there, and rose by 0.1 to 0.25 dB
+elsewhere; the stretch row's least figure (slow_cold, low-power range) is 43.53 dB against
+43.28 dB. The slow-ramp peak of 77.7 mV at fast_hot is gone. The model agrees with
+the transistors within 0.55 mV (row ``model_agreement``, same run).
 
 Design failure: a worst case written as a bound
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

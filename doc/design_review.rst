@@ -215,7 +215,8 @@ run outside the project).
        and a 1 ms ramp with a range edge) and ``brownout`` at the three corners in both ranges in
        ``signoff run signoff/lento_peak.toml``, where a run that stops fails its rows, and at the
        seven crossings (``make crossings``). Scratch decks of the buffer ran each ramp with six
-       pairs of print step and maximum step (design notes).
+       pairs of print step and maximum step: one of 72 runs still stopped, and it is listed in
+       ``signoff/pending`` (design notes).
    * - 22
      - On a 1 ms ramp vout passed its final value by 138.6 mV at fs, 1.32 V, 105 C with typical
        passives in the low-noise range, above the 110.1 mV that the datasheet and the design

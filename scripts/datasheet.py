@@ -629,7 +629,7 @@ def power_up(runs, rows):
         values = {corner: runs.figure("release", "release_v", corner, low_power)
                   for corner in CORNERS}
         table.append([
-            "Supply at which vout is within 1 % of final, 2 ms ramp", RANGES[low_power],
+            "Supply from which vout follows vfilt within 1 %, 2 ms ramp", RANGES[low_power],
             cell(min(values.values()), 3), cell(values["typical"], 3),
             cell(max(values.values()), 3), "V", "none",
         ])
