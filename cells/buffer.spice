@@ -132,7 +132,7 @@ XMRK rother rother vdd vdd sg13_lv_pmos w=16e-6 l=2e-6 ng=2 m=1
 
 * offset: about 2.5 VT of PTAT drop in A's drain, from the bias current through rppd
 * The low-power range has an eighth of the current, so a second segment of seven times the
-* first adds in there. Its switch closes at once at the wake edge and opens about 20 us after
+* first adds in there. Its switch closes at once at the wake edge and opens 18 to 31 us after
 * the idle edge, once the bias has fallen, so the drop never exceeds its share at a range change.
 * The switch sits at the upper end, where its gate drive is largest.
 XRRO2 rload rmiddle vss rppd w=0.5e-6 l=1050e-6 b=0 m=1
