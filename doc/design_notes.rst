@@ -1492,6 +1492,12 @@ the supply, and the loop then slews vout up from vss in the low-power range's 4 
 peak is the overshoot at the end of that slew. Attempts 5 to 7 are the three recorded attempts on
 that row, and it stays in ``signoff/pending`` with its figure.
 
+The 10 us ramp of the settle bench still shows a pulse under the final value in its first
+microseconds at fast_hot: 148 mV in the low-noise range and 188 mV in the low-power range, against
+final values of 477 and 473 mV (start-up plot of ``make datasheet`` on 531830d). It comes while the
+supply is under about 0.5 V, where neither part of the control has the current to hold vout at
+vss. No row holds a pulse under the final value, and the datasheet states it.
+
 Runs that stopped
 ~~~~~~~~~~~~~~~~~
 

@@ -231,9 +231,12 @@ run outside the project).
      - On the 10 us ramp vout rose by up to 0.19 V for a few microseconds at fast_hot in the
        low-power range before the hold acted.
      - medium
-     - A bias-present term holds drive at vdd and the output at vss from the first millivolts,
-       until the core's bias flows.
-     - Row ``ramp_10us_peak`` at the three corners in both ranges.
+     - A bias-present term holds drive at vdd and the output at vss until the core's bias flows,
+       and the replica's clamps hold them after. Below about 0.5 V of supply neither has the
+       authority to hold vout at vss at fast_hot: the pulse stays, up to 188 mV in the
+       low-power range, under the final value of 473 mV (datasheet, start-up plot).
+     - Row ``ramp_10us_peak`` (peak above the final value) at the three corners in both ranges.
+       The pulse under the final value has no row.
    * - 24
      - The idle edge's 8.2 mV at the two cold crossings was put down to the Rz2 switch's channel
        charge without a run that separated it, and at slow_cold the idle edge used 4.80 to
