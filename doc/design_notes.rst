@@ -1505,7 +1505,7 @@ Attempt 2 failed on the simulator, not on a row. Scratch decks of the buffer alo
 from an ideal PTAT source and vfilt from a source through the filter's RC, ran each supply ramp at
 six pairs of print step and maximum step (2/5, 0.5/5, 1/2, 2/10, 5/20 and 0.2/1 us, or 2/20 us in
 place of the last on the slow ramps), at typical in both ranges, slow_cold and fast_hot. With the
-clamps switched by inverters from the replica, 2 to 5 runs of each 24 to 36 stopped where the
+clamps switched by inverters from the replica, 2 to 5 runs of each 18 to 36 stopped where the
 clamps let go, against none of 18 for the buffer as it was. With the proportional clamps and the
 tail on, before the bias-present term, 4 of 48 slow-ramp runs stopped, all with a 20 us maximum
 step. The kept design stopped in none of 48 slow-ramp runs (1 ms and 10 ms ramps) and in 1 of 24
