@@ -1455,7 +1455,11 @@ The rows are the project's own (``ramp_*_peak`` at most 10 mV above the final va
 ``ramp_*_settle`` within 2 ms, on the 10 us, 100 us, 1 ms and 10 ms ramps and on a 1 ms ramp on
 which low_power changes at 60 % of the supply; ``dip_800mv_*`` and ``dip_450mv_*`` after 100 us
 dips while running). The benches are ``benches/ramps.sp`` and ``benches/brownout.sp``, with en
-tied to vdd through 10 kOhm. Each attempt below was run with ``signoff sim
+tied to vdd through 10 kOhm, and ``python3 -m lento_peak.measure supply`` reads each record. That
+measurement takes the last sample of its window as the final value, so a rise still under way when
+the window ends reads as settled; its test of that case is kept as a listed miss (an expected
+failure in ``tests/test_measure.py``), and every window of the benches ends at least 2.4 ms after
+its event. Each attempt below was run with ``signoff sim
 signoff/lento_peak.toml ramps`` or ``brownout`` at the corner named, ``--samples 0``, with the
 reference extracted and the filter and the buffer on their schematics.
 

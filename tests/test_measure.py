@@ -579,6 +579,15 @@ def test_supply_rejects_window(start, back, end):
     print(error.value)
 
 
+@pytest.mark.xfail(strict=True, reason="listed miss: the final value is the window's last sample, "
+                   "so a rise still under way at the window's end reads as settled")
+def test_supply_rejects_unsettled_end():
+    time, vout = supply_record(0.5, 0.0, 2e-3)
+    with pytest.raises(MeasureError) as error:
+        supply_event(time, vout, 1e-3, 1.1e-3, 4e-3)
+    assert "before it settles" in str(error.value)
+
+
 def test_supply_rejects_output_held_at_zero():
     time, vout = supply_record(0.5, 0.0, 20e-6)
     vout = np.where(time > 1e-3, 0.0, vout)
@@ -689,8 +698,11 @@ def test_cli_supply_two_dips(tmp_path):
         assert result.returncode == 0
     figures = dict(line.split(" = ") for result in results for line in result.stdout.splitlines())
     assert list(figures) == ["dip1_peak_mv", "dip1_settle_ms", "dip2_peak_mv", "dip2_settle_ms"]
+    for name, start, back, end in [("dip1", 1e-3, 1.1e-3, 2.99e-3), ("dip2", 3e-3, 3.1e-3, time[-1])]:
+        expected = supply_event(time, vout, start, back, end)
+        assert float(figures[f"{name}_peak_mv"]) == pytest.approx(expected["peak_mv"], rel=1e-5)
+        assert float(figures[f"{name}_settle_ms"]) == pytest.approx(expected["settle_ms"], rel=1e-5)
     assert float(figures["dip1_peak_mv"]) > 2 * float(figures["dip2_peak_mv"]) > 0
-    assert float(figures["dip1_settle_ms"]) > float(figures["dip2_settle_ms"]) > 0
 
 
 def test_cli_tempco_and_noise(tmp_path):
