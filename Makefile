@@ -18,13 +18,15 @@ cells:
 check-cells: cells
 	git diff --exit-code -- cells/startup.spice cells/ptat_core.spice cells/output_leg.spice
 
-# draw the reference cell
+# draw the three blocks
 gds:
 	$(PYTHON) layout/reference.py
+	$(PYTHON) layout/noise_filter.py
+	$(PYTHON) layout/buffer.py
 
-# picture of the drawn reference for the README
+# pictures of the drawn blocks for the README and the datasheet
 picture: gds
-	$(PYTHON) layout/picture.py
+	$(PYTHON) layout/picture.py reference noise_filter buffer
 
 # whole circuit at typical, both ranges: vout, supply current and settling time
 typical: setup gds

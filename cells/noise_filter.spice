@@ -12,12 +12,14 @@ XRF7 mid6 mid7 vss rhigh w=1u l=183u b=0 m=1
 XRF8 mid7 vfilt vss rhigh w=1u l=183u b=0 m=1
 
 * 50 pF cap_cmim in eight plates
-XCF1 vfilt vss cap_cmim w=64.5u l=64.5u m=1
-XCF2 vfilt vss cap_cmim w=64.5u l=64.5u m=1
-XCF3 vfilt vss cap_cmim w=64.5u l=64.5u m=1
-XCF4 vfilt vss cap_cmim w=64.5u l=64.5u m=1
-XCF5 vfilt vss cap_cmim w=64.5u l=64.5u m=1
-XCF6 vfilt vss cap_cmim w=64.5u l=64.5u m=1
-XCF7 vfilt vss cap_cmim w=64.5u l=64.5u m=1
-XCF8 vfilt vss cap_cmim w=64.5u l=64.5u m=1
+* vss on the top plate (TopMetal1), so that the plates shield vfilt from whatever runs above the
+* block, and vfilt on the bottom plate (Metal5). The first node is the top plate.
+XCF1 vss vfilt cap_cmim w=64.5u l=64.5u m=1
+XCF2 vss vfilt cap_cmim w=64.5u l=64.5u m=1
+XCF3 vss vfilt cap_cmim w=64.5u l=64.5u m=1
+XCF4 vss vfilt cap_cmim w=64.5u l=64.5u m=1
+XCF5 vss vfilt cap_cmim w=64.5u l=64.5u m=1
+XCF6 vss vfilt cap_cmim w=64.5u l=64.5u m=1
+XCF7 vss vfilt cap_cmim w=64.5u l=64.5u m=1
+XCF8 vss vfilt cap_cmim w=64.5u l=64.5u m=1
 .ends noise_filter

@@ -141,11 +141,11 @@ def read_devices():
 
 
 class Drawing:
-    def __init__(self):
+    def __init__(self, name="reference"):
         self.layout = db.Layout()
         self.layout.dbu = 0.001
         self.layout.technology_name = "sg13g2"
-        self.top = self.layout.create_cell("reference")
+        self.top = self.layout.create_cell(name)
         self.layers = {name: self.layout.layer(*number) for name, number in LAYERS.items()}
         self.cells = {}
         self.links = {}
