@@ -13,7 +13,11 @@ XMBb ibias ibias vss vss sg13_lv_nmos w=4e-6 l=8e-6 ng=1 m=1
 
 * bias filter: about 4 us with the gates of the tail and the sink, so that a step of ibias at a
 * range change reaches the buffer as a ramp
-XRB ibias bias vss rhigh w=1e-6 l=368e-6 b=0 m=1
+* drawn as four straight segments of 92 um, which fit beside the offset units
+XRBa ibias filter1 vss rhigh w=1e-6 l=92e-6 b=0 m=1
+XRBb filter1 filter2 vss rhigh w=1e-6 l=92e-6 b=0 m=1
+XRBc filter2 filter3 vss rhigh w=1e-6 l=92e-6 b=0 m=1
+XRBd filter3 bias vss rhigh w=1e-6 l=92e-6 b=0 m=1
 
 * current: tail of eight units, 32 uA in the low-noise range
 XMTa tail bias vss vss sg13_lv_nmos w=4e-6 l=8e-6 ng=1 m=1
@@ -135,7 +139,14 @@ XMRK rother rother vdd vdd sg13_lv_pmos w=16e-6 l=2e-6 ng=2 m=1
 * first adds in there. Its switch closes at once at the wake edge and opens 18 to 31 us after
 * the idle edge, once the bias has fallen, so the drop never exceeds its share at a range change.
 * The switch sits at the upper end, where its gate drive is largest.
-XRRO2 rload rmiddle vss rppd w=0.5e-6 l=1050e-6 b=0 m=1
+* The second segment is seven units of the first one's size, so the two drops match as a count.
+XRRO2a rload segment1 vss rppd w=0.5e-6 l=150e-6 b=0 m=1
+XRRO2b segment1 segment2 vss rppd w=0.5e-6 l=150e-6 b=0 m=1
+XRRO2c segment2 segment3 vss rppd w=0.5e-6 l=150e-6 b=0 m=1
+XRRO2d segment3 segment4 vss rppd w=0.5e-6 l=150e-6 b=0 m=1
+XRRO2e segment4 segment5 vss rppd w=0.5e-6 l=150e-6 b=0 m=1
+XRRO2f segment5 segment6 vss rppd w=0.5e-6 l=150e-6 b=0 m=1
+XRRO2g segment6 rmiddle vss rppd w=0.5e-6 l=150e-6 b=0 m=1
 XMRW rload long_offset rmiddle vdd sg13_lv_pmos w=20e-6 l=0.5e-6 ng=4 m=1
 XRRO1 rmiddle rdrain vss rppd w=0.5e-6 l=150e-6 b=0 m=1
 * slow rise: two 0.15/20 um devices charge 3.75 pF, about 18 to 31 us to the switch's turn-off,

@@ -151,6 +151,37 @@ The links add 18.3 Ohm to each R string against a budget of 36.4 Ohm (0.1 % of 3
 623 fingers of the extracted MOS devices with the schematic's finger width and length, which the
 lvs check of signoff does not compare.
 
+Layout of the noise filter
+--------------------------
+
+``layout/noise_filter.py`` draws ``noise_filter`` from the X lines of ``cells/noise_filter.spice``.
+It follows the rhigh chain from vraw to vfilt and stops on a broken chain, on segments or plates of
+unequal size, and on a plate whose first node is not vss.
+
+.. image:: noise_filter_layout.png
+   :width: 600
+
+The cell is 272.5 by 162.5 um (44,281 um2, ``signoff run signoff/noise_filter.toml``).
+
+* The eight rhigh segments of 1 by 183 um lie along x at the bottom, at a 2 um pitch, each with the
+  PCell's own length, with one dummy row below and one above whose heads are on vss. The segments
+  are linked on Metal1 at alternating ends.
+* The eight cap_cmim plates of 64.5 um stand in a 4 by 2 array at a 67 um pitch above the
+  resistors. The kit's PCell puts the MIM's Metal5 plate (MINUS) below and the TopMetal1 plate
+  (PLUS) above, and signoff's lvs takes the top plate as the first node, so the netlist names vss
+  first on every plate. The kit's cap_cmim model is a capacitor with 55 mOhm in series with its
+  first pin, so the swap moves no figure.
+* The Metal5 plates form one sheet of vfilt. The top plates are strapped on TopMetal1 to a vss bar
+  above the array, so only vss lies over vfilt, and no metal from Metal1 to Metal4 runs under the
+  array. vfilt reaches the sheet by a Metal4 riser left of the plates.
+* A ring of ptap1 ties every 5 um runs round the block on vss, with one more row between the
+  resistors and the plates. The ports vraw, vfilt and vss are Metal3 stubs at the left edge.
+
+The time constant of the extracted filter loaded by the buffer as a follower is 0.112 ms at
+typical (``filter_step``, ``signoff run signoff/noise_filter.toml``), against 0.1112 ms for the
+schematic with the same load and 0.1093 ms for the extracted filter alone (scratch deck without
+the buffer). The buffer's input adds about 2.5 %.
+
 Results on the extracted reference
 ----------------------------------
 

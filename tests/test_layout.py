@@ -16,6 +16,16 @@ import slices  # noqa: E402
 RPPD_OHM_SQ = 260.0
 LINK_SHARE = 0.001
 
+DRAWN = ["reference", "noise_filter", "buffer"]
+
+# inner nets that benches probe, by drawn cell
+PROBED = {
+    "reference": ["xstart_sense", "pgate", "pmirror", "ngate"] + [
+        f"{name}_{k}" for k in range(slices.SLICES)
+        for name in ("xcore_drain1", "xcore_rbottom", "xleg_r1bottom", "xleg_top", "xleg_diode")],
+    "buffer": ["drive", "hold", "lower", "mirror", "tail"],
+}
+
 CHILDREN = [(child, lines, set(slices.PORTS[cell].split())) for child, cell, lines in [
     ("xstart", "startup", slices.startup_lines()),
     ("xcore", "ptat_core", slices.core_lines()),
@@ -23,7 +33,8 @@ CHILDREN = [(child, lines, set(slices.PORTS[cell].split())) for child, cell, lin
 
 
 def size(field):
-    return float(re.sub(r"u$", "", field))
+    """A size in um, written as 2u or as 2e-6."""
+    return float(field[:-1]) if field.endswith("u") else float(field) * 1e6
 
 
 @pytest.fixture(scope="module")
@@ -36,26 +47,48 @@ def drawing():
 
 
 @pytest.fixture(scope="module")
-def extracted(drawing):
-    print("layout: running signoff extract signoff/reference.toml reference")
-    result = subprocess.run(["signoff", "extract", "signoff/reference.toml", "reference"], cwd=ROOT,
-                            capture_output=True, text=True, timeout=1200)
-    assert result.returncode == 0, result.stdout + result.stderr
-    return (ROOT / "build/extracted/reference.spice").read_text()
+def drawings():
+    for cell in DRAWN[1:]:
+        print(f"layout: running layout/{cell}.py")
+        result = subprocess.run([sys.executable, f"layout/{cell}.py"], cwd=ROOT,
+                                capture_output=True, text=True, timeout=600)
+        assert result.returncode == 0, result.stdout + result.stderr
 
 
-def schematic_mos():
-    """Every MOS of the reference as (drain, gate, source, finger width, length, fingers)."""
+@pytest.fixture(scope="module")
+def extractions(drawing, drawings):
+    texts = {}
+    for cell in DRAWN:
+        print(f"layout: running signoff extract signoff/{cell}.toml {cell}")
+        result = subprocess.run(["signoff", "extract", f"signoff/{cell}.toml", cell], cwd=ROOT,
+                                capture_output=True, text=True, timeout=1200)
+        assert result.returncode == 0, result.stdout + result.stderr
+        texts[cell] = (ROOT / f"build/extracted/{cell}.spice").read_text()
+    return texts
+
+
+def mos_line(line):
+    fields = line.split("$")[0].split()
+    params = dict(field.split("=") for field in fields if "=" in field)
+    fingers = int(params["ng"])
+    return fields[1:4], size(params["w"]) / fingers, size(params["l"]), fingers
+
+
+def schematic_mos(cell):
+    """Every MOS of a drawn cell as (drain, gate, source, finger width, length, fingers)."""
     devices = []
-    for child, lines, ports in CHILDREN:
-        for line in lines:
-            if not line.startswith("X") or "rppd" in line:
-                continue
-            fields = line.split("$")[0].split()
-            params = dict(field.split("=") for field in fields if "=" in field)
-            nets = [net if net in ports else f"{child}_{net}" for net in fields[1:4]]
-            fingers = int(params["ng"])
-            devices.append((*nets, size(params["w"]) / fingers, size(params["l"]), fingers))
+    if cell == "reference":
+        for child, lines, ports in CHILDREN:
+            for line in lines:
+                if line.startswith("X") and re.search(r"sg13_lv_[np]mos", line):
+                    nets, finger, length, fingers = mos_line(line)
+                    nets = [net if net in ports else f"{child}_{net}" for net in nets]
+                    devices.append((*nets, finger, length, fingers))
+        return devices
+    for line in (ROOT / f"cells/{cell}.spice").read_text().splitlines():
+        if line.startswith("X") and re.search(r"sg13_lv_[np]mos", line):
+            nets, finger, length, fingers = mos_line(line)
+            devices.append((*nets, finger, length, fingers))
     return devices
 
 
@@ -85,24 +118,24 @@ def test_link_resistance_within_budget(drawing):
         assert float(ohms) <= budget
 
 
-def test_every_probed_net_is_labelled(extracted):
-    for net in ["xstart_sense", "pgate", "pmirror", "ngate"] + [
-            f"{name}_{k}" for k in range(slices.SLICES)
-            for name in ("xcore_drain1", "xcore_rbottom", "xleg_r1bottom", "xleg_top", "xleg_diode")]:
-        assert re.search(rf"\s{net}\s", extracted), net
+@pytest.mark.parametrize("cell", sorted(PROBED))
+def test_every_probed_net_is_labelled(extractions, cell):
+    for net in PROBED[cell]:
+        assert re.search(rf"\s{net}\s", extractions[cell]), net
 
 
-def test_fingers_match_the_schematic(extracted):
+@pytest.mark.parametrize("cell", DRAWN)
+def test_fingers_match_the_schematic(extractions, cell):
     """The sign-off's LVS compares summed width and length only, so compare the fingers here."""
     wanted = Counter()
-    for drain, gate, source, finger, length, fingers in schematic_mos():
+    for drain, gate, source, finger, length, fingers in schematic_mos(cell):
         wanted[(terminals(drain, gate, source), round(finger, 3), round(length, 3))] += fingers
     drawn = Counter()
-    for drain, gate, source, finger, length, fingers in extracted_mos(extracted):
+    for drain, gate, source, finger, length, fingers in extracted_mos(extractions[cell]):
         if drain == gate == source:
             continue
         drawn[(terminals(drain, gate, source), round(finger, 3), round(length, 3))] += fingers
-    print(f"layout: {sum(wanted.values())} fingers in the schematic, {sum(drawn.values())} drawn")
+    print(f"layout: {cell}: {sum(wanted.values())} fingers in the schematic, {sum(drawn.values())} drawn")
     missing = wanted - drawn
     extra = drawn - wanted
     assert not missing and not extra, f"missing {dict(missing)}, extra {dict(extra)}"
