@@ -182,6 +182,53 @@ typical (``filter_step``, ``signoff run signoff/noise_filter.toml``), against 0.
 schematic with the same load and 0.1093 ms for the extracted filter alone (scratch deck without
 the buffer). The buffer's input adds about 2.5 %.
 
+Layout of the buffer
+--------------------
+
+``layout/buffer.py`` draws ``buffer`` from the X lines of ``cells/buffer.spice`` with the device,
+band and track helpers of ``layout/reference.py``. Two long resistors are written in the netlist
+as the straight segments that are drawn. The offset's second segment (rppd 0.5 by 1,050 um) is
+seven units of 0.5 by 150 um, the size of the first segment, so the two drops match as a count,
+and the bias filter (rhigh 1 by 368 um) is four segments of 92 um. The extra heads add about
+0.15 % and 0.1 % to the two (the models' end resistance).
+
+.. image:: buffer_layout.png
+   :width: 600
+
+The cell is 392.4 by 151.9 um (59,628 um2, ``signoff run signoff/buffer.toml``). From the bottom
+up it holds one row of plates, the bias row, two pair rows and the PMOS row.
+
+* Plate row: Rz2, Rz1 and the Rz2 switch at the left, then the four 57.7 um plates in one
+  orientation in the order CCa, CMa, CMb, CCb, so Cc and CM share a centre, then CL, CR and CP.
+  Each plate is reached through TopMetal1 and Metal5 tabs above the row.
+* Bias row: the 37 units of 4 by 8 um between two dummies, in the order twelve M6, four tail, MRT,
+  MBa, MNB, MBb, MRS, four tail and twelve M6, so MB sits at the centre and the tail and the sink
+  are symmetric about it.
+* Input pair: two rows of a dummy, a replica unit, ten alternating M1 and M2 units and a dummy,
+  ABAB over BABA, so the ten units of each side share a centroid. The small NMOS devices sit to
+  the left of the rows, with a row of substrate ties above.
+* PMOS row, one N-well: the M5 units beside the vdd strap, then M3a, M4a, M4b, M3b between
+  dummies, then the control's PMOS devices.
+* Resistor column: the eight offset units between two dummies and the four rhigh segments stand
+  upright to the right of the vss strap.
+* Wiring as in the reference: Metal2 risers, a Metal3 track for each net in each band and Metal4
+  columns over the left 20.6 um. The ports are on Metal4 at the top edge, and vdd and vss are 2 um
+  Metal1 straps. The out net runs on 1.2 um Metal3 tracks and a 1.2 um Metal4 column with three
+  Via3 cuts at each track, and the vss rail under the bias row is 3 um wide (about 13 Ohm end to
+  end).
+
+The phase margin of the extracted buffer alone (``buffer_loop``, ``signoff run
+signoff/buffer.toml``) is 76.9 and 96.8 deg at typical, 81.2 and 100.6 deg at slow_cold and 72.4
+and 92.2 deg at fast_hot, in the low-noise and low-power ranges, 0.2 to 0.5 deg under the
+schematic's.
+
+The same bench's power-up with the bias arriving 30 us after the supply, as a 1 us step, carries
+vout up to 0.937 V at fast_hot against a final 0.552 V (0.887 V on the schematic). The input sits
+at its full value while the bias is absent, so the first stage slews from a clamped output once
+the bias steps in. No row holds this figure. In the whole circuit the bias and vraw rise together
+and the filter makes vfilt lag, and the startup bench shows no peak above the final value after en
+rises (``make datasheet`` on 531830d, three corners).
+
 Results on the extracted reference
 ----------------------------------
 

@@ -82,10 +82,11 @@ last line of SIGNOFF PASS signs the design off.
 | Peak of vout above its final value after a 100 us dip to 0.45 V while running (own) | at most 10 mV | 10.85 mV | slow_cold, low-power | missed there, listed; met at the other corners and in the low-noise range |
 | Settling after each dip (own) | at most 2 ms | 0.36 ms | typical, low-noise, 0.45 V | met |
 
-The drawn reference has its own sign-off, `signoff run signoff/reference.toml`, with DRC, LVS and
-the row `reference_function` (vraw at the three corners in both ranges, limit 0.4 to 0.95 V, with
-the cell alone loaded by the filter and the buffer's bias input), and its cell covers 39,565 um2
-(own row, at most 40,000 um2).
+Each drawn block has its own sign-off of DRC, LVS, extraction and a row on the block alone:
+`signoff/reference.toml` (`reference_function`, vraw at the three corners in both ranges, 0.4 to
+0.95 V), `signoff/noise_filter.toml` (`filter_time_constant`, 0.08 to 0.12 ms at typical) and
+`signoff/buffer.toml` (`buffer_phase_margin`, at least 55 deg at the three corners in both
+ranges), each with an area row of its own and a planted layout fault.
 
 What is not built yet, and every row not met, is listed in `signoff/pending`, which CI prints.
 
@@ -93,10 +94,13 @@ What is not built yet, and every row not met, is listed in `signoff/pending`, wh
 
 ![Layout of the reference cell](doc/reference_layout.png)
 
-The reference cell is drawn by `layout/reference.py` from the same size tables as its schematic
-(`cells/slices.py`). `make gds` writes `build/gds/reference.gds`, and `make picture` draws the
-picture above. The resistor block is at the bottom, the eight slices in mirrored order above it,
-and the start-up and control devices at the top. The design notes describe the floorplan.
+The three blocks are drawn by `layout/reference.py`, `layout/noise_filter.py` and
+`layout/buffer.py`, each from the same sizes as its schematic (`cells/slices.py` for the
+reference, the block's own netlist for the others). `make gds` writes `build/gds/reference.gds`,
+`noise_filter.gds` and `buffer.gds`, and `make picture` draws a picture of each into `doc/`. The
+reference above holds the resistor block at the bottom, the eight slices in mirrored order above
+it, and the start-up and control devices at the top. The design notes describe each floorplan.
+The blocks are not yet joined in one drawn top cell.
 
 ## Getting started
 
@@ -107,7 +111,7 @@ that every failing item is listed in `signoff/pending`.
 
 On a fresh machine, these two commands set everything up. The first runs the whole circuit at
 typical and prints vout, the supply current and the settling time in both ranges. The second draws the
-reference cell, runs the layout and measurement tests, and runs both sign-off configurations.
+three blocks, runs the layout and measurement tests, and runs every sign-off configuration.
 
 ```
 make typical
@@ -125,10 +129,10 @@ Both install the Python packages pinned in `requirements.txt`.
 | `lento_peak/measure.py` | Settling time, box tempco, phase margin and integrated noise, run as the post step of a bench |
 | `lento_peak/model.py` | The model of the output from block curves, its fit of A + B T + C T ln(T) and its noise sum |
 | `lento_peak/blocks.py`, `lento_peak/model_bench.py` | The model's block benches and the command bench `model` that compares it with the whole circuit |
-| `layout/` | The layout script of the reference cell and the script of its picture |
+| `layout/` | The layout scripts of the reference, the noise filter and the buffer, and the script of their pictures |
 | `tests/` | pytest tests of the measurement code, the model and the layout, the inputs of the tests in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `scripts/` | The table of `make typical`, the datasheet's plots and tables (`make datasheet`), the crossings table of the design notes, and the noise table by device group |
-| `signoff/` | The sign-off configurations of the whole circuit and of the drawn reference, the locked limits and the pending list |
+| `signoff/` | The sign-off configurations of the whole circuit and of each drawn block, the locked limits and the pending list |
 | `crossings/` | The configuration of the crossing corners, with the benches of the sign-off |
 | `doc/` | The datasheet with its plots, the design review and the design notes |
 
