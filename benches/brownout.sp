@@ -1,5 +1,5 @@
 * lento_peak brown-out bench
-.include ../cells/lento_peak.spice
+.include top_wires.spice
 
 * supply ramp of 10 us, then dips to 0.8 V at 2.5 ms and to 0.45 V at 5 ms
 * Each dip falls in 5 us, stays 100 us and returns in 5 us.

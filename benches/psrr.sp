@@ -1,5 +1,5 @@
 * lento_peak psrr bench
-.include ../cells/lento_peak.spice
+.include top_wires.spice
 
 Vsupply supply 0 {vdd} ac 1
 Rsupply supply vdd 1

@@ -1,5 +1,5 @@
 * lento_peak supply ramp bench
-.include ../cells/lento_peak.spice
+.include top_wires.spice
 
 .param ramp=10u
 .param swap=0

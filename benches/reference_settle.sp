@@ -1,7 +1,7 @@
 * reference settle bench
 .include ../cells/noise_filter.spice
 .include ../cells/buffer.spice
-.include ../cells/lento_peak.spice
+.include top_wires.spice
 
 * supply ramp, 10 us
 Vsupply supply 0 pwl(0 0 10u {vdd})

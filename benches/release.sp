@@ -1,5 +1,5 @@
 * lento_peak release supply bench
-.include ../cells/lento_peak.spice
+.include top_wires.spice
 
 * supply ramp of 2 ms, slow enough that the control's release shows as a supply
 Vsupply supply 0 pwl(0 0 2m {vdd})

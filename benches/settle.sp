@@ -1,5 +1,5 @@
 * lento_peak settle bench
-.include ../cells/lento_peak.spice
+.include top_wires.spice
 
 * supply ramp, 10 us
 Vsupply supply 0 pwl(0 0 10u {vdd})

@@ -1,5 +1,5 @@
 * lento_peak startup bench
-.include ../cells/lento_peak.spice
+.include top_wires.spice
 
 * 1 ms supply ramp, then en low from 3 to 4 ms
 Vsupply supply 0 pwl(0 0 1m {vdd})

@@ -1,5 +1,5 @@
 * lento_peak tempco bench
-.include ../cells/lento_peak.spice
+.include top_wires.spice
 
 Vsupply supply 0 {vdd}
 Rsupply supply vdd 1
