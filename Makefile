@@ -18,15 +18,16 @@ cells:
 check-cells: cells
 	git diff --exit-code -- cells/startup.spice cells/ptat_core.spice cells/output_leg.spice
 
-# draw the three blocks
+# draw the three blocks, then the macro and its LEF
 gds:
 	$(PYTHON) layout/reference.py
 	$(PYTHON) layout/noise_filter.py
 	$(PYTHON) layout/buffer.py
+	$(PYTHON) layout/lento_peak.py
 
-# pictures of the drawn blocks for the README and the datasheet
+# pictures of the drawn blocks and the macro for the README and the datasheet
 picture: gds
-	$(PYTHON) layout/picture.py reference noise_filter buffer
+	$(PYTHON) layout/picture.py reference noise_filter buffer lento_peak
 
 # whole circuit at typical, both ranges: vout, supply current and settling time
 typical: setup gds

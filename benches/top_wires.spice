@@ -7,8 +7,11 @@ Xref vdd vss en low_power vraw ibias reference
 Xfilter vraw vfilt vss noise_filter
 Xbuf vdd vss en low_power vfilt vout vout ibias buffer
 
-* wire loads, estimated until the macro is extracted
-Cwire_vfilt vfilt vss 30f
-Cwire_ibias ibias vss 30f
-Cwire_vout vout vss 50f
+* wire loads of the macro's joining tracks
+* The macro's extracted capacitance on each net less the blocks' own (python3 scripts/wire_loads.py
+* after signoff extract of the macro and of each block).
+Cwire_vraw vraw vss 23.9f
+Cwire_vfilt vfilt vss 27.7f
+Cwire_ibias ibias vss 3.5f
+Cwire_vout vout vss 4.5f
 .ends lento_peak

@@ -10,6 +10,7 @@ from pathlib import Path
 import klayout.lay as lay
 
 ROOT = Path(__file__).resolve().parent.parent
+BLOCKS = {"reference": "reference", "noise_filter": "noise filter", "buffer": "buffer"}
 PROPERTIES = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
 
 
@@ -38,7 +39,21 @@ def draw(cell):
     view.set_config("text-visible", "false")
     view.max_hier()
     view.zoom_fit()
-    box = view.cellview(0).layout().top_cell().dbbox()
+    top = view.cellview(0).layout().top_cell()
+    box = top.dbbox()
+
+    # name the blocks of the macro on their outlines
+    for instance in top.each_inst():
+        if instance.cell.name in BLOCKS:
+            outline = lay.Annotation()
+            outline.p1 = instance.dbbox().p1
+            outline.p2 = instance.dbbox().p2
+            outline.outline = lay.Annotation.OutlineBox
+            outline.style = lay.Annotation.StyleLine
+            outline.fmt = BLOCKS[instance.cell.name]
+            outline.fmt_x = outline.fmt_y = ""
+            outline.main_position = lay.Annotation.PositionCenter
+            view.insert_annotation(outline)
     width = 900
     height = max(240, min(900, round(width * box.height() / box.width())))
     view.save_image(str(png), width, height)

@@ -6,6 +6,7 @@ import sys
 from collections import Counter
 from pathlib import Path
 
+import klayout.db as db
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -15,6 +16,15 @@ import slices  # noqa: E402
 # rppd sheet resistance at typical (kit process specification)
 RPPD_OHM_SQ = 260.0
 LINK_SHARE = 0.001
+
+# star ground: the buffer's largest return current, and the drop allowed in the leg diode's vss
+BUFFER_RETURN = 140e-6
+SHARED_DROP = 0.1e-3
+
+# the macro's LEF obstructs every routing metal, and leaves only a margin round its own pins open
+OBSTRUCTED = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
+PIN_MARGIN = 2.0
+MACRO_PINS = ["vdd", "vss", "en", "low_power", "vout"]
 
 DRAWN = ["reference", "noise_filter", "buffer"]
 
@@ -53,6 +63,15 @@ def drawings():
         result = subprocess.run([sys.executable, f"layout/{cell}.py"], cwd=ROOT,
                                 capture_output=True, text=True, timeout=600)
         assert result.returncode == 0, result.stdout + result.stderr
+
+
+@pytest.fixture(scope="module")
+def macro(drawing, drawings):
+    print("layout: running layout/lento_peak.py")
+    result = subprocess.run([sys.executable, "layout/lento_peak.py"], cwd=ROOT,
+                            capture_output=True, text=True, timeout=600)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return result.stdout
 
 
 @pytest.fixture(scope="module")
@@ -139,3 +158,64 @@ def test_fingers_match_the_schematic(extractions, cell):
     missing = wanted - drawn
     extra = drawn - wanted
     assert not missing and not extra, f"missing {dict(missing)}, extra {dict(extra)}"
+
+
+def test_star_ground_keeps_the_buffer_return_out_of_vout(macro):
+    found = re.findall(r"^layout: shared vss resistance ([0-9.]+) Ohm$", macro, re.MULTILINE)
+    assert len(found) == 1, macro
+    drop = float(found[0]) * BUFFER_RETURN
+    print(f"layout: shared vss {found[0]} Ohm, {drop * 1e3:.4f} mV at {BUFFER_RETURN * 1e6:.0f} uA")
+    assert drop < SHARED_DROP
+
+
+def lef_rectangles(text, section):
+    """Rectangles (layer, x1, y1, x2, y2) of one PIN, or of OBS when section is None."""
+    if section is None:
+        found = re.search(r"^\s*OBS\b(.*?)^\s*END\b", text, re.MULTILINE | re.DOTALL)
+    else:
+        found = re.search(rf"^\s*PIN {section}\b(.*?)^\s*END {section}\b", text, re.MULTILINE | re.DOTALL)
+    assert found, f"no {section or 'OBS'} section in the LEF"
+    rectangles, layer = [], None
+    for line in found.group(1).splitlines():
+        fields = line.replace(";", " ").split()
+        if fields[:1] == ["LAYER"]:
+            layer = fields[1]
+        elif fields[:1] == ["RECT"]:
+            rectangles.append((layer, *map(float, fields[1:5])))
+    return rectangles
+
+
+def test_lef_obstructs_every_metal_over_the_macro(macro):
+    text = (ROOT / "build/lef/lento_peak.lef").read_text()
+    size = re.search(r"^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", text, re.MULTILINE)
+    assert size, "no SIZE in the LEF"
+    width, height = map(float, size.groups())
+
+    def region(rectangles, layer):
+        result = db.Region()
+        for name, x1, y1, x2, y2 in rectangles:
+            if name == layer:
+                result.insert(db.Box(round(x1 * 1000), round(y1 * 1000), round(x2 * 1000), round(y2 * 1000)))
+        return result.merged()
+
+    obstructions = lef_rectangles(text, None)
+    pins = [rectangle for pin in MACRO_PINS for rectangle in lef_rectangles(text, pin)]
+    for pin in MACRO_PINS:
+        assert lef_rectangles(text, pin), f"pin {pin} has no rectangle"
+    whole = db.Region(db.Box(0, 0, round(width * 1000), round(height * 1000)))
+    for layer in OBSTRUCTED:
+        open_area = whole - region(obstructions, layer)
+        open_area -= region(pins, layer).sized(round(PIN_MARGIN * 1000))
+        print(f"layout: LEF {layer}: {open_area.area() / 1e6:.2f} um2 open")
+        assert open_area.is_empty(), f"{layer} is open at {open_area.bbox()}"
+
+
+def block_instances(path):
+    return sorted(line.split() for line in path.read_text().splitlines() if line.startswith("X"))
+
+
+def test_benches_join_the_blocks_as_the_macro_schematic_does():
+    schematic = block_instances(ROOT / "cells/lento_peak.spice")
+    benches = block_instances(ROOT / "benches/top_wires.spice")
+    print(f"layout: {len(schematic)} block instances in the macro schematic")
+    assert schematic and schematic == benches
