@@ -226,8 +226,72 @@ The same bench's power-up with the bias arriving 30 us after the supply, as a 1 
 vout up to 0.937 V at fast_hot against a final 0.552 V (0.887 V on the schematic). The input sits
 at its full value while the bias is absent, so the first stage slews from a clamped output once
 the bias steps in. No row holds this figure. In the whole circuit the bias and vraw rise together
-and the filter makes vfilt lag, and the startup bench shows no peak above the final value after en
-rises (``make datasheet`` on 531830d, three corners).
+and the filter makes vfilt lag, and the startup bench shows at most 0.00004 mV above the final
+value after en rises (``make datasheet`` on 2ff7899, three corners, both ranges).
+
+Results with the three blocks extracted
+---------------------------------------
+
+With the filter and the buffer given their layouts in ``signoff/lento_peak.toml``, every bench of
+the whole circuit simulates the three extracted blocks, joined by the estimated wire loads between
+them. ``signoff run signoff/lento_peak.toml`` on revision d5a2a72 met every locked row at the three
+corners in both ranges, caught both faults, and missed only the project's own row
+``dip_450mv_peak`` (10.27 mV against 10 mV at slow_cold in the low-power range, 10.85 mV before),
+which stays listed in ``signoff/pending``. The model row is judged on the schematics of the
+reference's children, as before, because the model's block benches simulate them alone.
+
+.. list-table:: Rows with the filter and the buffer from their schematics (a280125) / extracted (d5a2a72), low-noise range; low-power range after the semicolon
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Row
+     - typical
+     - slow_cold
+     - fast_hot
+   * - Supply current (uA), typical only
+     - 192.9 / 192.9; 26.2 / 26.2
+     - 
+     - 
+   * - Output noise, low-noise range (uVrms)
+     - 25.6 / 25.5
+     - 21.7 / 21.7
+     - 30.2 / 30.2
+   * - Phase margin (deg)
+     - 78.99 / 78.60; 100.28 / 100.05
+     - 81.57 / 81.20; 100.74 / 100.55
+     - 76.15 / 75.75; 99.09 / 98.85
+   * - Gain margin (dB)
+     - 22.81 / 23.76; 29.11 / 31.93
+     - 23.55 / 24.59; 30.11 / 33.60
+     - 21.35 / 22.19; 27.32 / 29.47
+   * - Supply rejection at 100 kHz (dB)
+     - 48.92 / 49.15; 46.83 / 46.62
+     - 49.17 / 49.37; 43.53 / 43.28
+     - 47.54 / 47.72; 47.68 / 46.31
+   * - Settling after a 10 us ramp (ms)
+     - 0.516 / 0.521; 0.567 / 0.572
+     - 0.823 / 0.829; 0.884 / 0.891
+     - 0.289 / 0.292; 0.334 / 0.338
+   * - Settling after en rises (ms)
+     - 0.522 / 0.527; 0.572 / 0.578
+     - 0.829 / 0.836; 0.889 / 0.896
+     - 0.295 / 0.298; 0.339 / 0.343
+   * - vout after start-up (V)
+     - 0.5168 / 0.5168; 0.5161 / 0.5161
+     - 0.5662 / 0.5662; 0.5657 / 0.5657
+     - 0.4765 / 0.4764; 0.4728 / 0.4728
+   * - Range change, idle / wake excursion (mV)
+     - 1.17 / 1.42 before, 1.15 / 1.61 after
+     - 1.11 / 0.92 before, 1.08 / 1.38 after
+     - 3.64 / 3.64 before, 3.68 / 3.68 after
+
+The extracted filter's time constant is 0.7 % longer than the schematic's (0.112 against
+0.1112 ms with the buffer as its load, ``filter_step``), and the settling times grew by about 1 %.
+The extracted buffer lost up to 0.4 deg of phase margin and gained 0.8 to 3 dB of gain margin.
+Supply rejection moved by up to 1.4 dB (fast_hot, low-power range), and the least figure fell from
+43.53 to 43.28 dB. The peak of the power-up control's hold node at a range change rose from
+28.6 mV (slow_cold, the worst of the three corners on a280125) to 52.2 mV at slow_cold, against the
+project's own limit of 0.1 V, while vout's excursion stayed within 3.7 mV.
 
 Results on the extracted reference
 ----------------------------------

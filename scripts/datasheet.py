@@ -560,7 +560,7 @@ def run_text(record):
     if record["blocks"]:
         text += [
             "The model's block benches simulate the reference's children "
-            f"{' and '.join(record['blocks'])} alone, from the schematics that the reference's "
+            f"{listed(record['blocks'])} alone, from the schematics that the reference's "
             "size table types out.",
             "",
         ]
@@ -618,10 +618,10 @@ def characteristics(runs, statistics, areas, rows):
             cell(min(values.values()), 3), cell(values["typical"], 3),
             cell(max(values.values()), 3), "mV", "none",
         ])
-    for cell, name in DRAWN.items():
+    for block, name in DRAWN.items():
         table.append([
-            f"Area of the drawn {name} cell", "both", "n/a", f"{areas[cell]:,.0f}", "n/a", "um2",
-            limit_text(rows, f"{cell}.area_um2", None),
+            f"Area of the drawn {name} cell", "both", "n/a", f"{areas[block]:,.0f}", "n/a", "um2",
+            limit_text(rows, f"{block}.area_um2", None),
         ])
     header = ["Parameter", "Range", "Min", "Typ", "Max", "Unit", "Limit"]
     return list_table(

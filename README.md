@@ -39,47 +39,46 @@ current densities and share one tempco.
 ## Results
 
 The table holds every row of the specification and the project's own rows. Its figures come from
-the `make datasheet` run on commit 531830d, which ran every bench of these rows with `signoff sim`
+the `make datasheet` run on commit 2ff7899, which ran every bench of these rows with `signoff sim`
 at the typical, slow_cold and fast_hot corners in both ranges, and the mismatch bench at typical
-with 50 seeds. In those runs the reference cell (start-up, core and output leg) is the netlist
-extracted from its layout, and the noise filter and the buffer are simulated from their
-schematics, which are not drawn yet. The rows marked (1) come from `signoff run
-signoff/lento_peak.toml` on commit a280125, the same circuit, whose benches the datasheet run does
-not hold. The sign-off itself, `signoff run` of both configurations, is run by CI, and only its
-last line of SIGNOFF PASS signs the design off.
+with 50 seeds. In those runs the reference (start-up, core and output leg), the noise filter and
+the buffer are the netlists extracted from their layouts, joined by estimated wire loads. The rows
+marked (1) come from `signoff run signoff/lento_peak.toml` on commit d5a2a72, the same circuit,
+whose benches the datasheet run does not hold. The sign-off itself, `signoff run` of every
+configuration, is run by CI, and only its last line of SIGNOFF PASS signs the design off.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
 | Integrated output noise, 10 Hz to 1 MHz, low-noise range | at most 50 uVrms | 30.2 uVrms | fast_hot | met |
-| Box tempco, -40 to 105 C, low-noise range | at most 200 ppm/C | 102.4 ppm/C | fast_hot | met |
-| Box tempco, -40 to 105 C, low-power range | at most 200 ppm/C | 59.8 ppm/C | fast_hot | met |
+| Box tempco, -40 to 105 C, low-noise range | at most 200 ppm/C | 102.0 ppm/C | fast_hot | met |
+| Box tempco, -40 to 105 C, low-power range | at most 200 ppm/C | 59.1 ppm/C | fast_hot | met |
 | Output sigma over mean, low-noise range, 50 seeds | at most 1.5 % | 0.33 % | typical | met |
-| Output sigma over mean, low-power range, 50 seeds | at most 1.5 % | 0.92 % | typical | met |
-| Buffer phase margin with 10 pF, both ranges | at least 55 deg | 76.2 deg | fast_hot, low-noise | met |
-| Settling after a 10 us supply ramp, both ranges | at most 2 ms | 0.88 ms | slow_cold, low-power | met |
+| Output sigma over mean, low-power range, 50 seeds | at most 1.5 % | 0.94 % | typical | met |
+| Buffer phase margin with 10 pF, both ranges | at least 55 deg | 75.8 deg | fast_hot, low-noise | met |
+| Settling after a 10 us supply ramp, both ranges | at most 2 ms | 0.89 ms | slow_cold, low-power | met |
 | Supply current, low-noise range | at most 240 uA | 192.9 uA | typical | met |
 | Supply current, low-power range | at most 30 uA | 26.2 uA | typical | met |
 | Output after start-up at typical, both ranges | 0.45 to 0.9 V | 0.516 to 0.517 V | typical | met |
 | Output after start-up at every corner, both ranges | 0.4 to 0.95 V | 0.473 to 0.566 V | fast_hot to slow_cold | met |
 | Settling after the end of a 1 ms supply ramp | at most 2 ms | 0.52 ms | slow_cold, low-power | met |
-| Settling after en rises again | at most 2 ms | 0.89 ms | slow_cold, low-power | met |
+| Settling after en rises again | at most 2 ms | 0.90 ms | slow_cold, low-power | met |
 | Range switch on-resistance, share of its segment (1) | at most 1 % | 0.57 % | slow_cold | met |
-| Model against transistors, -40 to 105 C, both ranges | at most 2 mV | 0.55 mV | slow_cold, low-noise | met |
-| Supply rejection at 100 kHz (stretch) | at least 40 dB | 43.5 dB | slow_cold, low-power | met |
-| Box tempco at typical, low-noise range (stretch) | at most 100 ppm/C | 37.3 ppm/C | typical | met |
-| Box tempco at typical, low-power range (stretch) | at most 100 ppm/C | 24.4 ppm/C | typical | met |
+| Model against transistors, -40 to 105 C, both ranges | at most 2 mV | 0.54 mV | slow_cold, low-noise | met |
+| Supply rejection at 100 kHz (stretch) | at least 40 dB | 43.3 dB | slow_cold, low-power | met |
+| Box tempco at typical, low-noise range (stretch) | at most 100 ppm/C | 37.2 ppm/C | typical | met |
+| Box tempco at typical, low-power range (stretch) | at most 100 ppm/C | 24.3 ppm/C | typical | met |
 | Least VSD of M1 over the sweep (own) (1) | at least 5 VT | 5.87 VT | fast_hot | met |
 | Least leg diode VGS over the sweep (own) (1) | at least 0.16 V | 0.186 V | fast_hot | met |
 | Largest injector VSG over the sweep (own) (1) | at most 0.1 V | 6.6 mV | fast_hot | met |
 | Injector VSG after settling (own) (1) | at most 0.1 V | 3.9 mV | slow_cold | met |
-| Buffer gain margin with 10 pF (own) (1) | at least 10 dB | 21.3 dB | fast_hot, low-noise | met |
+| Buffer gain margin with 10 pF (own) (1) | at least 10 dB | 22.2 dB | fast_hot, low-noise | met |
 | Least drain-source voltage of the buffer input pair (own) (1) | at least 0.1 V | 0.251 V | slow_cold | met |
-| Excursion of vout at a range change while running, both edges (own) (1) | at most 5 mV | 3.64 mV | fast_hot | met at the corners; the injector and the hold are missed at three crossings, listed |
-| Injector VSG and power-up hold at a range change (own) (1) | at most 0.1 V | 24.0 mV and 28.6 mV | slow_cold | met at the corners |
-| Peak of vout above its final value on supply ramps of 10 us to 10 ms and a ramp with a range edge (own) | at most 10 mV | 0.01 mV | typical, low-noise, 10 ms | met |
-| Settling after each of those ramps (own) | at most 2 ms | 0.88 ms | slow_cold, low-power, 10 us | met |
-| Peak of vout above its final value after a 100 us dip to 0.8 V while running (own) | at most 10 mV | 0.60 mV | fast_hot, low-noise | met |
-| Peak of vout above its final value after a 100 us dip to 0.45 V while running (own) | at most 10 mV | 10.85 mV | slow_cold, low-power | missed there, listed; met at the other corners and in the low-noise range |
+| Excursion of vout at a range change while running, both edges (own) (1) | at most 5 mV | 3.68 mV | fast_hot | met at the corners; the injector and the hold are missed at three crossings, listed |
+| Injector VSG and power-up hold at a range change (own) (1) | at most 0.1 V | 23.9 mV and 52.2 mV | slow_cold | met at the corners |
+| Peak of vout above its final value on supply ramps of 10 us to 10 ms and a ramp with a range edge (own) | at most 10 mV | 0.01 mV | slow_cold, low-noise, 10 ms | met |
+| Settling after each of those ramps (own) | at most 2 ms | 0.89 ms | slow_cold, low-power, 10 us | met |
+| Peak of vout above its final value after a 100 us dip to 0.8 V while running (own) | at most 10 mV | 0.55 mV | fast_hot, low-noise | met |
+| Peak of vout above its final value after a 100 us dip to 0.45 V while running (own) | at most 10 mV | 10.27 mV | slow_cold, low-power | missed there, listed; met at the other corners and in the low-noise range |
 | Settling after each dip (own) | at most 2 ms | 0.36 ms | typical, low-noise, 0.45 V | met |
 
 Each drawn block has its own sign-off of DRC, LVS, extraction and a row on the block alone:
