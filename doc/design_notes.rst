@@ -229,6 +229,91 @@ the bias steps in. No row holds this figure. In the whole circuit the bias and v
 and the filter makes vfilt lag, and the startup bench shows at most 0.00004 mV above the final
 value after en rises (``make datasheet`` on 2ff7899, three corners, both ranges).
 
+Layout of the macro
+-------------------
+
+``layout/lento_peak.py`` reads the three blocks' GDS, places them as instances and joins them with
+straight tracks, and writes ``build/gds/lento_peak.gds`` and the abstract
+``build/lef/lento_peak.lef``.
+
+.. image:: lento_peak_layout.png
+   :width: 600
+
+The macro is 504.5 by 345.45 um (174,280 um2, ``signoff run signoff/lento_peak_macro.toml``).
+
+* The buffer sits at the origin with its ports facing up. The reference is mirrored over it, its
+  ports facing down, and the filter stands to its right beyond a 7.2 um gap. The filter is not
+  mirrored, because its ports already lie near its lower edge.
+* A channel of 17.5 um between the rows holds one Metal3 row for each net, from the top: vraw, a
+  vss row, vfilt, a free row, vout (1.2 um), low_power, ibias and en. ibias has a free row on each
+  side. The blocks' Metal4 columns run on into the channel, and the filter's three ports come out
+  on Metal4 columns in the gap, below its plate array. No track crosses the plate array on any
+  layer. Every crossing is at a right angle, Metal3 against Metal4. The blocks' port orders force
+  one vraw and vfilt crossing in the gap (0.14 fF extracted).
+* The two vdd straps are joined by a 2 um Metal1 bar across the channel, and the vdd pin sits on a
+  via stack on that bar.
+* The pins vdd, en, low_power and vout are Metal3 at the left edge, and vss is a 12 um Metal4 pin
+  at the right edge. The inner nets vraw, vfilt and ibias are labelled in the top cell.
+
+Star ground
+~~~~~~~~~~~
+
+Each block returns its current on its own vss leg of Metal3, Metal4 and Metal5 in parallel, with
+via arrays at both ends, and the legs meet only in the vss pin. The script sums each leg at
+typical from the kit's sheet and via resistances.
+
+.. list-table:: vss legs to the star pin (``python3 layout/lento_peak.py``)
+   :header-rows: 1
+
+   * - Leg
+     - Width (um)
+     - Resistance (Ohm)
+   * - noise filter
+     - 2
+     - 4.40
+   * - reference
+     - 4
+     - 2.97
+   * - buffer
+     - 4
+     - 1.62
+
+The only metal that the leg diode's return shares with the buffer's is the pin itself, 2 um deep
+across a 4 um leg, 0.044 Ohm, or 6 uV at the buffer's 140 uA. The test
+``test_star_ground_keeps_the_buffer_return_out_of_vout`` holds it under 0.1 mV. The reference's own current, about 50 uA in the
+low-noise range, drops about 0.15 mV across its leg, which moves vout by as much against the pin.
+That drop is the reference's own, constant at a given corner, and no simulation holds it, because
+extraction is capacitance only.
+
+LEF
+~~~
+
+The LEF gives the macro's size, each pin on its own metal, and obstructions on Metal1 to Metal5,
+TopMetal1 and TopMetal2 over the whole macro, with an opening of 0.4 um above and below each pin on
+its own metal (layer names from the kit's technology LEF). The test
+``test_lef_obstructs_every_metal_over_the_macro`` checks that every metal through TopMetal2 is
+obstructed everywhere but within 2 um of a pin, and signoff's lef check compares the LEF with the
+layout.
+
+Wire loads between the blocks
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The benches of the whole circuit list the three blocks as drawn cells, so the wires inside each
+block are in its extraction, and only the macro's joining tracks were estimates (30 fF on vfilt
+and ibias, 50 fF on vout, none on vraw). ``benches/top_wires.spice`` now holds, for each net, the
+macro's extracted capacitance less the blocks' own (``python3 scripts/wire_loads.py`` after
+``signoff extract`` of the macro and of each block): 23.9 fF on vraw, 27.7 fF on vfilt, 3.5 fF on
+ibias and 4.5 fF on vout. The noise, stability and supply-rejection benches at the three corners in
+both ranges (``signoff sim signoff/lento_peak.toml noise stability psrr --corner
+typical,slow_cold,fast_hot --at low_power=0,1 --samples 0``) moved by at most 0.001 uVrms of noise,
+0.001 deg of phase margin, 0.001 dB of gain margin and 0.009 dB of supply rejection from the
+figures of ``signoff run signoff/lento_peak.toml`` on d5a2a72 with the estimates.
+
+The macro extracted as one gives vout after a 10 us supply ramp of 0.5168 and 0.5161 V at typical,
+0.5662 and 0.5657 V at slow_cold and 0.4764 and 0.4728 V at fast_hot, in the low-noise and
+low-power ranges (``macro_settle``), the same as the whole circuit with the blocks extracted apart
+to 0.03 mV.
+
 Results with the three blocks extracted
 ---------------------------------------
 

@@ -32,7 +32,9 @@ from lento_peak.measure import (  # noqa: E402
 )
 
 DRAWN = {"reference": "reference", "noise_filter": "noise filter", "buffer": "buffer"}
-CONFIGS = [ROOT / "signoff/lento_peak.toml"] + [ROOT / f"signoff/{cell}.toml" for cell in DRAWN]
+LAYOUTS = {**DRAWN, "lento_peak": "macro"}
+CONFIGS = [ROOT / "signoff/lento_peak.toml", ROOT / "signoff/lento_peak_macro.toml"] + [
+    ROOT / f"signoff/{cell}.toml" for cell in DRAWN]
 
 CORNERS = ["typical", "slow_cold", "fast_hot"]
 RANGES = {0: "low-noise", 1: "low-power"}
@@ -309,7 +311,7 @@ def limit_text(rows, figure, low_power, scale=1.0):
 
 def read_areas():
     areas = {}
-    for cell in DRAWN:
+    for cell in LAYOUTS:
         gds = ROOT / f"build/gds/{cell}.gds"
         if not gds.is_file():
             raise DatasheetError(f"{gds} is missing; run make gds")
@@ -618,7 +620,7 @@ def characteristics(runs, statistics, areas, rows):
             cell(min(values.values()), 3), cell(values["typical"], 3),
             cell(max(values.values()), 3), "mV", "none",
         ])
-    for block, name in DRAWN.items():
+    for block, name in LAYOUTS.items():
         table.append([
             f"Area of the drawn {name} cell", "both", "n/a", f"{areas[block]:,.0f}", "n/a", "um2",
             limit_text(rows, f"{block}.area_um2", None),
@@ -737,7 +739,7 @@ def main(argv=None):
         statistics = sigma_over_mean(arguments.runs)
         areas = read_areas()
         rows = read_rows()
-        for cell in DRAWN:
+        for cell in LAYOUTS:
             picture = ROOT / f"doc/{cell}_layout.png"
             if not picture.is_file():
                 raise DatasheetError(f"{picture} is missing; run make picture")

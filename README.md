@@ -85,21 +85,26 @@ Each drawn block has its own sign-off of DRC, LVS, extraction and a row on the b
 `signoff/reference.toml` (`reference_function`, vraw at the three corners in both ranges, 0.4 to
 0.95 V), `signoff/noise_filter.toml` (`filter_time_constant`, 0.08 to 0.12 ms at typical) and
 `signoff/buffer.toml` (`buffer_phase_margin`, at least 55 deg at the three corners in both
-ranges), each with an area row of its own and a planted layout fault.
+ranges), each with an area row of its own and a planted layout fault. The macro's sign-off,
+`signoff/lento_peak_macro.toml`, runs DRC, LVS, extraction and the LEF check on the whole macro,
+and its row `macro_function` holds vout after a 10 us supply ramp to 0.4 to 0.95 V at the three
+corners in both ranges, on the macro extracted as one.
 
 What is not built yet, and every row not met, is listed in `signoff/pending`, which CI prints.
 
 ## Layout
 
-![Layout of the reference cell](doc/reference_layout.png)
+![Layout of the lento_peak macro, with its three blocks named](doc/lento_peak_layout.png)
 
-The three blocks are drawn by `layout/reference.py`, `layout/noise_filter.py` and
-`layout/buffer.py`, each from the same sizes as its schematic (`cells/slices.py` for the
-reference, the block's own netlist for the others). `make gds` writes `build/gds/reference.gds`,
-`noise_filter.gds` and `buffer.gds`, and `make picture` draws a picture of each into `doc/`. The
-reference above holds the resistor block at the bottom, the eight slices in mirrored order above
-it, and the start-up and control devices at the top. The design notes describe each floorplan.
-The blocks are not yet joined in one drawn top cell.
+The macro `lento_peak` (504.5 by 345.45 um) places the three drawn blocks and joins them with
+straight tracks in a channel between its two rows: the buffer below, the reference (mirrored, its
+ports facing down) and the noise filter above. The blocks are drawn by `layout/reference.py`,
+`layout/noise_filter.py` and `layout/buffer.py`, each from the same sizes as its schematic
+(`cells/slices.py` for the reference, the block's own netlist for the others), and the macro by
+`layout/lento_peak.py`, which also writes its LEF. `make gds` writes every GDS to `build/gds/` and
+the LEF to `build/lef/lento_peak.lef`, and `make picture` draws a picture of each cell into
+`doc/`. The datasheet's "Integration" section gives the pins, the obstructions and the star
+ground, and the design notes describe each floorplan.
 
 ## Getting started
 
@@ -110,7 +115,7 @@ that every failing item is listed in `signoff/pending`.
 
 On a fresh machine, these two commands set everything up. The first runs the whole circuit at
 typical and prints vout, the supply current and the settling time in both ranges. The second draws the
-three blocks, runs the layout and measurement tests, and runs every sign-off configuration.
+three blocks and the macro, runs the layout and measurement tests, and runs every sign-off configuration.
 
 ```
 make typical
@@ -123,15 +128,15 @@ Both install the Python packages pinned in `requirements.txt`.
 
 | Path | Contents |
 |---|---|
-| `cells/` | One block a file. `startup.spice`, `ptat_core.spice` and `output_leg.spice` are typed out by `cells/slices.py` from its size tables, and the others are hand-written. |
-| `benches/` | ngspice decks, one a bench |
+| `cells/` | One block a file. `startup.spice`, `ptat_core.spice` and `output_leg.spice` are typed out by `cells/slices.py` from its size tables, and the others are hand-written. `lento_peak.spice` joins the three blocks, as the macro's schematic for LVS. |
+| `benches/` | ngspice decks, one a bench, and `top_wires.spice`, the whole circuit with the capacitance of the tracks between its blocks, which the benches of the whole circuit load |
 | `lento_peak/measure.py` | Settling time, box tempco, phase margin and integrated noise, run as the post step of a bench |
 | `lento_peak/model.py` | The model of the output from block curves, its fit of A + B T + C T ln(T) and its noise sum |
 | `lento_peak/blocks.py`, `lento_peak/model_bench.py` | The model's block benches and the command bench `model` that compares it with the whole circuit |
-| `layout/` | The layout scripts of the reference, the noise filter and the buffer, and the script of their pictures |
+| `layout/` | The layout scripts of the reference, the noise filter, the buffer and the macro (with its LEF), and the script of their pictures |
 | `tests/` | pytest tests of the measurement code, the model and the layout, the inputs of the tests in `tests/cases/`, and the planted faults in `tests/faults/` |
-| `scripts/` | The table of `make typical`, the datasheet's plots and tables (`make datasheet`), the crossings table of the design notes, and the noise table by device group |
-| `signoff/` | The sign-off configurations of the whole circuit and of each drawn block, the locked limits and the pending list |
+| `scripts/` | The table of `make typical`, the datasheet's plots and tables (`make datasheet`), the crossings table of the design notes, the noise table by device group, and the wire loads between the blocks from the macro's extraction |
+| `signoff/` | The sign-off configurations of the whole circuit, of each drawn block and of the macro, the locked limits and the pending list |
 | `crossings/` | The configuration of the crossing corners, with the benches of the sign-off |
 | `doc/` | The datasheet with its plots, the design review and the design notes |
 
