@@ -123,16 +123,19 @@ run outside the project).
      - high
      - The bias copy is written as the three 32/2 um units that the array draws, and every MOS is
        drawn with the schematic's own w, l and ng.
-     - ``test_fingers_match_the_schematic`` in ``tests/test_layout.py`` on the netlist of
-       ``signoff extract``, and the 'tool:' row ``lvs_fingers`` in ``signoff/pending``.
+     - ``test_fingers_match_the_schematic`` in ``tests/test_layout.py`` on the netlists of
+       ``signoff extract`` of the reference, the noise filter and the buffer, and the 'tool:' row
+       ``lvs_fingers`` in ``signoff/pending``.
    * - 13
      - Under a planted layout fault, benches can probe only nets labelled in the top cell, and an
        unlabelled probe voids the run.
      - medium
      - Every net on a track is labelled in the top cell under its flat name (``xcore_drain1_0``),
        and the benches probe those names. The layout fault is aimed at lvs.
-     - ``test_every_probed_net_is_labelled`` in ``tests/test_layout.py``, and fault
-       ``missing_gate_contact`` of ``signoff/reference.toml``, caught by lvs.
+     - ``test_every_probed_net_is_labelled`` in ``tests/test_layout.py`` (the reference and the
+       buffer), and the faults ``missing_gate_contact`` of ``signoff/reference.toml``,
+       ``open_filter_string`` of ``signoff/noise_filter.toml`` and ``pair_gate_swapped`` of
+       ``signoff/buffer.toml``, each caught by lvs.
    * - 14
      - Extraction is capacitance only, so the metal links of the R and R1 strings carry no
        resistance in any simulation, and a few hundred microns of narrow Metal1 would spend the
@@ -156,8 +159,8 @@ run outside the project).
      - high
      - Cc and CM are each two parallel plates of 57.7 by 57.7 um, split alike.
      - Stability, gain margin and supply rejection before and after the split at the three corners
-       in both ranges (design notes, "Miller capacitor in two plates"). The drc of the drawn buffer
-       is not covered yet.
+       in both ranges (design notes, "Miller capacitor in two plates"), and the drc of the drawn
+       buffer, which runs the kit's maximal deck with MIM.g (``signoff run signoff/buffer.toml``).
    * - 17
      - ``cells/lento_peak.spice`` holds the estimated wire loads as plain capacitors and includes
        none of its blocks, so as the macro's schematic lvs would report ideal elements and
