@@ -166,17 +166,20 @@ run outside the project).
        none of its blocks, so as the macro's schematic lvs would report ideal elements and
        undefined subcircuits.
      - high
-     - The wire estimates move to an include that only the benches load, and the macro's lvs gets
-       the three blocks' schematics.
-     - Not covered yet. It is covered when the macro is drawn and its configuration runs lvs.
+     - ``cells/lento_peak.spice`` includes the three blocks' netlists and holds no ideal element.
+       The wires between the blocks are in ``benches/top_wires.spice``, which only the benches
+       load, with the capacitance that the macro's extraction gives for each net.
+     - The lvs check of ``signoff run signoff/lento_peak_macro.toml`` on the whole macro, and
+       ``test_benches_join_the_blocks_as_the_macro_schematic_does`` in ``tests/test_layout.py``.
    * - 18
      - The filter's top plate carries vfilt, a 2 MOhm node. A LEF that obstructs only the metal
        that the macro draws leaves TopMetal2 open, and the chip's supply grid over the plates
        couples 15 to 30 uVrms of digital noise into vout.
      - high
      - The LEF obstructs every metal layer through TopMetal2 over the whole macro, and the filter's
-       plates put vss on the side that faces up where the kit allows.
-     - Not covered yet. It is covered by the LEF test and the lef check once the macro is drawn.
+       plates put vss on the TopMetal1 side that faces up, with no metal under the plate array.
+     - ``test_lef_obstructs_every_metal_over_the_macro`` in ``tests/test_layout.py`` and the lef
+       check of ``signoff run signoff/lento_peak_macro.toml``.
    * - 19
      - The range pin changes while the macro runs, when a lane goes idle or wakes. The edge from the
        low-noise to the low-power range let the core's current collapse until the start-up
@@ -203,8 +206,9 @@ run outside the project).
        Metal1 gives 2.8 mV), and extraction is capacitance only, so no simulation sees it.
      - medium
      - A star ground, where the reference's and the filter's vss meet the buffer's return only at
-       the vss pin, with the shared resistance summed by the layout script.
-     - Not covered yet. It is covered by the shared-ground test once the macro is drawn.
+       the vss pin, on legs of Metal3 to Metal5, with the shared resistance summed by the layout
+       script (0.044 Ohm).
+     - ``test_star_ground_keeps_the_buffer_return_out_of_vout`` in ``tests/test_layout.py``.
    * - 21
      - A 1 ms supply ramp at slow_cold in the low-power range, with en tied to vdd through 10 kOhm
        and a print step of 2 us, stopped with 'timestep too small' at 0.488 ms (vdd about 0.53 V),
