@@ -135,7 +135,7 @@ def main():
                "ramps", "brownout"]
     data = {bench: read(bench) for bench in benches}
     out = [
-        ".. list-table:: Crossings on the extracted reference (``make crossings``), "
+        ".. list-table:: Crossings with the three blocks extracted (``make crossings``), "
         "low-noise / low-power range",
         "   :header-rows: 1",
         "   :widths: 18 9 8 47 18",
