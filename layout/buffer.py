@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from reference import PAD, RAIL, ROOT, Band, Drawing, Mos, db, track_y  # noqa: E402
+from reference import PAD, RAIL, ROOT, Band, Drawing, Mos, check_risers, db, track_y, write  # noqa: E402
 
 NETLIST = ROOT / "cells/buffer.spice"
 OUT = ROOT / "build/gds/buffer.gds"
@@ -336,17 +336,8 @@ def main():
     if missing:
         raise SystemExit(f"layout: probed nets drawn nowhere: {missing}")
 
-    # check that no risers of two nets touch
-    for index, (box_a, net_a) in enumerate(draw.metal2):
-        for box_b, net_b in draw.metal2[index + 1:]:
-            if net_a != net_b and box_a.overlaps(box_b.enlarged(db.DVector(0.1, 0.1))):
-                raise SystemExit(f"layout: risers of {net_a} and {net_b} touch at {box_a.center()}")
-
-    bbox = draw.top.dbbox()
-    print(f"layout: {bbox.width():.1f} by {bbox.height():.1f} um, {bbox.area():.0f} um2")
-    OUT.parent.mkdir(parents=True, exist_ok=True)
-    draw.layout.write(str(OUT))
-    print(f"layout: wrote {OUT.relative_to(ROOT)}")
+    check_risers(draw)
+    write(draw, OUT)
 
 
 if __name__ == "__main__":

@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from reference import LAYERS, ROOT, Drawing, db  # noqa: E402
+from reference import LAYERS, ROOT, Drawing, db, write  # noqa: E402
 
 GDS = ROOT / "build/gds"
 OUT = GDS / "lento_peak.gds"
@@ -231,10 +231,7 @@ def main():
     bbox = draw.top.dbbox()
     if bbox != db.DBox(0, 0, width, height):
         raise SystemExit(f"layout: the macro spans {bbox}, not 0,0 to {width:.3f},{height:.3f}")
-    print(f"layout: {bbox.width():.1f} by {bbox.height():.1f} um, {bbox.area():.0f} um2")
-    OUT.parent.mkdir(parents=True, exist_ok=True)
-    draw.layout.write(str(OUT))
-    print(f"layout: wrote {OUT.relative_to(ROOT)}")
+    write(draw, OUT)
     write_lef(draw.pins, width, height)
 
 

@@ -3,7 +3,7 @@
 
 from pathlib import Path
 
-from reference import LAYERS, Drawing, db, snap
+from reference import LAYERS, Drawing, db, snap, write
 
 ROOT = Path(__file__).resolve().parent.parent
 NETLIST = ROOT / "cells/noise_filter.spice"
@@ -198,11 +198,7 @@ def main():
         x = PLATE_X + 2.0 + index * (array_right - PLATE_X - 4.0) / PLATE_COLUMNS
         draw.stack(x - 1.0, bar[0] + 0.2, x + 1.0, bar[1] - 0.2, "Metal1", "Metal5")
 
-    bbox = draw.top.dbbox()
-    print(f"layout: {bbox.width():.1f} by {bbox.height():.1f} um, {bbox.area():.0f} um2")
-    OUT.parent.mkdir(parents=True, exist_ok=True)
-    draw.layout.write(str(OUT))
-    print(f"layout: wrote {OUT.relative_to(ROOT)}")
+    write(draw, OUT)
 
 
 if __name__ == "__main__":

@@ -550,6 +550,22 @@ def resistor_rows(draw, devices, y0, first_group):
     return row, right
 
 
+def check_risers(draw):
+    """Stop where the risers of two nets touch."""
+    for index, (box_a, net_a) in enumerate(draw.metal2):
+        for box_b, net_b in draw.metal2[index + 1:]:
+            if net_a != net_b and box_a.overlaps(box_b.enlarged(db.DVector(0.1, 0.1))):
+                raise SystemExit(f"layout: risers of {net_a} and {net_b} touch at {box_a.center()}")
+
+
+def write(draw, path):
+    bbox = draw.top.dbbox()
+    print(f"layout: {bbox.width():.1f} by {bbox.height():.1f} um, {bbox.area():.0f} um2")
+    path.parent.mkdir(parents=True, exist_ok=True)
+    draw.layout.write(str(path))
+    print(f"layout: wrote {path.relative_to(ROOT)}")
+
+
 def main():
     draw = Drawing()
     devices = read_devices()
@@ -622,19 +638,10 @@ def main():
     if missing:
         raise SystemExit(f"layout: probed nets drawn nowhere: {missing}")
 
-    # short check of the risers
-    for index, (box_a, net_a) in enumerate(draw.metal2):
-        for box_b, net_b in draw.metal2[index + 1:]:
-            if net_a != net_b and box_a.overlaps(box_b.enlarged(db.DVector(0.1, 0.1))):
-                raise SystemExit(f"layout: risers of {net_a} and {net_b} touch at {box_a.center()}")
-
+    check_risers(draw)
     for string, ohms in sorted(draw.links.items()):
         print(f"layout: links of {string}: {ohms:.1f} Ohm")
-    bbox = draw.top.dbbox()
-    print(f"layout: {bbox.width():.1f} by {bbox.height():.1f} um, {bbox.area():.0f} um2")
-    OUT.parent.mkdir(parents=True, exist_ok=True)
-    draw.layout.write(str(OUT))
-    print(f"layout: wrote {OUT.relative_to(ROOT)}")
+    write(draw, OUT)
 
 
 if __name__ == "__main__":
