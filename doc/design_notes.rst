@@ -1050,6 +1050,16 @@ Post steps in a shell
    The sign-off command runs a post step through bash, which refused the bare ``v(vout)`` column
    name. The column is now quoted in ``signoff/lento_peak.toml``.
 
+Model bench without the whole circuit
+   When the wires between the blocks moved out of ``cells/lento_peak.spice`` into
+   ``benches/top_wires.spice``, the benches began to include ``top_wires.spice`` by a path relative
+   to ``benches/``. The model's command bench reads ``benches/tempco.sp`` into a deck of its own
+   folder and made only ``../cells/`` includes absolute, so ngspice could not find the file and the
+   model bench stopped at every corner (``make datasheet`` on revision 3057d16). The bench now
+   resolves every relative include against ``benches/``, and the same run at typical gave 0.34 mV
+   of model error, as before (``signoff sim signoff/lento_peak.toml model --corner typical --at
+   low_power=0 --samples 0``).
+
 Output overshoot at power-up
    During the 10 us supply ramp of the settle bench the output rose above its final value, most in
    the low-power range: 0.781 V against a final 0.515 V at typical (``signoff sim

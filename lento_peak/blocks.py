@@ -83,7 +83,9 @@ class Blocks:
     def bench(self, name):
         """A deck of benches/ on this run's models and cells, as signoff runs it."""
         title, rest = (ROOT / "benches" / f"{name}.sp").read_text().split("\n", 1)
-        rest = rest.replace(".include ../cells/", f".include {ROOT / 'cells'}/")
+        rest = re.sub(r"^\.include (?!/)(\S+)",
+                      lambda found: f".include {(ROOT / 'benches' / found.group(1)).resolve()}",
+                      rest, flags=re.MULTILINE)
         return self._execute(name, f"{title}\n.include {self.header}\n.include {self.netlist}\n{rest}")
 
     def _execute(self, name, text):
