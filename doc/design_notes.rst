@@ -307,7 +307,10 @@ ibias and 4.5 fF on vout. The noise, stability and supply-rejection benches at t
 both ranges (``signoff sim signoff/lento_peak.toml noise stability psrr --corner
 typical,slow_cold,fast_hot --at low_power=0,1 --samples 0``) moved by at most 0.001 uVrms of noise,
 0.001 deg of phase margin, 0.001 dB of gain margin and 0.009 dB of supply rejection from the
-figures of ``signoff run signoff/lento_peak.toml`` on d5a2a72 with the estimates.
+figures of ``signoff run signoff/lento_peak.toml`` on d5a2a72 with the estimates. The largest move
+in the ``make datasheet`` run on 6c05724 is in the dip to 0.45 V at slow_cold, from 10.27 to
+10.45 mV in the low-power range and from 6.07 to 5.78 mV in the low-noise range, where vraw now
+carries 23.9 fF that it lacked before.
 
 The macro extracted as one gives vout after a 10 us supply ramp of 0.5168 and 0.5161 V at typical,
 0.5662 and 0.5657 V at slow_cold and 0.4764 and 0.4728 V at fast_hot, in the low-noise and

@@ -39,12 +39,15 @@ current densities and share one tempco.
 ## Results
 
 The table holds every row of the specification and the project's own rows. Its figures come from
-the `make datasheet` run on commit 2ff7899, which ran every bench of these rows with `signoff sim`
+the `make datasheet` run on commit 6c05724, which ran every bench of these rows with `signoff sim`
 at the typical, slow_cold and fast_hot corners in both ranges, and the mismatch bench at typical
 with 50 seeds. In those runs the reference (start-up, core and output leg), the noise filter and
-the buffer are the netlists extracted from their layouts, joined by estimated wire loads. The rows
-marked (1) come from `signoff run signoff/lento_peak.toml` on commit d5a2a72, the same circuit,
-whose benches the datasheet run does not hold. The sign-off itself, `signoff run` of every
+the buffer are the netlists extracted from their layouts, joined by the capacitance that the
+macro's extraction gives for the tracks between them. The rows marked (1) come from `signoff run
+signoff/lento_peak.toml` on commit d5a2a72, whose benches the datasheet run does not hold. That
+run had estimated wire loads between the blocks (30 to 50 fF instead of 3.5 to 27.7 fF), which
+moved noise, stability and supply rejection by at most 0.009 in the unit of each row (design
+notes, "Wire loads between the blocks"). The sign-off itself, `signoff run` of every
 configuration, is run by CI, and only its last line of SIGNOFF PASS signs the design off.
 
 | Row | Limit | Worst | Where | Status |
@@ -66,7 +69,7 @@ configuration, is run by CI, and only its last line of SIGNOFF PASS signs the de
 | Model against transistors, -40 to 105 C, both ranges | at most 2 mV | 0.54 mV | slow_cold, low-noise | met |
 | Supply rejection at 100 kHz (stretch) | at least 40 dB | 43.3 dB | slow_cold, low-power | met |
 | Box tempco at typical, low-noise range (stretch) | at most 100 ppm/C | 37.2 ppm/C | typical | met |
-| Box tempco at typical, low-power range (stretch) | at most 100 ppm/C | 24.3 ppm/C | typical | met |
+| Box tempco at typical, low-power range (stretch) | at most 100 ppm/C | 24.4 ppm/C | typical | met |
 | Least VSD of M1 over the sweep (own) (1) | at least 5 VT | 5.87 VT | fast_hot | met |
 | Least leg diode VGS over the sweep (own) (1) | at least 0.16 V | 0.186 V | fast_hot | met |
 | Largest injector VSG over the sweep (own) (1) | at most 0.1 V | 6.6 mV | fast_hot | met |
@@ -78,7 +81,7 @@ configuration, is run by CI, and only its last line of SIGNOFF PASS signs the de
 | Peak of vout above its final value on supply ramps of 10 us to 10 ms and a ramp with a range edge (own) | at most 10 mV | 0.01 mV | slow_cold, low-noise, 10 ms | met |
 | Settling after each of those ramps (own) | at most 2 ms | 0.89 ms | slow_cold, low-power, 10 us | met |
 | Peak of vout above its final value after a 100 us dip to 0.8 V while running (own) | at most 10 mV | 0.55 mV | fast_hot, low-noise | met |
-| Peak of vout above its final value after a 100 us dip to 0.45 V while running (own) | at most 10 mV | 10.27 mV | slow_cold, low-power | missed there, listed; met at the other corners and in the low-noise range |
+| Peak of vout above its final value after a 100 us dip to 0.45 V while running (own) | at most 10 mV | 10.45 mV | slow_cold, low-power | missed there, listed; met at the other corners and in the low-noise range |
 | Settling after each dip (own) | at most 2 ms | 0.36 ms | typical, low-noise, 0.45 V | met |
 
 Each drawn block has its own sign-off of DRC, LVS, extraction and a row on the block alone:
