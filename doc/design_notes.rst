@@ -292,7 +292,7 @@ The LEF gives the macro's size, each pin on its own metal, and obstructions on M
 TopMetal1 and TopMetal2 over the whole macro, with an opening of 0.4 um above and below each pin on
 its own metal (layer names from the kit's technology LEF). The test
 ``test_lef_obstructs_every_metal_over_the_macro`` checks that every metal through TopMetal2 is
-obstructed everywhere but within 2 um of a pin, and signoff's lef check compares the LEF with the
+obstructed everywhere but within 0.4 um of a pin, and signoff's lef check compares the LEF with the
 layout.
 
 Wire loads between the blocks

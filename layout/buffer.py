@@ -9,7 +9,6 @@ from reference import PAD, RAIL, ROOT, Band, Drawing, Mos, check_risers, db, tra
 
 NETLIST = ROOT / "cells/buffer.spice"
 OUT = ROOT / "build/gds/buffer.gds"
-UPPER_LAYERS = {"Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0)}
 
 PORTS = ["vdd", "vss", "en", "low_power", "inp", "inn", "out", "ibias"]
 PROBED = ["drive", "hold", "lower", "mirror", "tail"]
@@ -190,7 +189,6 @@ def resistor_dummy(draw, device, x, y):
 
 def main():
     draw = Drawing("buffer")
-    draw.layers.update({name: draw.layout.layer(*number) for name, number in UPPER_LAYERS.items()})
     devices = read_devices()
     users = {}
     for device in devices.values():

@@ -5,20 +5,13 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from reference import LAYERS, ROOT, Drawing, db, write  # noqa: E402
+from reference import OHM_SQ, OHM_VIA, ROOT, STACK, Drawing, db, write  # noqa: E402
 
 GDS = ROOT / "build/gds"
 OUT = GDS / "lento_peak.gds"
 LEF = ROOT / "build/lef/lento_peak.lef"
 
-LAYERS.update({"Via4": (66, 0), "Metal5": (67, 0), "Metal3.pin": (30, 2)})
 PIN_LAYERS = {"Metal1": (8, 2), "Metal3": (30, 2), "Metal4": (50, 2)}
-STACK = ["Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5"]
-CUT, CUT_PITCH = 0.19, 0.50
-
-# sheet resistance and via resistance at typical, from the kit's Magic extraction rules
-OHM_SQ = {"Metal1": 0.110, "Metal4": 0.088}
-OHM_VIA = 9.0
 
 # routing layers of the kit's technology LEF (sg13g2_tech.lef)
 LEF_METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
@@ -55,21 +48,6 @@ class Macro(Drawing):
     def __init__(self, name):
         super().__init__(name)
         self.pins = {}
-
-    def stack(self, x1, y1, x2, y2, low, high):
-        """Metal pads from low to high, full via arrays between."""
-        columns = int((x2 - x1 - 0.2 - CUT) / CUT_PITCH) + 1
-        rows = int((y2 - y1 - 0.2 - CUT) / CUT_PITCH) + 1
-        for layer in STACK[STACK.index(low):STACK.index(high) + 1]:
-            if layer.startswith("Metal"):
-                self.box(layer, x1, y1, x2, y2)
-                continue
-            for column in range(columns):
-                for row in range(rows):
-                    cx = (x1 + x2) / 2 + (column - (columns - 1) / 2) * CUT_PITCH
-                    cy = (y1 + y2) / 2 + (row - (rows - 1) / 2) * CUT_PITCH
-                    self.box(layer, cx - CUT / 2, cy - CUT / 2, cx + CUT / 2, cy + CUT / 2)
-        return columns * rows
 
     def place(self, block, trans):
         """Copy a block in and return its ports as {net: (metal, box)} in the macro."""

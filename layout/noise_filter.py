@@ -3,19 +3,12 @@
 
 from pathlib import Path
 
-from reference import LAYERS, Drawing, db, snap, write
+from reference import Drawing, db, snap, write
 
 ROOT = Path(__file__).resolve().parent.parent
 NETLIST = ROOT / "cells/noise_filter.spice"
 OUT = ROOT / "build/gds/noise_filter.gds"
 
-LAYERS.update({
-    "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
-    "Metal3.pin": (30, 2),
-})
-CUTS = {"Via1": (0.19, 0.50), "Via2": (0.19, 0.50), "Via3": (0.19, 0.50), "Via4": (0.19, 0.50),
-        "TopVia1": (0.42, 0.90)}
-STACK = ["Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5"]
 
 # resistor rows, bottom up: a dummy, the segments, a dummy
 RES_X = 5.0
@@ -63,27 +56,6 @@ def chain(resistors):
 
 
 class Filter(Drawing):
-    def cuts(self, layer, x1, y1, x2, y2):
-        """Fill a box with cuts on their pitch, centred."""
-        size, pitch = CUTS[layer]
-        columns = max(1, int((x2 - x1 - size) / pitch) + 1)
-        rows = max(1, int((y2 - y1 - size) / pitch) + 1)
-        x0 = (x1 + x2) / 2 - (columns - 1) * pitch / 2
-        y0 = (y1 + y2) / 2 - (rows - 1) * pitch / 2
-        for column in range(columns):
-            for row in range(rows):
-                cx, cy = x0 + column * pitch, y0 + row * pitch
-                self.box(layer, cx - size / 2, cy - size / 2, cx + size / 2, cy + size / 2)
-
-    def stack(self, x1, y1, x2, y2, low, high):
-        """Metal pads from low to high with full via arrays between."""
-        layers = STACK[STACK.index(low):STACK.index(high) + 1]
-        for layer in layers:
-            if layer.startswith("Metal"):
-                self.box(layer, x1, y1, x2, y2)
-            else:
-                self.cuts(layer, x1 + 0.1, y1 + 0.1, x2 - 0.1, y2 - 0.1)
-
     def ties(self, x1, y1, x2, y2):
         """Metal1 strip with ptap1 ties along it."""
         self.box("Metal1", x1, y1, x2, y2)

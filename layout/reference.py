@@ -28,9 +28,14 @@ OUT = ROOT / "build/gds/reference.gds"
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "NWell": (31, 0), "pSD": (14, 0),
     "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0),
-    "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0),
-    "Metal1.pin": (8, 2), "Metal1.text": (8, 25), "Metal3.text": (30, 25), "Metal4.pin": (50, 2),
+    "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
+    "TopVia1": (125, 0), "TopMetal1": (126, 0),
+    "Metal1.pin": (8, 2), "Metal1.text": (8, 25), "Metal3.pin": (30, 2), "Metal3.text": (30, 25),
+    "Metal4.pin": (50, 2),
 }
+STACK = ["Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5"]
+CUTS = {"Via1": (0.19, 0.50), "Via2": (0.19, 0.50), "Via3": (0.19, 0.50), "Via4": (0.19, 0.50),
+        "TopVia1": (0.42, 0.90)}   # size and pitch in via arrays
 CUT = 0.19       # every via
 PAD = 0.40       # metal around a single via
 WIRE = 0.30      # risers, tracks and columns
@@ -196,6 +201,29 @@ class Drawing:
 
     def link(self, string, ohms):
         self.links[string] = self.links.get(string, 0.0) + ohms
+
+    def cuts(self, layer, x1, y1, x2, y2):
+        """Fill a box with cuts on their pitch, centred; returns their count."""
+        size, pitch = CUTS[layer]
+        columns = max(1, int((x2 - x1 - size) / pitch) + 1)
+        rows = max(1, int((y2 - y1 - size) / pitch) + 1)
+        x0 = (x1 + x2) / 2 - (columns - 1) * pitch / 2
+        y0 = (y1 + y2) / 2 - (rows - 1) * pitch / 2
+        for column in range(columns):
+            for row in range(rows):
+                cx, cy = x0 + column * pitch, y0 + row * pitch
+                self.box(layer, cx - size / 2, cy - size / 2, cx + size / 2, cy + size / 2)
+        return columns * rows
+
+    def stack(self, x1, y1, x2, y2, low, high):
+        """Metal pads from low to high with full via arrays between; returns the cuts a level."""
+        count = 0
+        for layer in STACK[STACK.index(low):STACK.index(high) + 1]:
+            if layer.startswith("Metal"):
+                self.box(layer, x1, y1, x2, y2)
+            else:
+                count = self.cuts(layer, x1 + 0.1, y1 + 0.1, x2 - 0.1, y2 - 0.1)
+        return count
 
 
 class Mos:

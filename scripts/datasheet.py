@@ -739,8 +739,8 @@ def main(argv=None):
         statistics = sigma_over_mean(arguments.runs)
         areas = read_areas()
         rows = read_rows()
-        for cell in LAYOUTS:
-            picture = ROOT / f"doc/{cell}_layout.png"
+        for name in LAYOUTS:
+            picture = ROOT / f"doc/{name}_layout.png"
             if not picture.is_file():
                 raise DatasheetError(f"{picture} is missing; run make picture")
         arguments.out.mkdir(parents=True, exist_ok=True)

@@ -23,7 +23,7 @@ SHARED_DROP = 0.1e-3
 
 # the macro's LEF obstructs every routing metal, and leaves only a margin round its own pins open
 OBSTRUCTED = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
-PIN_MARGIN = 2.0
+PIN_MARGIN = 0.4
 MACRO_PINS = ["vdd", "vss", "en", "low_power", "vout"]
 
 DRAWN = ["reference", "noise_filter", "buffer"]
