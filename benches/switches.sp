@@ -24,7 +24,8 @@ let worst = 0
 let weakest = 1
 
 * compare each switch with its string, slice by slice
-* A core slice has a tap at each end of its R string, onto pmirror and pgate.
+* A core slice has a tap at each end of its R string, onto pmirror and pgate. The R1 string has
+* no switch, since its cascode stops the leg, but a string that carries nothing still voids the run.
 foreach slice 0 1 2 3 4 5 6 7
   let string = v(xdut.xref.xcore_drain1_$slice)-v(xdut.xref.xcore_rbottom_$slice)
   let switch = abs(v(xdut.xref.xcore_rbottom_$slice)-v(xdut.xref.pgate))
@@ -32,10 +33,8 @@ foreach slice 0 1 2 3 4 5 6 7
   let worst = max(worst, 100*switch/string)
   let switch = abs(v(xdut.xref.xcore_drain1_$slice)-v(xdut.xref.pmirror))
   let worst = max(worst, 100*switch/string)
-  let string = v(xdut.xref.xleg_top_$slice)-v(xdut.xref.xleg_r1bottom_$slice)
-  let switch = v(xdut.xref.xleg_r1bottom_$slice)-v(xdut.xref.xleg_diode_$slice)
+  let string = v(xdut.xref.xleg_top_$slice)-v(xdut.xref.xleg_diode_$slice)
   let weakest = min(weakest, string)
-  let worst = max(worst, 100*switch/string)
 end
 
 * compare the Rz2 switch with Rz2

@@ -1,10 +1,12 @@
 * output_leg
 * Typed out by cells/slices.py; edit there and run it again.
-.subckt output_leg vdd vss en low_power pmirror vraw
+.subckt output_leg vdd vss en low_power pmirror pcas vraw
 
 * local complements
 XILN on low_power vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 m=1
 XILP on low_power vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 m=1
+XION off on vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 m=1
+XIOP off on vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 m=1
 XIEN enb en vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 m=1
 XIEP enb en vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 m=1
 
@@ -12,9 +14,12 @@ XIEP enb en vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 m=1
 XPV vraw enb vss vss sg13_lv_nmos w=0.3u l=2u ng=1 m=1
 
 * slice 0
-XMC_0_0 top_0 pmirror vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=1  $ copy of an M2 unit, same size
-XMC_0_1 top_0 pmirror vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=1  $ copy of an M2 unit, same size
-XMC_0_2 top_0 pmirror vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=1  $ copy of an M2 unit, same size
+XMC_0_0 copy_0 pmirror vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=1  $ copy of an M2 unit, same size
+XMC_0_1 copy_0 pmirror vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=1  $ copy of an M2 unit, same size
+XMC_0_2 copy_0 pmirror vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=1  $ copy of an M2 unit, same size
+XMCC_0 top_0 cgate_0 copy_0 vdd sg13_lv_pmos w=16u l=1u ng=2 m=1  $ holds the copy's drain as M2's, and stops the leg when off
+XSCP_0 cgate_0 vss pcas vdd sg13_lv_pmos w=0.5u l=1u ng=1 m=1
+XSCU_0 cgate_0 vdd vdd vdd sg13_lv_pmos w=0.5u l=1u ng=1 m=1
 XR1_0_0 top_0 r1_0_1 vss rppd w=1u l=20u b=0 m=1  $ R1/R cancels the diode's falling VGS
 XR1_0_1 r1_0_1 r1_0_2 vss rppd w=1u l=20u b=0 m=1
 XR1_0_2 r1_0_2 r1_0_3 vss rppd w=1u l=20u b=0 m=1
@@ -52,15 +57,17 @@ XR1_0_33 r1_0_33 r1_0_34 vss rppd w=1u l=20u b=0 m=1
 XR1_0_34 r1_0_34 r1_0_35 vss rppd w=1u l=20u b=0 m=1
 XR1_0_35 r1_0_35 r1_0_36 vss rppd w=1u l=20u b=0 m=1
 XR1_0_36 r1_0_36 r1_0_37 vss rppd w=1u l=20u b=0 m=1
-XR1_0_37 r1_0_37 r1bottom_0 vss rppd w=1u l=20u b=0 m=1
-XSF_0 r1bottom_0 vdd diode_0 vss sg13_lv_nmos w=30u l=0.5u ng=3 m=1  $ string switch, below 0.1 % of R1
+XR1_0_37 r1_0_37 diode_0 vss rppd w=1u l=20u b=0 m=1
 XMD_0 diode_0 diode_0 vss vss sg13_lv_nmos w=8u l=0.15u ng=1 m=1  $ leg diode unit
-XSG_0 top_0 vdd vraw vss sg13_lv_nmos w=2u l=1u ng=1 m=1  $ link, no DC current
+XSG_0 top_0 vss vraw vdd sg13_lv_pmos w=2u l=1u ng=1 m=1  $ link, no DC current, gate at vss so that it leaks nothing that follows vdd
 
 * slice 1
-XMC_1_0 top_1 pmirror vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=1  $ copy of an M2 unit, same size
-XMC_1_1 top_1 pmirror vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=1  $ copy of an M2 unit, same size
-XMC_1_2 top_1 pmirror vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=1  $ copy of an M2 unit, same size
+XMC_1_0 copy_1 pmirror vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=1  $ copy of an M2 unit, same size
+XMC_1_1 copy_1 pmirror vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=1  $ copy of an M2 unit, same size
+XMC_1_2 copy_1 pmirror vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=1  $ copy of an M2 unit, same size
+XMCC_1 top_1 cgate_1 copy_1 vdd sg13_lv_pmos w=16u l=1u ng=2 m=1  $ holds the copy's drain as M2's, and stops the leg when off
+XSCP_1 cgate_1 off pcas vdd sg13_lv_pmos w=0.5u l=1u ng=1 m=1
+XSCU_1 cgate_1 on vdd vdd sg13_lv_pmos w=0.5u l=1u ng=1 m=1
 XR1_1_0 top_1 r1_1_1 vss rppd w=1u l=20u b=0 m=1  $ R1/R cancels the diode's falling VGS
 XR1_1_1 r1_1_1 r1_1_2 vss rppd w=1u l=20u b=0 m=1
 XR1_1_2 r1_1_2 r1_1_3 vss rppd w=1u l=20u b=0 m=1
@@ -98,15 +105,17 @@ XR1_1_33 r1_1_33 r1_1_34 vss rppd w=1u l=20u b=0 m=1
 XR1_1_34 r1_1_34 r1_1_35 vss rppd w=1u l=20u b=0 m=1
 XR1_1_35 r1_1_35 r1_1_36 vss rppd w=1u l=20u b=0 m=1
 XR1_1_36 r1_1_36 r1_1_37 vss rppd w=1u l=20u b=0 m=1
-XR1_1_37 r1_1_37 r1bottom_1 vss rppd w=1u l=20u b=0 m=1
-XSF_1 r1bottom_1 on diode_1 vss sg13_lv_nmos w=30u l=0.5u ng=3 m=1  $ string switch, below 0.1 % of R1
+XR1_1_37 r1_1_37 diode_1 vss rppd w=1u l=20u b=0 m=1
 XMD_1 diode_1 diode_1 vss vss sg13_lv_nmos w=8u l=0.15u ng=1 m=1  $ leg diode unit
-XSG_1 top_1 on vraw vss sg13_lv_nmos w=2u l=1u ng=1 m=1  $ link, no DC current
+XSG_1 top_1 off vraw vdd sg13_lv_pmos w=2u l=1u ng=1 m=1  $ link, no DC current, gate at vss so that it leaks nothing that follows vdd
 
 * slice 2
-XMC_2_0 top_2 pmirror vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=1  $ copy of an M2 unit, same size
-XMC_2_1 top_2 pmirror vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=1  $ copy of an M2 unit, same size
-XMC_2_2 top_2 pmirror vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=1  $ copy of an M2 unit, same size
+XMC_2_0 copy_2 pmirror vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=1  $ copy of an M2 unit, same size
+XMC_2_1 copy_2 pmirror vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=1  $ copy of an M2 unit, same size
+XMC_2_2 copy_2 pmirror vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=1  $ copy of an M2 unit, same size
+XMCC_2 top_2 cgate_2 copy_2 vdd sg13_lv_pmos w=16u l=1u ng=2 m=1  $ holds the copy's drain as M2's, and stops the leg when off
+XSCP_2 cgate_2 off pcas vdd sg13_lv_pmos w=0.5u l=1u ng=1 m=1
+XSCU_2 cgate_2 on vdd vdd sg13_lv_pmos w=0.5u l=1u ng=1 m=1
 XR1_2_0 top_2 r1_2_1 vss rppd w=1u l=20u b=0 m=1  $ R1/R cancels the diode's falling VGS
 XR1_2_1 r1_2_1 r1_2_2 vss rppd w=1u l=20u b=0 m=1
 XR1_2_2 r1_2_2 r1_2_3 vss rppd w=1u l=20u b=0 m=1
@@ -144,15 +153,17 @@ XR1_2_33 r1_2_33 r1_2_34 vss rppd w=1u l=20u b=0 m=1
 XR1_2_34 r1_2_34 r1_2_35 vss rppd w=1u l=20u b=0 m=1
 XR1_2_35 r1_2_35 r1_2_36 vss rppd w=1u l=20u b=0 m=1
 XR1_2_36 r1_2_36 r1_2_37 vss rppd w=1u l=20u b=0 m=1
-XR1_2_37 r1_2_37 r1bottom_2 vss rppd w=1u l=20u b=0 m=1
-XSF_2 r1bottom_2 on diode_2 vss sg13_lv_nmos w=30u l=0.5u ng=3 m=1  $ string switch, below 0.1 % of R1
+XR1_2_37 r1_2_37 diode_2 vss rppd w=1u l=20u b=0 m=1
 XMD_2 diode_2 diode_2 vss vss sg13_lv_nmos w=8u l=0.15u ng=1 m=1  $ leg diode unit
-XSG_2 top_2 on vraw vss sg13_lv_nmos w=2u l=1u ng=1 m=1  $ link, no DC current
+XSG_2 top_2 off vraw vdd sg13_lv_pmos w=2u l=1u ng=1 m=1  $ link, no DC current, gate at vss so that it leaks nothing that follows vdd
 
 * slice 3
-XMC_3_0 top_3 pmirror vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=1  $ copy of an M2 unit, same size
-XMC_3_1 top_3 pmirror vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=1  $ copy of an M2 unit, same size
-XMC_3_2 top_3 pmirror vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=1  $ copy of an M2 unit, same size
+XMC_3_0 copy_3 pmirror vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=1  $ copy of an M2 unit, same size
+XMC_3_1 copy_3 pmirror vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=1  $ copy of an M2 unit, same size
+XMC_3_2 copy_3 pmirror vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=1  $ copy of an M2 unit, same size
+XMCC_3 top_3 cgate_3 copy_3 vdd sg13_lv_pmos w=16u l=1u ng=2 m=1  $ holds the copy's drain as M2's, and stops the leg when off
+XSCP_3 cgate_3 off pcas vdd sg13_lv_pmos w=0.5u l=1u ng=1 m=1
+XSCU_3 cgate_3 on vdd vdd sg13_lv_pmos w=0.5u l=1u ng=1 m=1
 XR1_3_0 top_3 r1_3_1 vss rppd w=1u l=20u b=0 m=1  $ R1/R cancels the diode's falling VGS
 XR1_3_1 r1_3_1 r1_3_2 vss rppd w=1u l=20u b=0 m=1
 XR1_3_2 r1_3_2 r1_3_3 vss rppd w=1u l=20u b=0 m=1
@@ -190,15 +201,17 @@ XR1_3_33 r1_3_33 r1_3_34 vss rppd w=1u l=20u b=0 m=1
 XR1_3_34 r1_3_34 r1_3_35 vss rppd w=1u l=20u b=0 m=1
 XR1_3_35 r1_3_35 r1_3_36 vss rppd w=1u l=20u b=0 m=1
 XR1_3_36 r1_3_36 r1_3_37 vss rppd w=1u l=20u b=0 m=1
-XR1_3_37 r1_3_37 r1bottom_3 vss rppd w=1u l=20u b=0 m=1
-XSF_3 r1bottom_3 on diode_3 vss sg13_lv_nmos w=30u l=0.5u ng=3 m=1  $ string switch, below 0.1 % of R1
+XR1_3_37 r1_3_37 diode_3 vss rppd w=1u l=20u b=0 m=1
 XMD_3 diode_3 diode_3 vss vss sg13_lv_nmos w=8u l=0.15u ng=1 m=1  $ leg diode unit
-XSG_3 top_3 on vraw vss sg13_lv_nmos w=2u l=1u ng=1 m=1  $ link, no DC current
+XSG_3 top_3 off vraw vdd sg13_lv_pmos w=2u l=1u ng=1 m=1  $ link, no DC current, gate at vss so that it leaks nothing that follows vdd
 
 * slice 4
-XMC_4_0 top_4 pmirror vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=1  $ copy of an M2 unit, same size
-XMC_4_1 top_4 pmirror vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=1  $ copy of an M2 unit, same size
-XMC_4_2 top_4 pmirror vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=1  $ copy of an M2 unit, same size
+XMC_4_0 copy_4 pmirror vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=1  $ copy of an M2 unit, same size
+XMC_4_1 copy_4 pmirror vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=1  $ copy of an M2 unit, same size
+XMC_4_2 copy_4 pmirror vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=1  $ copy of an M2 unit, same size
+XMCC_4 top_4 cgate_4 copy_4 vdd sg13_lv_pmos w=16u l=1u ng=2 m=1  $ holds the copy's drain as M2's, and stops the leg when off
+XSCP_4 cgate_4 off pcas vdd sg13_lv_pmos w=0.5u l=1u ng=1 m=1
+XSCU_4 cgate_4 on vdd vdd sg13_lv_pmos w=0.5u l=1u ng=1 m=1
 XR1_4_0 top_4 r1_4_1 vss rppd w=1u l=20u b=0 m=1  $ R1/R cancels the diode's falling VGS
 XR1_4_1 r1_4_1 r1_4_2 vss rppd w=1u l=20u b=0 m=1
 XR1_4_2 r1_4_2 r1_4_3 vss rppd w=1u l=20u b=0 m=1
@@ -236,15 +249,17 @@ XR1_4_33 r1_4_33 r1_4_34 vss rppd w=1u l=20u b=0 m=1
 XR1_4_34 r1_4_34 r1_4_35 vss rppd w=1u l=20u b=0 m=1
 XR1_4_35 r1_4_35 r1_4_36 vss rppd w=1u l=20u b=0 m=1
 XR1_4_36 r1_4_36 r1_4_37 vss rppd w=1u l=20u b=0 m=1
-XR1_4_37 r1_4_37 r1bottom_4 vss rppd w=1u l=20u b=0 m=1
-XSF_4 r1bottom_4 on diode_4 vss sg13_lv_nmos w=30u l=0.5u ng=3 m=1  $ string switch, below 0.1 % of R1
+XR1_4_37 r1_4_37 diode_4 vss rppd w=1u l=20u b=0 m=1
 XMD_4 diode_4 diode_4 vss vss sg13_lv_nmos w=8u l=0.15u ng=1 m=1  $ leg diode unit
-XSG_4 top_4 on vraw vss sg13_lv_nmos w=2u l=1u ng=1 m=1  $ link, no DC current
+XSG_4 top_4 off vraw vdd sg13_lv_pmos w=2u l=1u ng=1 m=1  $ link, no DC current, gate at vss so that it leaks nothing that follows vdd
 
 * slice 5
-XMC_5_0 top_5 pmirror vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=1  $ copy of an M2 unit, same size
-XMC_5_1 top_5 pmirror vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=1  $ copy of an M2 unit, same size
-XMC_5_2 top_5 pmirror vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=1  $ copy of an M2 unit, same size
+XMC_5_0 copy_5 pmirror vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=1  $ copy of an M2 unit, same size
+XMC_5_1 copy_5 pmirror vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=1  $ copy of an M2 unit, same size
+XMC_5_2 copy_5 pmirror vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=1  $ copy of an M2 unit, same size
+XMCC_5 top_5 cgate_5 copy_5 vdd sg13_lv_pmos w=16u l=1u ng=2 m=1  $ holds the copy's drain as M2's, and stops the leg when off
+XSCP_5 cgate_5 off pcas vdd sg13_lv_pmos w=0.5u l=1u ng=1 m=1
+XSCU_5 cgate_5 on vdd vdd sg13_lv_pmos w=0.5u l=1u ng=1 m=1
 XR1_5_0 top_5 r1_5_1 vss rppd w=1u l=20u b=0 m=1  $ R1/R cancels the diode's falling VGS
 XR1_5_1 r1_5_1 r1_5_2 vss rppd w=1u l=20u b=0 m=1
 XR1_5_2 r1_5_2 r1_5_3 vss rppd w=1u l=20u b=0 m=1
@@ -282,15 +297,17 @@ XR1_5_33 r1_5_33 r1_5_34 vss rppd w=1u l=20u b=0 m=1
 XR1_5_34 r1_5_34 r1_5_35 vss rppd w=1u l=20u b=0 m=1
 XR1_5_35 r1_5_35 r1_5_36 vss rppd w=1u l=20u b=0 m=1
 XR1_5_36 r1_5_36 r1_5_37 vss rppd w=1u l=20u b=0 m=1
-XR1_5_37 r1_5_37 r1bottom_5 vss rppd w=1u l=20u b=0 m=1
-XSF_5 r1bottom_5 on diode_5 vss sg13_lv_nmos w=30u l=0.5u ng=3 m=1  $ string switch, below 0.1 % of R1
+XR1_5_37 r1_5_37 diode_5 vss rppd w=1u l=20u b=0 m=1
 XMD_5 diode_5 diode_5 vss vss sg13_lv_nmos w=8u l=0.15u ng=1 m=1  $ leg diode unit
-XSG_5 top_5 on vraw vss sg13_lv_nmos w=2u l=1u ng=1 m=1  $ link, no DC current
+XSG_5 top_5 off vraw vdd sg13_lv_pmos w=2u l=1u ng=1 m=1  $ link, no DC current, gate at vss so that it leaks nothing that follows vdd
 
 * slice 6
-XMC_6_0 top_6 pmirror vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=1  $ copy of an M2 unit, same size
-XMC_6_1 top_6 pmirror vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=1  $ copy of an M2 unit, same size
-XMC_6_2 top_6 pmirror vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=1  $ copy of an M2 unit, same size
+XMC_6_0 copy_6 pmirror vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=1  $ copy of an M2 unit, same size
+XMC_6_1 copy_6 pmirror vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=1  $ copy of an M2 unit, same size
+XMC_6_2 copy_6 pmirror vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=1  $ copy of an M2 unit, same size
+XMCC_6 top_6 cgate_6 copy_6 vdd sg13_lv_pmos w=16u l=1u ng=2 m=1  $ holds the copy's drain as M2's, and stops the leg when off
+XSCP_6 cgate_6 off pcas vdd sg13_lv_pmos w=0.5u l=1u ng=1 m=1
+XSCU_6 cgate_6 on vdd vdd sg13_lv_pmos w=0.5u l=1u ng=1 m=1
 XR1_6_0 top_6 r1_6_1 vss rppd w=1u l=20u b=0 m=1  $ R1/R cancels the diode's falling VGS
 XR1_6_1 r1_6_1 r1_6_2 vss rppd w=1u l=20u b=0 m=1
 XR1_6_2 r1_6_2 r1_6_3 vss rppd w=1u l=20u b=0 m=1
@@ -328,15 +345,17 @@ XR1_6_33 r1_6_33 r1_6_34 vss rppd w=1u l=20u b=0 m=1
 XR1_6_34 r1_6_34 r1_6_35 vss rppd w=1u l=20u b=0 m=1
 XR1_6_35 r1_6_35 r1_6_36 vss rppd w=1u l=20u b=0 m=1
 XR1_6_36 r1_6_36 r1_6_37 vss rppd w=1u l=20u b=0 m=1
-XR1_6_37 r1_6_37 r1bottom_6 vss rppd w=1u l=20u b=0 m=1
-XSF_6 r1bottom_6 on diode_6 vss sg13_lv_nmos w=30u l=0.5u ng=3 m=1  $ string switch, below 0.1 % of R1
+XR1_6_37 r1_6_37 diode_6 vss rppd w=1u l=20u b=0 m=1
 XMD_6 diode_6 diode_6 vss vss sg13_lv_nmos w=8u l=0.15u ng=1 m=1  $ leg diode unit
-XSG_6 top_6 on vraw vss sg13_lv_nmos w=2u l=1u ng=1 m=1  $ link, no DC current
+XSG_6 top_6 off vraw vdd sg13_lv_pmos w=2u l=1u ng=1 m=1  $ link, no DC current, gate at vss so that it leaks nothing that follows vdd
 
 * slice 7
-XMC_7_0 top_7 pmirror vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=1  $ copy of an M2 unit, same size
-XMC_7_1 top_7 pmirror vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=1  $ copy of an M2 unit, same size
-XMC_7_2 top_7 pmirror vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=1  $ copy of an M2 unit, same size
+XMC_7_0 copy_7 pmirror vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=1  $ copy of an M2 unit, same size
+XMC_7_1 copy_7 pmirror vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=1  $ copy of an M2 unit, same size
+XMC_7_2 copy_7 pmirror vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=1  $ copy of an M2 unit, same size
+XMCC_7 top_7 cgate_7 copy_7 vdd sg13_lv_pmos w=16u l=1u ng=2 m=1  $ holds the copy's drain as M2's, and stops the leg when off
+XSCP_7 cgate_7 off pcas vdd sg13_lv_pmos w=0.5u l=1u ng=1 m=1
+XSCU_7 cgate_7 on vdd vdd sg13_lv_pmos w=0.5u l=1u ng=1 m=1
 XR1_7_0 top_7 r1_7_1 vss rppd w=1u l=20u b=0 m=1  $ R1/R cancels the diode's falling VGS
 XR1_7_1 r1_7_1 r1_7_2 vss rppd w=1u l=20u b=0 m=1
 XR1_7_2 r1_7_2 r1_7_3 vss rppd w=1u l=20u b=0 m=1
@@ -374,9 +393,8 @@ XR1_7_33 r1_7_33 r1_7_34 vss rppd w=1u l=20u b=0 m=1
 XR1_7_34 r1_7_34 r1_7_35 vss rppd w=1u l=20u b=0 m=1
 XR1_7_35 r1_7_35 r1_7_36 vss rppd w=1u l=20u b=0 m=1
 XR1_7_36 r1_7_36 r1_7_37 vss rppd w=1u l=20u b=0 m=1
-XR1_7_37 r1_7_37 r1bottom_7 vss rppd w=1u l=20u b=0 m=1
-XSF_7 r1bottom_7 on diode_7 vss sg13_lv_nmos w=30u l=0.5u ng=3 m=1  $ string switch, below 0.1 % of R1
+XR1_7_37 r1_7_37 diode_7 vss rppd w=1u l=20u b=0 m=1
 XMD_7 diode_7 diode_7 vss vss sg13_lv_nmos w=8u l=0.15u ng=1 m=1  $ leg diode unit
-XSG_7 top_7 on vraw vss sg13_lv_nmos w=2u l=1u ng=1 m=1  $ link, no DC current
+XSG_7 top_7 off vraw vdd sg13_lv_pmos w=2u l=1u ng=1 m=1  $ link, no DC current, gate at vss so that it leaks nothing that follows vdd
 
 .ends output_leg

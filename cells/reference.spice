@@ -5,7 +5,7 @@
 
 .subckt reference vdd vss en low_power vraw ibias
 Xstart vdd vss en pgate ngate startup
-Xcore vdd vss en low_power pgate pmirror ngate ibias ptat_core
-Xleg vdd vss en low_power pmirror vraw output_leg
+Xcore vdd vss en low_power pgate pmirror ngate ibias pcas ptat_core
+Xleg vdd vss en low_power pmirror pcas vraw output_leg
 
 .ends reference

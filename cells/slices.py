@@ -26,14 +26,17 @@ MOS = {
     # leg copy, one M2 unit, so that the leg carries the core current
     "copy": Mos(32, 2, 4),
 
+    # cascodes of M2 and of the leg copy, alike, so that both hold their drains alike
+    "cascode_p": Mos(16, 1, 2),
+
+    # cascode of the forcing mirror's output, weak inversion for a small VGS
+    "cascode_n": Mos(10, 1, 1),
+
     # forcing mirror, strong inversion for noise and matching
     "force": Mos(2, 30, 1),
 
     # leg diode, VGS above 0.16 V at fast_hot
     "diode": Mos(8, 0.15, 1),
-
-    # R1 string switch, below 0.1 % of the string
-    "r1_switch": Mos(30, 0.5, 3),
 
     # taps of a slice onto the buses, and drain switches
     "drain_n": Mos(10, 1, 1),
@@ -43,6 +46,14 @@ MOS = {
     # leg link with no DC current, and the off-slice hold
     "link": Mos(2, 1, 1),
     "hold": Mos(0.3, 1, 1),
+
+    # cascode gate of a leg slice: pass from pcas, or pull to vdd when off
+    "gate_pass": Mos(0.5, 1, 1),
+
+    # cascode bias: pcas is vdd less the VSG of a long diode, ncas one MF diode plus one cascode
+    "bias_sink": Mos(1, 30, 1),
+    "bias_diode_p": Mos(1, 4, 1),
+    "bias_diode_n": Mos(20, 1, 2),
 
     # range sequencer: weak devices against the tap gates of seven slices space its steps,
     # and the strong pull-up of late waits for off to be fully high
@@ -119,10 +130,16 @@ def late_gates(k):
 # no slice is half cut while its taps still join the buses. The drains of the stopped slices
 # still rise to vdd and lift the buses for a few microseconds (design notes, "Range change
 # while running").
+#
+# Every drain that would follow vdd is held: M2 and the leg copy by PMOS cascodes on pcas, MF1 by
+# an NMOS cascode on ncas. No NMOS whose gate sits at vdd touches the core's or the leg's nodes
+# away from vdd, because their gate current grows steeply with vdd (design notes, "Line
+# regulation"). The taps are NMOS only for that reason: at pmirror and pgate their gates see
+# about one VSG.
 
 
 def core_slice(k):
-    gate, off = switch_gates(k)
+    gate, _ = switch_gates(k)
     late, late_b = late_gates(k)
     ngate = "ngate" if k == 0 else f"ngate_{k}"
     lines = [f"* slice {k}"]
@@ -135,21 +152,21 @@ def core_slice(k):
     lines.append(pmos(f"M1_{k}", f"drain1_{k}", "pgate", "vdd", "unit",
                       "peaking diode unit, IC about 0.25"))
     lines.append(nmos(f"SAN_{k}", f"drain1_{k}", gate, "pmirror", "drain_n",
-                      "tap, conducts at slow_cold"))
-    lines.append(pmos(f"SAP_{k}", f"drain1_{k}", off, "pmirror", "drain_p",
-                      "tap, conducts at fast_hot, long to leak little when off"))
+                      "tap, VGS is one VSG at every corner"))
     lines += string(f"R_{k}", f"drain1_{k}", f"rbottom_{k}", R_UNITS, "sets I = n VT ln3 / R")
     lines.append(nmos(f"SRN_{k}", f"rbottom_{k}", gate, "pgate", "drain_n",
-                      "tap, conducts at slow_cold"))
-    lines.append(pmos(f"SRP_{k}", f"rbottom_{k}", off, "pgate", "drain_p",
-                      "tap, conducts at fast_hot"))
+                      "tap, VGS is one VSG at every corner"))
 
-    # forcing mirror
-    lines.append(nmos(f"MF1_{k}", f"rbottom_{k}", ngate, "vss", "force", "forcing mirror"))
+    # forcing mirror, its output held near the diode's VGS
+    lines.append(nmos(f"MFC_{k}", f"rbottom_{k}", "ncas", f"held_{k}", "cascode_n",
+                      "holds MF1's drain as MF2's"))
+    lines.append(nmos(f"MF1_{k}", f"held_{k}", ngate, "vss", "force", "forcing mirror"))
     for unit in range(PAIR_RATIO):
         lines.append(pmos(f"M2_{k}_{unit}", f"drain2_{k}", "pmirror", "vdd", "unit",
                           "peaking unit, K = 3 a slice"))
-    lines.append(nmos(f"SD_{k}", f"drain2_{k}", late, ngate, "drain_small", "drain switch"))
+    lines.append(pmos(f"MCP_{k}", f"cascode2_{k}", "pcas", f"drain2_{k}", "cascode_p",
+                      "holds M2's drain as the leg copy's"))
+    lines.append(nmos(f"SD_{k}", f"cascode2_{k}", late, ngate, "drain_small", "drain switch"))
     lines.append(nmos(f"MF2_{k}", f"force2_{k}", ngate, "vss", "force",
                       "forcing mirror diode"))
     lines.append(nmos(f"SE_{k}", f"force2_{k}", late, ngate, "drain_small", "drain switch"))
@@ -162,18 +179,33 @@ def core_slice(k):
     return lines
 
 
+def cascode_bias():
+    """pcas and ncas from half of an MF current, so that both rise with ngate at start-up."""
+    return [
+        nmos("MBS", "pcas", "ngate", "vss", "bias_sink", "half an MF current"),
+        pmos("MBP", "pcas", "pcas", "vdd", "bias_diode_p", "VSG about 0.3 V above a cascode's"),
+        pmos("MBQ", "ncas", "pcas", "vdd", "bias_diode_p"),
+        nmos("MBN", "ncas", "ncas", "nbase", "bias_diode_n",
+             "a cascode's density four times over, so MF1 sits just under MF2"),
+        nmos("MBF", "nbase", "nbase", "vss", "bias_sink", "MF's density"),
+    ]
+
+
 def leg_slice(k):
-    gate, off = switch_gates(k)
+    gate, off = ("vdd", "vss") if k == 0 else ("on", "off")
     lines = [f"* slice {k}"]
     for unit in range(PAIR_RATIO):
-        lines.append(pmos(f"MC_{k}_{unit}", f"top_{k}", "pmirror", "vdd", "copy",
+        lines.append(pmos(f"MC_{k}_{unit}", f"copy_{k}", "pmirror", "vdd", "copy",
                           "copy of an M2 unit, same size"))
-    lines += string(f"R1_{k}", f"top_{k}", f"r1bottom_{k}", R1_UNITS,
+    lines.append(pmos(f"MCC_{k}", f"top_{k}", f"cgate_{k}", f"copy_{k}", "cascode_p",
+                      "holds the copy's drain as M2's, and stops the leg when off"))
+    lines.append(pmos(f"SCP_{k}", f"cgate_{k}", off, "pcas", "gate_pass"))
+    lines.append(pmos(f"SCU_{k}", f"cgate_{k}", gate, "vdd", "gate_pass"))
+    lines += string(f"R1_{k}", f"top_{k}", f"diode_{k}", R1_UNITS,
                     "R1/R cancels the diode's falling VGS")
-    lines.append(nmos(f"SF_{k}", f"r1bottom_{k}", gate, f"diode_{k}", "r1_switch",
-                      "string switch, below 0.1 % of R1"))
     lines.append(nmos(f"MD_{k}", f"diode_{k}", f"diode_{k}", "vss", "diode", "leg diode unit"))
-    lines.append(nmos(f"SG_{k}", f"top_{k}", gate, "vraw", "link", "link, no DC current"))
+    lines.append(pmos(f"SG_{k}", f"top_{k}", off, "vraw", "link",
+                      "link, no DC current, gate at vss so that it leaks nothing that follows vdd"))
     return lines
 
 
@@ -216,6 +248,7 @@ def core_lines():
         nmos("NG", "ngate", "enb", "vss", "disable"),
         "",
     ]
+    lines += ["* cascode bias", *cascode_bias(), ""]
     for k in range(SLICES):
         lines += core_slice(k) + [""]
     return lines
@@ -225,6 +258,7 @@ def leg_lines():
     lines = [
         "* local complements",
         *inverter("IL", "low_power", "on"),
+        *inverter("IO", "on", "off"),
         *inverter("IE", "en", "enb"),
         "",
         "* disable",
@@ -262,8 +296,8 @@ def startup_lines():
 # ports of the children of reference, in subcircuit order
 PORTS = {
     "startup": "vdd vss en pgate ngate",
-    "ptat_core": "vdd vss en low_power pgate pmirror ngate ibias",
-    "output_leg": "vdd vss en low_power pmirror vraw",
+    "ptat_core": "vdd vss en low_power pgate pmirror ngate ibias pcas",
+    "output_leg": "vdd vss en low_power pmirror pcas vraw",
 }
 
 

@@ -57,42 +57,47 @@ ROLE = {"A": ["M1_{k}"], "B": ["M2_{k}_0", "M2_{k}_1", "M2_{k}_2"],
         "C": ["MB_{k}_0", "MB_{k}_1", "MB_{k}_2"], "D": ["MC_{k}_0", "MC_{k}_1", "MC_{k}_2"]}
 
 # devices beside the PMOS row of a slice, left to right
-SLICE_PMOS = ["SAP_{k}", "SRP_{k}"]
-SLICE_NMOS = ["SAN_{k}", "SRN_{k}", "HNG_{k}", "SD_{k}", "SE_{k}", "SB_{k}",
-              "forcing", "SF_{k}", "MD_{k}", "SG_{k}"]
+SLICE_PMOS = ["core.MCP_{k}", "leg.MCC_{k}", "leg.SCP_{k}", "leg.SCU_{k}", "leg.SG_{k}"]
+SLICE_NMOS = ["core.SAN_{k}", "core.SRN_{k}", "core.HNG_{k}", "core.SD_{k}", "core.SE_{k}",
+              "core.SB_{k}", "core.MFC_{k}", "forcing", "leg.MD_{k}"]
 
 # M3 tracks of a slice band, bottom to top; nets that share a row never overlap
 SLICE_TRACKS = [
     ["pmirror"],
     ["pgate"],
-    ["xcore_drain1_{k}", "xleg_diode_{k}"],
+    ["xcore_drain1_{k}"],
+    ["xleg_diode_{k}"],
     ["xcore_rbottom_{k}"],
+    ["xcore_held_{k}", "xcore_cascode2_{k}"],
     ["xcore_drain2_{k}"],
     ["xcore_bias_{k}"],
     ["xleg_top_{k}"],
     ["{on}"],
-    ["{off}"],
+    ["xleg_copy_{k}", "xcore_force2_{k}"],
     ["{late_b}"],
-    ["xcore_ngate_{k}"],
+    ["xcore_ngate_{k}", "xleg_cgate_{k}"],
     ["{late}"],
-    ["xcore_force2_{k}"],
     ["ngate"],
     ["ibias"],
     ["vraw"],
     ["{on_leg}"],
-    ["xleg_r1bottom_{k}"],
+    ["pcas"],
+    ["xcore_ncas"],
+    ["{off_leg}"],
 ]
 
 # start-up and control band
 # the series pair of the range sequencer's NAND stands side by side
 TOP_PMOS = ["MS", "MH", "MI", "start.IEP", "core.ILP", "core.IOP", "core.IMP1", "core.IMP2",
-            "core.INP", "core.IEP", "PG", "PM", "leg.ILP", "leg.IEP"]
+            "core.INP", "core.IEP", "PG", "PM", "leg.ILP", "leg.IOP", "leg.IEP", "core.MBP",
+            "core.MBQ"]
 TOP_NMOS = ["stack", "start.IEN", "core.ILN", "core.ION", "core.IMN1", "core.IMN2", "core.INN",
-            "core.IEN", "PB", "NG", "leg.ILN", "leg.IEN", "PV"]
-TOP_TRACKS = [[net] for net in [
-    "pgate", "pmirror", "ngate", "ibias", "vraw", "en", "low_power", "xcore_on", "xcore_off",
-    "xleg_on", "xstart_sense", "xstart_enb", "xcore_enb", "xleg_enb", "xcore_late",
-    "xcore_late_b", "xcore_late_pull"]]
+            "core.IEN", "PB", "NG", "leg.ILN", "leg.ION", "leg.IEN", "PV", "core.MBN", "bias"]
+TOP_TRACKS = [
+    ["pgate", "xleg_enb"], ["pmirror"], ["pcas"], ["ngate"], ["ibias"], ["vraw"],
+    ["en", "xcore_nbase"], ["low_power"], ["xcore_on"], ["xcore_off"], ["xleg_on"],
+    ["xstart_sense", "xcore_late_pull"], ["xstart_enb"], ["xcore_enb"], ["xcore_late"],
+    ["xcore_late_b"], ["xleg_off"], ["xcore_ncas"]]
 
 # resistor block: groups of R_UNITS + R1_UNITS units, R spread evenly among R1
 GROUP = slices.R_UNITS + slices.R1_UNITS
@@ -102,13 +107,14 @@ RES_PITCH = 1.2
 RES_GROUPS_PER_ROW = 4
 RES_ROW_PITCH = 24.0
 RES_DUMMIES = 2
-RES_TRACKS = ["xcore_drain1_{k}", "xleg_top_{k}", "xleg_r1bottom_{k}", "xcore_rbottom_{k}"]
+RES_TRACKS = ["xcore_drain1_{k}", "xleg_top_{k}", "xleg_diode_{k}", "xcore_rbottom_{k}"]
 
 # inner nets that benches probe, labelled in the top cell
-PROBED = ["xstart_sense", "pgate", "pmirror", "ngate"] + [
+PROBED = ["xstart_sense", "pgate", "pmirror", "ngate", "pcas", "xcore_ncas"] + [
     f"{prefix}_{name}_{k}" for k in range(slices.SLICES)
-    for prefix, name in [("xcore", "drain1"), ("xcore", "rbottom"), ("xleg", "r1bottom"),
-                         ("xleg", "top"), ("xleg", "diode")]]
+    for prefix, name in [("xcore", "drain1"), ("xcore", "rbottom"), ("xcore", "drain2"),
+                         ("xcore", "cascode2"), ("xcore", "held"), ("xleg", "copy"),
+                         ("xleg", "cgate"), ("xleg", "top"), ("xleg", "diode")]]
 PORTS = ["vdd", "vss", "en", "low_power", "vraw", "ibias"]
 
 # ports of each child of reference, which keep their names in the flat layout
@@ -196,6 +202,10 @@ class Drawing:
     def riser(self, net, x, y1, y2):
         """Metal2 from a pad at y1 to a track at y2."""
         low, high = sorted((y1, y2))
+
+        # keep a riser that lands on a track at its own height above Metal2's least area
+        if high - low < 0.1:
+            low, high = (low + high) / 2 - 0.05, (low + high) / 2 + 0.05
         self.box("Metal2", x - WIRE / 2, low - PAD / 2, x + WIRE / 2, high + PAD / 2)
         self.metal2.append((db.DBox(x - PAD / 2, low - PAD / 2, x + PAD / 2, high + PAD / 2), net))
 
@@ -400,10 +410,10 @@ def nwell(draw, x1, x2, y, top):
 
 
 def slice_band(draw, devices, k, y, mirror):
-    on, off, on_leg = ("vdd", "vss", "vdd") if k == 0 else ("xcore_on", "xcore_off", "xleg_on")
+    on, on_leg, off_leg = ("vdd", "vdd", "vss") if k == 0 else ("xcore_on", "xleg_on", "xleg_off")
     late, late_b = ("vdd", "vss") if k == 0 else ("xcore_late", "xcore_late_b")
-    rows = [[net.format(k=k, on=on, off=off, on_leg=on_leg, late=late, late_b=late_b) for net in nets]
-            for nets in SLICE_TRACKS]
+    rows = [[net.format(k=k, on=on, on_leg=on_leg, off_leg=off_leg, late=late, late_b=late_b)
+             for net in nets] for nets in SLICE_TRACKS]
     band = Band(draw, y, rows, f"slice {k}")
 
     # PMOS row with a dummy at each end, then the PMOS switches
@@ -421,7 +431,7 @@ def slice_band(draw, devices, k, y, mirror):
         x += UNIT_PITCH
     x += 0.6
     for name in SLICE_PMOS:
-        mos = band.mos(devices["core." + name.format(k=k)], x)
+        mos = band.mos(devices[name.format(k=k)], x, rail="vdd")
         x = mos.right + 0.8
     pmos_end = x
     nwell(draw, 0.0, pmos_end - 0.8, y, BAND_PITCH if k != BAND_ORDER[-1] else 10.8)
@@ -435,8 +445,7 @@ def slice_band(draw, devices, k, y, mirror):
         if name == "forcing":
             x = forcing_pair(draw, band, devices, k, x, y)
             continue
-        key = ("leg." if name[:2] in ("SF", "MD", "SG") else "core.") + name.format(k=k)
-        mos = band.mos(devices[key], x, rail="vss")
+        mos = band.mos(devices[name.format(k=k)], x, rail="vss")
         x = mos.right + 0.8
     band.rail("vss", nmos_start - 0.4, x)
     return band, x
@@ -460,6 +469,18 @@ def forcing_pair(draw, band, devices, k, x, y):
     return max(first.right, last.right) + 0.8
 
 
+def bias_pair(draw, band, devices, x, y):
+    """The two long devices of the cascode bias stacked, sources joined down the left strips."""
+    step = 2.85
+    lower = band.mos(devices["core.MBS"], x, rail="vss")
+    upper = Mos(draw, devices["core.MBF"], x, y + step)
+    upper.nets["s"] = None
+    band.starts += upper.starts()
+    b = lower.strips[0]
+    draw.box("Metal1", b.left, lower.top_strip, b.right, upper.bottom_strip)
+    return max(lower.right, upper.right) + 0.8
+
+
 def top_band(draw, devices, y):
     band = Band(draw, y, TOP_TRACKS, "start-up and control")
     x = 0.0
@@ -475,6 +496,9 @@ def top_band(draw, devices, y):
     for name in TOP_NMOS:
         if name == "stack":
             x = weak_stack(draw, band, devices, x, y)
+            continue
+        if name == "bias":
+            x = bias_pair(draw, band, devices, x, y)
             continue
         key = name if "." in name else "core." + name
         if name == "PV":
@@ -570,7 +594,7 @@ def resistor_rows(draw, devices, y0, first_group):
 
         # free ends to their tracks
         ends = [(f"xcore_drain1_{k}", r[0], bottom), (f"xcore_rbottom_{k}", r[-1], top),
-                (f"xleg_top_{k}", r1[0], bottom), (f"xleg_r1bottom_{k}", r1[-1], bottom)]
+                (f"xleg_top_{k}", r1[0], bottom), (f"xleg_diode_{k}", r1[-1], bottom)]
         for net, slot, head in ends:
             draw.box("Metal1", xs[slot] + 0.02, y0 + head - 0.15, xs[slot] + 0.98, y0 + head + 0.15)
             row.starts.append((net, xs[slot] + 0.5, y0 + head))
@@ -617,7 +641,7 @@ def main():
     band, right = top_band(draw, devices, y)
     bands.append(band)
     rights.append(right)
-    height = y + 11.5
+    height = y + 12.2
     width = max(rights) + 1.0
 
     # columns join a net's tracks across bands; straps carry the supplies

@@ -111,11 +111,11 @@ class Blocks:
         return read_points(output, count, width)
 
     def core_current(self, temps):
-        """M2 current of slice 0, the current into ibias and the M2 gate, against temperature."""
+        """M2 current of slice 0, the current into ibias, the M2 gate and pcas, against temperature."""
         body = SUPPLIES + """
 * core with its start-up
 Xstart vdd 0 en pgate ngate startup
-Xcore vdd 0 en low_power pgate pmirror ngate ibias ptat_core
+Xcore vdd 0 en low_power pgate pmirror ngate ibias pcas ptat_core
 
 * load ibias with the buffer, as in lento_peak
 Vbias ibias bias_load 0
@@ -124,43 +124,44 @@ Vin vin 0 0.5
 Cload out 0 10p
 """
         units = [f"@n.xcore.xm2_0_{unit}.nsg13_lv_pmos[ids]" for unit in range(slices.PAIR_RATIO)]
-        control = f"""save {' '.join(units)} i(vbias) v(pmirror)
+        control = f"""save {' '.join(units)} i(vbias) v(pmirror) v(pcas)
 dc temp {temps[0]:g} {temps[-1]:g} {temps[1] - temps[0]:g}
 let core = {' + '.join(units)}
 let bias = i(vbias)
 set wr_singlescale
 set wr_vecnames
-wrdata core.dat core bias v(pmirror)"""
+wrdata core.dat core bias v(pmirror) v(pcas)"""
         self.run("core", "ptat_core block, current against temperature", body, control)
         table = self.table("core.dat")
         self._check_scale(table.scale, temps, "core.dat")
         core = table.column("core")
         if np.any(core < 1e-9):
             raise MeasureError(f"core does not conduct: least M2 current {core.min():g} A")
-        return core, table.column("bias"), table.column("v(pmirror)")
+        return core, table.column("bias"), table.column("v(pmirror)"), table.column("v(pcas)")
 
-    def leg_currents(self, temps, gates):
+    def leg_currents(self, temps, gates, cascodes):
         """Copy channel, R1 and diode currents of slice 0 of the output leg, against temperature.
 
-        R1's current is the drain terminal current of its switch SF, and the diode's current is the
-        source terminal current of SF, which also carries SF's gate current into the diode node.
+        R1 carries the diode's current, which is the cascode's channel current plus the leakage
+        of the cascode and the link into the top of the string.
         """
         body = SUPPLIES + """
-* leg alone, its copy at the core's M2 gate voltage and vraw unloaded
+* leg alone, its copy at the core's M2 gate voltage, its cascode at the core's pcas, vraw unloaded
 Vgate pmirror 0 dc 1
-Xleg vdd 0 en low_power pmirror vraw output_leg
+Vcascode pcas 0 dc 0.5
+Xleg vdd 0 en low_power pmirror pcas vraw output_leg
 """
         copy = " + ".join(f"@n.xleg.xmc_0_{unit}.nsg13_lv_pmos[ids]" for unit in range(slices.PAIR_RATIO))
-        switch = "@n.xleg.xsf_0.nsg13_lv_nmos"
+        diode = "@n.xleg.xmd_0.nsg13_lv_nmos[ids]"
         steps = []
-        for t, v in zip(temps, gates):
+        for t, v, c in zip(temps, gates, cascodes):
             steps.append(f"""option temp={t:g}
 alter vgate dc = {_number(v)}
+alter vcascode dc = {_number(c)}
 op
 let copy = {copy}
-let string = {switch}[ide]
-let diode = -1*{switch}[ise]
-echo "point {t:g} $&copy $&string $&diode\"""")
+let diode = {diode}
+echo "point {t:g} $&copy $&diode $&diode\"""")
         output = self.run("leg", "output leg, copy driven at the core's gate voltage", body, "\n".join(steps))
         rows = self.points(output, len(temps), width=4)
         self._check_scale(rows[:, 0], temps, "leg points")
@@ -189,10 +190,9 @@ end"""
         return read_diode_tables(self.folder, temps)
 
     def r1_resistance(self, temps, currents, vgs):
-        """One R1 string with its switch, at the leg's current and diode voltage."""
-        string = slices.string("R1_0", "top", "r1bottom", slices.R1_UNITS)
-        switch = slices.nmos("SF_0", "r1bottom", "vdd", "diode", "r1_switch")
-        body = "Vss vss 0 0\nVsupply vdd 0 {vdd}\n" + "\n".join(string + [switch]) + """
+        """One R1 string, at the leg's current and diode voltage."""
+        string = slices.string("R1_0", "top", "diode", slices.R1_UNITS)
+        body = "Vss vss 0 0\nVsupply vdd 0 {vdd}\n" + "\n".join(string) + """
 Ileg vdd top dc 1u
 Vdiode diode 0 dc 0.3
 """
@@ -204,7 +204,7 @@ alter vdiode dc = {_number(v)}
 op
 let r1 = (v(top)-v(diode))/{_number(i)}
 echo "point {t:g} $&r1 0\"""")
-        output = self.run("r1", "one R1 string with its switch", body, "\n".join(steps))
+        output = self.run("r1", "one R1 string", body, "\n".join(steps))
         rows = self.points(output, len(temps))
         self._check_scale(rows[:, 0], temps, "R1 points")
         return rows[:, 1]

@@ -37,13 +37,13 @@ def run():
     corner_temp = float(environment("SIGNOFF_TEMP"))
 
     # block curves against temperature
-    core, bias, gate = blocks.core_current(TEMPS)
+    core, bias, gate, cascode = blocks.core_current(TEMPS)
     currents, vgs_table = blocks.diode_curves(TEMPS, DIODE_LOW, DIODE_HIGH, DIODE_POINTS)
     diode = model.DiodeCurves(TEMPS, currents, vgs_table)
 
     # Take only the leakage from the leg bench and keep the intended copy ratio, so that a copy
     # drawn wrong still shows as model error.
-    leakage = model.Leakage(*blocks.leg_currents(TEMPS, gate))
+    leakage = model.Leakage(*blocks.leg_currents(TEMPS, gate, cascode))
     string, through_diode = model.leg_currents(core, leakage)
     vgs = np.array([diode(i, t) for i, t in zip(through_diode, TEMPS)])
     r1 = blocks.r1_resistance(TEMPS, string, vgs)

@@ -30,9 +30,10 @@ DRAWN = ["reference", "noise_filter", "buffer"]
 
 # inner nets that benches probe, by drawn cell
 PROBED = {
-    "reference": ["xstart_sense", "pgate", "pmirror", "ngate"] + [
+    "reference": ["xstart_sense", "pgate", "pmirror", "ngate", "pcas", "xcore_ncas"] + [
         f"{name}_{k}" for k in range(slices.SLICES)
-        for name in ("xcore_drain1", "xcore_rbottom", "xleg_r1bottom", "xleg_top", "xleg_diode")],
+        for name in ("xcore_drain1", "xcore_rbottom", "xcore_drain2", "xcore_cascode2",
+                     "xcore_held", "xleg_copy", "xleg_cgate", "xleg_top", "xleg_diode")],
     "buffer": ["drive", "hold", "lower", "mirror", "tail"],
 }
 
