@@ -15,23 +15,19 @@ Xdut vdd 0 en low_power vout lento_peak
 Cload vout 0 10p
 
 .control
-save v(vout) v(vdd) v(xdut.xref.pmirror) v(xdut.xref.xcore_rbottom_0)
+save v(vout) v(vdd) v(xdut.vraw) v(xdut.xref.pmirror) v(xdut.xref.xcore_rbottom_0)
 dc vsupply 1.08 1.32 0.01
 
-* An operating point of a self-biased core can land at zero current, so nothing
-* is measured unless the core conducts at every supply of the sweep.
+* An operating point of a self-biased core can land at zero current, so the sweep is written
+* only when the core conducts at every supply. Without the file the post step prints nothing.
 let core = v(xdut.xref.pmirror)-v(xdut.xref.xcore_rbottom_0)
 let weakest = vecmin(core)
 if weakest > 0.01
-  let last = length(core)-1
-  let vout_low = v(vout)[0]
-  let vout_high = v(vout)[last]
-  let supply_change = v(vdd)[last]-v(vdd)[0]
-  let vout_mean = mean(v(vout))
-  let line_mv = 1e3*(vout_high-vout_low)/supply_change
-  let line_pct = 100*(vout_high-vout_low)/(vout_mean*supply_change)
-  echo "line_mv_per_v = $&line_mv"
-  echo "line_pct_per_v = $&line_pct"
+  let vraw = v(xdut.vraw)
+  set wr_singlescale
+  set wr_vecnames
+  wrdata line.dat v(vdd) v(vout) vraw
+  echo "supply sweep written"
 else
   echo "core does not conduct: least drop across R is $&weakest V"
 end

@@ -10,27 +10,26 @@ Vrange range_source 0 pwl(0 0 2.5m 0 2.5001m {vdd} 4m {vdd} 4.0001m 0)
 Rrange range_source low_power 10k
 Ren vdd en 10k
 
-* blocks as in lento_peak, with the bias current read on its way to the buffer
-* The 0 V source only reads the current of ibias.
-Xref vdd 0 en low_power vraw ibias_core reference
-Vibias ibias_core ibias 0
-Xfilter vraw vfilt 0 noise_filter
-Xbuf vdd 0 en low_power vfilt vout vout ibias buffer
-Cwire_vfilt vfilt 0 30f
-Cwire_ibias ibias 0 30f
-Cwire_vout vout 0 50f
+Xdut vdd 0 en low_power vout lento_peak
 Cload vout 0 10p
 
 .control
-save v(vout) v(vdd) v(xbuf.hold) v(xref.xstart_sense) i(vibias)
+save v(vout) v(vdd) v(xdut.xbuf.hold) v(xdut.xref.xstart_sense) i(v.xdut.vibias)
 tran 0.5u 5.5m 0 1u
 
-* write the record for the edge figures
-let hold = v(xbuf.hold)
-let injector = v(vdd)-v(xref.xstart_sense)
-let ibias = i(vibias)
-set wr_singlescale
-set wr_vecnames
-wrdata range.dat v(vout) hold injector ibias
+* write the record only for a run that reached its end
+* A stop on a too small time step leaves a short record, which must not be judged as a change.
+let finish = time[length(time)-1]
+if finish > 5.499e-3
+  let hold = v(xdut.xbuf.hold)
+  let injector = v(vdd)-v(xdut.xref.xstart_sense)
+  let ibias = i(v.xdut.vibias)
+  set wr_singlescale
+  set wr_vecnames
+  wrdata range.dat v(vout) hold injector ibias
+  echo "range record written"
+else
+  echo "transient stopped at $&finish s"
+end
 .endc
 .end

@@ -318,6 +318,41 @@ def range_edge(time, vout, hold, injector, ibias, edge, end):
     }
 
 
+def range_match(time, vout, first, second):
+    """Difference of vout just before two edges, as a magnitude."""
+    time = np.asarray(time, dtype=float)
+    vout = np.asarray(vout, dtype=float)
+
+    # Check the edges
+    if len(time) < 3:
+        raise MeasureError(f"only {len(time)} time points")
+    _check_increasing(time, "time")
+    if not time[0] < first < second <= time[-1]:
+        raise MeasureError(
+            f"edges at {first:g} s and {second:g} s do not lie in order inside "
+            f"{time[0]:g} to {time[-1]:g} s"
+        )
+
+    # Compare the last samples before each edge
+    return abs(vout[time < second][-1] - vout[time < first][-1])
+
+
+def line_regulation(supply, value):
+    """Largest slope magnitude of value against supply, adjacent points or end to end."""
+    supply = np.asarray(supply, dtype=float)
+    value = np.asarray(value, dtype=float)
+
+    # Check the sweep
+    if len(supply) < 3:
+        raise MeasureError(f"only {len(supply)} supply points")
+    _check_increasing(supply, "supply")
+
+    # Take the worst slope
+    steps = np.abs(np.diff(value) / np.diff(supply))
+    overall = abs(value[-1] - value[0]) / (supply[-1] - supply[0])
+    return max(float(np.max(steps)), overall)
+
+
 def supply_event(time, vout, start, back, end):
     """Peak of vout above its final value from start on, and its settling time from back."""
     time = np.asarray(time, dtype=float)
@@ -461,7 +496,19 @@ def _range_change(arguments):
     for name, edge, end in zip(arguments.names, arguments.edges, ends):
         for figure, value in range_edge(table.scale, *columns, edge, end).items():
             figures.append((f"{name}_{figure}", value))
+    if arguments.match:
+        matched = range_match(table.scale, columns[0], *arguments.edges)
+        figures.append((arguments.match, matched * 1e3))
     return figures
+
+
+def _line(arguments):
+    table = read_table(resolve_path(arguments.file), minimum_rows=3)
+    supply = table.column(arguments.supply)
+    return [
+        (name, line_regulation(supply, table.column(signal)) * 1e3)
+        for signal, name in zip(arguments.signals, arguments.names)
+    ]
 
 
 def _supply(arguments):
@@ -517,6 +564,9 @@ def build_parser():
     change.add_argument("file")
     change.add_argument("--edges", type=float, nargs="+", required=True, help="edge times in s")
     change.add_argument("--names", nargs="+", required=True, help="a name for each edge")
+    change.add_argument(
+        "--match", help="also print under this name the change of vout between two edges in mV"
+    )
     change.set_defaults(handler=_range_change)
 
     supply = commands.add_parser(
@@ -529,6 +579,13 @@ def build_parser():
     supply.add_argument("--until", type=float, help="end of the window in s (default: end of record)")
     supply.add_argument("--name", required=True)
     supply.set_defaults(handler=_supply)
+
+    line = commands.add_parser("line", help="largest slope magnitude over a supply sweep in mV/V")
+    line.add_argument("file")
+    line.add_argument("--supply", required=True, help="column of the supply")
+    line.add_argument("--signals", nargs="+", required=True, help="columns to judge")
+    line.add_argument("--names", nargs="+", required=True, help="a name for each signal")
+    line.set_defaults(handler=_line)
 
     noise = commands.add_parser("noise", help="integrated noise in uVrms")
     noise.add_argument("file")
@@ -549,6 +606,12 @@ def main(argv=None):
         if any(later <= earlier for earlier, later in zip(arguments.edges, arguments.edges[1:])):
             print("measure range-change: edges must rise in time", file=sys.stderr)
             return 2
+        if arguments.match and len(arguments.edges) != 2:
+            print("measure range-change: --match needs exactly two edges", file=sys.stderr)
+            return 2
+    if arguments.command == "line" and len(arguments.names) != len(arguments.signals):
+        print("measure line: give one name for each signal", file=sys.stderr)
+        return 2
 
     # Compute every figure before printing any
     try:

@@ -14,8 +14,10 @@ from lento_peak.measure import (
     box_tempco,
     gain_margin,
     integrated_noise,
+    line_regulation,
     phase_margin,
     range_edge,
+    range_match,
     settling_time,
     supply_event,
 )
@@ -515,6 +517,97 @@ def test_range_edge_rejects_bias_that_ends_at_zero():
     assert "not positive" in str(error.value)
 
 
+def test_range_match_unequal_in_both_orders():
+    for first, second in [(0.5156, 0.5149), (0.5149, 0.5156)]:
+        time = np.linspace(0, 3e-3, 3001)
+        vout = np.where(time < 1e-3, first, second)
+        vout = np.where(time >= 2e-3, 0.3, vout)
+        got = range_match(time, vout, 1e-3, 2e-3)
+        print(f"match {first} V then {second} V: {got * 1e3:.4f} mV")
+        assert got == pytest.approx(0.7e-3, abs=1e-9)
+
+
+def test_range_match_takes_samples_before_each_edge():
+    time = np.linspace(0, 3e-3, 3001)
+    vout = np.full_like(time, 0.5)
+    vout[(time >= 1e-3) & (time < 1.5e-3)] = 0.6
+    vout[time >= 2e-3] = 0.4
+    got = range_match(time, vout, 1e-3, 2e-3)
+    print(f"spikes after the edges: {got * 1e3:.4f} mV")
+    assert got == pytest.approx(0.0, abs=1e-12)
+
+
+@pytest.mark.parametrize("first, second", [(2e-3, 1e-3), (1e-3, 4e-3), (-1e-3, 2e-3), (0.0, 2e-3)],
+                         ids=["swapped", "past_record", "before_record", "at_record_start"])
+def test_range_match_rejects_missing_edge(first, second):
+    time = np.linspace(0, 3e-3, 3001)
+    vout = np.where(time < 1e-3, 0.5156, 0.5149)
+    with pytest.raises(MeasureError) as error:
+        range_match(time, vout, first, second)
+    print(error.value)
+
+
+# Line regulation
+
+
+SUPPLY = np.linspace(1.08, 1.32, 25)
+
+
+@pytest.mark.parametrize("slope", [2.5e-3, -2.5e-3], ids=["rising", "falling"])
+def test_line_linear_slope(slope):
+    value = 0.516 + slope * (SUPPLY - 1.2)
+    got = line_regulation(SUPPLY, value)
+    print(f"slope {slope * 1e3:+.2f} mV/V: {got * 1e3:.6f} mV/V")
+    assert got == pytest.approx(abs(slope), rel=1e-6)
+
+
+def test_line_falling_curve():
+    value = 0.516 - 0.02 * (SUPPLY - 1.08) ** 2
+    got = line_regulation(SUPPLY, value)
+
+    # Steepest between the last two points, with the slope -0.04 (v - 1.08) at their middle
+    expected = 0.04 * (1.315 - 1.08)
+    print(f"falling curve: {got * 1e3:.4f} mV/V, expected {expected * 1e3:.4f} mV/V")
+    assert got > 1e-3
+    assert got == pytest.approx(expected, rel=1e-6)
+
+
+def test_line_bent_curve_is_judged_by_its_kink():
+    # Rises 5 mV/V up to 1.2 V and falls as steeply above, so the ends are level
+    value = 0.516 - 5e-3 * np.abs(SUPPLY - 1.2)
+    end_to_end = abs(value[-1] - value[0]) / (SUPPLY[-1] - SUPPLY[0])
+    got = line_regulation(SUPPLY, value)
+    print(f"bent curve: {got * 1e3:.4f} mV/V, end to end {end_to_end * 1e3:.6f} mV/V")
+    assert end_to_end < 1e-6
+    assert got > 1e-3
+    assert got == pytest.approx(5e-3, rel=1e-6)
+
+
+@pytest.mark.parametrize("order", ["steep_first", "steep_last"])
+def test_line_takes_worst_of_unequal_slopes(order):
+    slopes = [8e-3, 2e-3] if order == "steep_first" else [2e-3, 8e-3]
+    middle = 1.2
+    value = np.where(SUPPLY < middle, slopes[0] * (SUPPLY - middle), slopes[1] * (SUPPLY - middle))
+    got = line_regulation(SUPPLY, value)
+    print(f"{order}: {got * 1e3:.4f} mV/V")
+    assert got == pytest.approx(8e-3, rel=1e-6)
+
+
+@pytest.mark.parametrize("case", ["too_short", "supply_repeats", "supply_falls"])
+def test_line_rejects_sweep(case):
+    supply = SUPPLY.copy()
+    if case == "too_short":
+        supply = supply[:2]
+    elif case == "supply_repeats":
+        supply[10] = supply[9]
+    else:
+        supply = supply[::-1]
+    value = 0.516 + 2.5e-3 * (supply - 1.2)
+    with pytest.raises(MeasureError) as error:
+        line_regulation(supply, value)
+    print(f"{case}: {error.value}")
+
+
 # Supply ramps and dips
 
 
@@ -684,6 +777,54 @@ def test_cli_range_change_missing_column(tmp_path):
     assert "'injector'" in result.stderr
 
 
+def test_cli_range_change_match(tmp_path):
+    time, vout, hold, injector, ibias = range_record(0.5156, 0.5149, 0.02, 20e-6, end=2e-3)
+    vout = np.where(time > 1.5e-3, 0.5153, vout)
+    write_table(tmp_path / "range.dat", ["time", "v(vout)", "hold", "injector", "ibias"],
+                [time, vout, hold, injector, ibias])
+    result = run_cli("range-change", "range.dat", "--edges", "1e-3", "1.5e-3",
+                     "--names", "idle", "wake", "--match", "range_match_mv", signoff_dir=tmp_path)
+    print(result.stdout, result.stderr)
+    assert result.returncode == 0
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert len(figures) == 13
+    assert float(figures["range_match_mv"]) == pytest.approx(0.7, abs=1e-3)
+
+
+def test_cli_range_change_match_needs_both_edges(tmp_path):
+    time, vout, hold, injector, ibias = range_record(0.5156, 0.5149, 0.02, 20e-6, end=2e-3)
+    write_table(tmp_path / "range.dat", ["time", "v(vout)", "hold", "injector", "ibias"],
+                [time, vout, hold, injector, ibias])
+    result = run_cli("range-change", "range.dat", "--edges", "1e-3", "--names", "idle",
+                     "--match", "range_match_mv", signoff_dir=tmp_path)
+    print(result.stderr)
+    assert result.returncode == 2
+    assert " = " not in result.stdout
+    assert "two edges" in result.stderr
+
+
+def test_cli_line_small_file():
+    result = run_cli("line", str(CASES / "line_small.txt"), "--supply", "v(vdd)",
+                     "--signals", "v(vout)", "vraw", "--names", "line_mv_per_v", "vraw_line_mv_per_v")
+    print(result.stdout, result.stderr)
+
+    # vout falls 4 mV/V over the first step, vraw rises 1 mV/V then 3 mV/V
+    assert result.returncode == 0
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert list(figures) == ["line_mv_per_v", "vraw_line_mv_per_v"]
+    assert float(figures["line_mv_per_v"]) == pytest.approx(4.0, rel=1e-5)
+    assert float(figures["vraw_line_mv_per_v"]) == pytest.approx(3.0, rel=1e-5)
+
+
+def test_cli_line_names_and_signals_differ():
+    result = run_cli("line", str(CASES / "line_small.txt"), "--supply", "v(vdd)",
+                     "--signals", "v(vout)", "vraw", "--names", "line_mv_per_v")
+    print(result.stderr)
+    assert result.returncode == 2
+    assert " = " not in result.stdout
+    assert "one name for each signal" in result.stderr
+
+
 def test_cli_supply_two_dips(tmp_path):
     time, first = supply_record(0.5, 0.05, 20e-6, start=1e-3, back=1.1e-3, end=6e-3, points=60001)
     _, second = supply_record(0.5, 0.02, 20e-6, start=3e-3, back=3.1e-3, end=6e-3, points=60001)
@@ -737,13 +878,26 @@ def test_cli_tempco_and_noise(tmp_path):
         (["settle", "empty.txt", "--signal", "v(vout)", "--after", "0"], "empty"),
         (["noise", "header_only.txt", "--signal", "v(vout)"], "0 data rows"),
         (["settle", "nan_row.txt", "--signal", "v(vout)", "--after", "0"], "NaN"),
+        (["line", "no_such_file.txt", "--supply", "v(vdd)", "--signals", "v(vout)"], "cannot read"),
+        (["line", "line_small.txt", "--supply", "v(vsupply)", "--signals", "v(vout)"],
+         "'v(vsupply)'"),
+        (["line", "line_small.txt", "--supply", "v(vdd)", "--signals", "v(out)"], "'v(out)'"),
+        (["line", "line_garbled.txt", "--supply", "v(vdd)", "--signals", "v(vout)"], "line 4"),
+        (["line", "line_short.txt", "--supply", "v(vdd)", "--signals", "v(vout)"],
+         "at least 3 needed"),
+        (["line", "line_supply_falls.txt", "--supply", "v(vdd)", "--signals", "v(vout)"],
+         "supply is not strictly increasing"),
+        (["line", "empty.txt", "--supply", "v(vdd)", "--signals", "v(vout)"], "empty"),
     ],
     ids=["missing_file", "missing_column", "tempco_column", "no_frequency",
-         "garbled_row", "empty_file", "header_only", "nan"],
+         "garbled_row", "empty_file", "header_only", "nan", "line_missing_file",
+         "line_missing_supply", "line_missing_signal", "line_garbled", "line_short",
+         "line_supply_falls", "line_empty"],
 )
 def test_cli_bad_input_fails(arguments, message):
     command, file_name, *options = arguments
-    result = run_cli(command, str(CASES / file_name), *options, "--name", "figure")
+    name_option = "--names" if command == "line" else "--name"
+    result = run_cli(command, str(CASES / file_name), *options, name_option, "figure")
     print(f"exit {result.returncode}: {result.stderr.strip()}")
 
     assert result.returncode == 2
