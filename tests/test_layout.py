@@ -212,7 +212,12 @@ def test_lef_obstructs_every_metal_over_the_macro(macro):
 
 
 def block_instances(path):
-    return sorted(line.split() for line in path.read_text().splitlines() if line.startswith("X"))
+    """Block instances, with the nets that a 0 V source joins taken as one."""
+    lines = [line.split() for line in path.read_text().splitlines()]
+    joined = {fields[1]: fields[2] for fields in lines
+              if fields and fields[0].upper().startswith("V") and fields[3:] == ["0"]}
+    return sorted([joined.get(net, net) for net in fields]
+                  for fields in lines if fields[:1] and fields[0].startswith("X"))
 
 
 def test_benches_join_the_blocks_as_the_macro_schematic_does():
