@@ -50,12 +50,12 @@ signoff:
 
 # every bench at the three corners, outside CI
 corners: gds
-	for bench in settle tempco noise stability startup switches psrr ramps brownout release model; do \
+	for bench in settle tempco line noise stability startup switches psrr ramps brownout release model; do \
 	  for corner in typical slow_cold fast_hot; do \
 	    $(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner --at low_power=0,1 --samples 0 || exit 1; \
 	  done; \
 	done
-	$(SIGNOFF) sim $(CONFIG) range_change --corner typical,slow_cold,fast_hot --samples 0
+	$(SIGNOFF) sim $(CONFIG) range_change range_steps --corner typical,slow_cold,fast_hot --samples 0
 
 # the model against the whole circuit, three corners, both ranges
 model: gds
@@ -73,8 +73,10 @@ clean:
 # changes the range itself.
 CROSSING_CONFIG := crossings/crossings.toml
 CROSSINGS := ss_cold_high_supply ff_hot_low_supply ss_hot_low_supply \
-  ff_cold_wcs_passives ff_hot_wcs_passives ss_cold_bcs_passives fs_hot_high_supply
-CROSSING_BENCHES := settle tempco noise stability switches startup range_change ramps brownout
+  ff_cold_wcs_passives ff_hot_wcs_passives ss_cold_bcs_passives fs_hot_high_supply \
+  sf_cold_low_supply
+CROSSING_BENCHES := settle tempco line noise stability switches startup range_change range_steps \
+  ramps brownout
 JOBS ?= 6
 FIGURES := [A-Za-z_0-9]+=[-+.0-9eE]+
 comma := ,
@@ -87,7 +89,7 @@ crossings: gds
 	failed=0; \
 	for bench in $(CROSSING_BENCHES); do \
 	  case $$bench in switches) ranges="--at low_power=0"; runs=1;; \
-	    range_change) ranges=""; runs=1;; *) ranges="--at low_power=0,1"; runs=2;; esac; \
+	    range_change|range_steps) ranges=""; runs=1;; *) ranges="--at low_power=0,1"; runs=2;; esac; \
 	  echo "crossings: bench $$bench at $(subst $(space),$(comma),$(CROSSINGS)) $$ranges"; \
 	  out=build/crossings/$$bench; \
 	  $(SIGNOFF) sim $(CROSSING_CONFIG) $$bench --corner $(subst $(space),$(comma),$(CROSSINGS)) \

@@ -22,6 +22,7 @@ CROSSINGS = {
     "ff_hot_wcs_passives": "ff, 1.32 V, 105 C, passives wcs",
     "ss_cold_bcs_passives": "ss, 1.08 V, -40 C, passives bcs",
     "fs_hot_high_supply": "fs, 1.32 V, 105 C, passives typical",
+    "sf_cold_low_supply": "sf, 1.08 V, -40 C, passives wcs",
 }
 LINE = re.compile(r"^(\w+) (\w+)(?: low_power=([01])\.0)?: (.*)$")
 
@@ -65,8 +66,8 @@ def pair_worst(figures, crossing, names, form, ranges=("0", "1")):
 def rows(data, crossing):
     settle, tempco, noise = data["settle"], data["tempco"], data["noise"]
     stability, switches, startup = data["stability"], data["switches"], data["startup"]
-    change = data["range_change"]
-    ramps, brownout = data["ramps"], data["brownout"]
+    change, steps = data["range_change"], data["range_steps"]
+    ramps, brownout, line = data["ramps"], data["brownout"], data["line"]
     one = ("",)
     return [
         ("settle", "LN / LP",
@@ -78,8 +79,13 @@ def rows(data, crossing):
          f"{pair(tempco, crossing, 'tc_ppm', '{:.1f}')} ppm/C, "
          f"least VSD of M1 {pair(tempco, crossing, 'vsd_vt_min', '{:.2f}')} VT, "
          f"least diode VGS {pair(tempco, crossing, 'diode_vgs_min', '{:.3f}')} V, "
-         f"injector VSG at most {pair(tempco, crossing, 'injector_vsg_max_v', '{:.1f}', scale=1e3)} mV",
-         "200 ppm/C, 5 VT, 0.16 V, 0.1 V"),
+         f"injector VSG at most {pair(tempco, crossing, 'injector_vsg_max_v', '{:.1f}', scale=1e3)} mV, "
+         f"least VDS/VDSsat of the held devices {pair(tempco, crossing, 'least_saturation', '{:.2f}')}",
+         "200 ppm/C, 5 VT, 0.16 V, 0.1 V, 1"),
+        ("line", "LN / LP",
+         f"vout {pair(line, crossing, 'line_mv_per_v', '{:.2f}')} mV/V, "
+         f"vraw {pair(line, crossing, 'vraw_line_mv_per_v', '{:.2f}')} mV/V",
+         "1 mV/V (own row, at the corners)"),
         ("noise", "LN",
          f"{pair(noise, crossing, 'vn_uv', '{:.1f}', ('0',))} uVrms "
          f"(low-power range {pair(noise, crossing, 'vn_uv', '{:.1f}', ('1',))}, judged by no row)",
@@ -109,8 +115,14 @@ def rows(data, crossing):
          f"least ibias {pair(change, crossing, 'idle_ibias_min_pct', '{:.1f}', one)} / "
          f"{pair(change, crossing, 'wake_ibias_min_pct', '{:.1f}', one)} % of final, "
          f"back within 0.1 % in {pair(change, crossing, 'idle_settle_fine_us', '{:.0f}', one)} / "
-         f"{pair(change, crossing, 'wake_settle_fine_us', '{:.0f}', one)} us",
-         "5 mV, 0.1 V, 0.1 V (own rows, at the corners)"),
+         f"{pair(change, crossing, 'wake_settle_fine_us', '{:.0f}', one)} us, "
+         f"ranges differ by {pair(change, crossing, 'range_match_mv', '{:.2f}', one)} mV",
+         "5 mV, 0.1 V, 0.1 V, 0.5 mV (own rows, at the corners)"),
+        ("range_steps", "idle / wake",
+         f"print step 2 us, maximum step 5 us, 1 us edges: excursion "
+         f"{pair(steps, crossing, 'steps_idle_excursion_mv', '{:.2f}', one)} / "
+         f"{pair(steps, crossing, 'steps_wake_excursion_mv', '{:.2f}', one)} mV",
+         "5 mV (own rows, at the corners)"),
         ("ramps", "LN / LP",
          "peak above final on the 10 us, 100 us, 1 ms, 10 ms ramps and the 1 ms ramp with a "
          "range edge " + ", ".join(pair(ramps, crossing, f"ramp_{name}_peak_mv", '{:.1f}')
@@ -131,8 +143,8 @@ def rows(data, crossing):
 
 
 def main():
-    benches = ["settle", "tempco", "noise", "stability", "switches", "startup", "range_change",
-               "ramps", "brownout"]
+    benches = ["settle", "tempco", "line", "noise", "stability", "switches", "startup",
+               "range_change", "range_steps", "ramps", "brownout"]
     data = {bench: read(bench) for bench in benches}
     out = [
         ".. list-table:: Crossings with the three blocks extracted (``make crossings``), "

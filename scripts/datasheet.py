@@ -582,9 +582,12 @@ def characteristics(runs, statistics, areas, rows):
         ("Settling within 1 % after en rises", "startup", "enable_ms", "startup.enable_ms",
          1, "ms", 2),
         ("Supply current", "settle", "idd_ua", "settle.idd_ua", 1, "uA", 1),
+        ("Supply rejection at 10 Hz", "psrr", "psrr_10hz_db", None, 1, "dB", 1),
         ("Supply rejection at 100 kHz", "psrr", "psrr_db", "psrr.psrr_db", 1, "dB", 1),
-        ("Line regulation, 1.08 to 1.32 V", "line", "line_mv_per_v", None, 1, "mV/V", 2),
-        ("Line regulation, 1.08 to 1.32 V", "line", "line_pct_per_v", None, 1, "%/V", 2),
+        ("Line regulation, largest slope from 1.08 to 1.32 V", "line", "line_mv_per_v",
+         "line.line_mv_per_v", 1, "mV/V", 2),
+        ("Line regulation of vraw, largest slope from 1.08 to 1.32 V", "line",
+         "vraw_line_mv_per_v", None, 1, "mV/V", 2),
     ]
     table = []
     for title, bench, name, figure, scale, unit, digits in corner_rows:
