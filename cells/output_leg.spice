@@ -11,7 +11,7 @@ XIEN enb en vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 m=1
 XIEP enb en vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 m=1
 
 * disable
-XPV vraw enb vss vss sg13_lv_nmos w=0.3u l=2u ng=1 m=1
+XPV vraw enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 
 * slice 0
 XMC_0_0 copy_0 pmirror vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=1  $ copy of an M2 unit, same size

@@ -19,8 +19,8 @@ XIEP enb en vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 m=1
 * disable
 XPG pgate en vdd vdd sg13_lv_pmos w=0.3u l=2u ng=1 m=1
 XPM pmirror en vdd vdd sg13_lv_pmos w=0.3u l=2u ng=1 m=1
-XPB ibias enb vss vss sg13_lv_nmos w=0.3u l=2u ng=1 m=1
-XNG ngate enb vss vss sg13_lv_nmos w=0.3u l=2u ng=1 m=1
+XPB ibias enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XNG ngate enb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 
 * cascode bias
 XMBS pcas ngate vss vss sg13_lv_nmos w=1u l=30u ng=1 m=1  $ half an MF current

@@ -61,10 +61,14 @@ MOS = {
     "slow_p": Mos(0.3, 5, 1),
     "strong_p": Mos(4, 0.5, 1),
 
-    # local inverters and the disable pulls, long and narrow to leak little
+    # local inverters and the PMOS disable pulls, long and narrow to leak little
     "inverter_n": Mos(0.5, 0.5, 1),
     "inverter_p": Mos(1, 0.5, 1),
     "disable": Mos(0.3, 2, 1),
+
+    # The kit's NMOS threshold rises as L shrinks (reverse short-channel effect), so the NMOS
+    # pulls are short: 0.3/2 um leaked 5.8 nA at fast_hot, 0.3/0.13 um leaks 0.6 nA.
+    "disable_n": Mos(0.3, 0.13, 1),
 
     # start-up: weak stack at most a fifth of the sense unit at ff and -40 C
     "weak": Mos(0.15, 25, 1),
@@ -244,8 +248,8 @@ def core_lines():
         "* disable",
         pmos("PG", "pgate", "en", "vdd", "disable"),
         pmos("PM", "pmirror", "en", "vdd", "disable"),
-        nmos("PB", "ibias", "enb", "vss", "disable"),
-        nmos("NG", "ngate", "enb", "vss", "disable"),
+        nmos("PB", "ibias", "enb", "vss", "disable_n"),
+        nmos("NG", "ngate", "enb", "vss", "disable_n"),
         "",
     ]
     lines += ["* cascode bias", *cascode_bias(), ""]
@@ -262,7 +266,7 @@ def leg_lines():
         *inverter("IE", "en", "enb"),
         "",
         "* disable",
-        nmos("PV", "vraw", "enb", "vss", "disable"),
+        nmos("PV", "vraw", "enb", "vss", "disable_n"),
         "",
     ]
     for k in range(SLICES):
