@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/lento_peak.toml
 
-.PHONY: setup cells check-cells gds picture typical test pytest signoff corners model crossings noise-table clean
+.PHONY: setup cells check-cells gds picture typical test pytest signoff corners model crossings range-grid noise-table clean
 
 # install the Python packages
 setup:
@@ -108,6 +108,23 @@ crossings: gds
 	done; \
 	echo "crossings: $$failed failed"; \
 	[ $$failed -eq 0 ]
+
+# the range toggle at print / maximum steps of 2 / 5, 0.5 / 5 and 2 / 10 us with 1 and 10 us edges,
+# at the three corners and the cold crossings, outside CI; a run that stops prints no figure
+GRID_CORNERS := typical,slow_cold,fast_hot,sf_cold_low_supply,ss_cold_bcs_passives,ss_cold_high_supply
+range-grid: gds
+	rm -rf build/range_grid
+	mkdir -p build/range_grid
+	for steps in print=2u,maximum=5u print=0.5u,maximum=5u print=2u,maximum=10u; do \
+	  out=build/range_grid/$$(echo $$steps | tr ',=' '__'); \
+	  $(SIGNOFF) sim $(CROSSING_CONFIG) range_steps --corner $(GRID_CORNERS) --samples 0 \
+	    --at $$(echo $$steps | cut -d, -f1) --at $$(echo $$steps | cut -d, -f2) --at edge=1u,10u \
+	    --out $$out -j $(JOBS) > $$out.log 2>&1; \
+	  cat $$out.log; \
+	done; \
+	runs=$$(cat build/range_grid/*.log | grep -Ec "^range_steps .*: "); \
+	done=$$(cat build/range_grid/*.log | grep -Ec "^range_steps .*: steps_idle_excursion_mv=$(FIGURES)"); \
+	echo "range-grid: $$done of $$runs runs completed"
 
 # noise of each device group, low-noise range at fast_hot
 noise-table: gds

@@ -7,7 +7,7 @@ XILN on low_power vss vss sg13_lv_nmos w=0.3u l=8u ng=1 m=1
 XILP on low_power vdd vdd sg13_lv_pmos w=0.3u l=5u ng=1 m=1
 XION off on vss vss sg13_lv_nmos w=0.3u l=8u ng=1 m=1
 XIOP off on vdd vdd sg13_lv_pmos w=0.3u l=5u ng=1 m=1
-XIMP1 late low_power vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 m=1
+XIMP1 late low_power vdd vdd sg13_lv_pmos w=0.3u l=5u ng=1 m=1
 XIMP2 late off vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 m=1
 XIMN1 late low_power late_pull vss sg13_lv_nmos w=0.3u l=8u ng=1 m=1
 XIMN2 late_pull off vss vss sg13_lv_nmos w=0.3u l=8u ng=1 m=1

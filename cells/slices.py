@@ -231,7 +231,11 @@ def sequencer():
 
         # late = NAND(low_power, off): the strong pull-up gated by off holds late high until off
         # is fully high, and the one gated by low_power raises late first at the wake edge
-        pmos("IMP1", "late", "low_power", "vdd", "strong_p"),
+        # The pull-up gated by low_power is weak, so that late ramps up over a fraction of a
+        # microsecond. A strong one snapped late and the drain switches of seven slices up within
+        # nanoseconds, midway through a slow pin edge, and transient runs stopped there on
+        # 'timestep too small'.
+        pmos("IMP1", "late", "low_power", "vdd", "slow_p"),
         pmos("IMP2", "late", "off", "vdd", "strong_p"),
         nmos("IMN1", "late", "low_power", "late_pull", "slow_n"),
         nmos("IMN2", "late_pull", "off", "vss", "slow_n"),
