@@ -141,6 +141,8 @@ DATASHEET_CORNERS := $(SIGNOFF) sim $(CONFIG) $(DATASHEET_BENCHES) \
   --corner typical,slow_cold,fast_hot --at low_power=0,1 --samples 0 --out $(DATASHEET)/corners -j 4
 DATASHEET_MISMATCH := $(SIGNOFF) sim $(CONFIG) mismatch \
   --corner typical --at low_power=0,1 --samples 50 --out $(DATASHEET)/mismatch -j 4
+DATASHEET_RANGE := $(SIGNOFF) sim $(CONFIG) range_change \
+  --corner typical,slow_cold,fast_hot --samples 0 --out $(DATASHEET)/range -j 3
 
 .PHONY: datasheet
 datasheet: setup picture
@@ -150,8 +152,11 @@ datasheet: setup picture
 	git status --porcelain --untracked-files=no -- . ':!doc' > $(DATASHEET)/changes
 	echo '$(DATASHEET_CORNERS)' > $(DATASHEET)/commands
 	echo '$(DATASHEET_MISMATCH)' >> $(DATASHEET)/commands
+	echo '$(DATASHEET_RANGE)' >> $(DATASHEET)/commands
 	$(DATASHEET_CORNERS) > $(DATASHEET)/corners.log 2>&1; status=$$?; \
 	  cat $(DATASHEET)/corners.log; [ $$status -le 1 ]
 	$(DATASHEET_MISMATCH) > $(DATASHEET)/mismatch.log 2>&1; status=$$?; \
 	  cat $(DATASHEET)/mismatch.log; [ $$status -le 1 ]
+	$(DATASHEET_RANGE) > $(DATASHEET)/range.log 2>&1; status=$$?; \
+	  cat $(DATASHEET)/range.log; [ $$status -le 1 ]
 	$(PYTHON) scripts/datasheet.py

@@ -43,8 +43,10 @@ MOS = {
     "drain_p": Mos(4, 2, 1),
     "drain_small": Mos(2, 0.5, 1),
 
-    # leg link with no DC current, and the off-slice hold
-    "link": Mos(2, 1, 1),
+    # leg link with no DC current, narrow because an off link's gate leaks into vraw from vdd
+    "link": Mos(0.5, 1, 1),
+
+    # off-slice hold
     "hold": Mos(0.3, 1, 1),
 
     # cascode gate of a leg slice: pass from pcas, or pull to vdd when off

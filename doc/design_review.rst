@@ -13,7 +13,10 @@ the range change while running added cases 21 to 25 (runs of the whole circuit o
 project's benches, with the reference extracted, at the three corners and five more corners and
 crossings), and the review of the power-up control's plan added cases 26 to 29 (two readers, the
 buffer's netlist, the design notes and the datasheet, no simulation; case 27 was confirmed by a
-run outside the project).
+run outside the project). The review of the drawn macro added cases 30 to 34 (one reader, the
+netlists of the reference and the buffer, the benches and the design notes; the figures of 30 to
+33 are estimates by hand from measured operating points, and 34 and the measured figures of 31
+and 32 come from runs outside the project on the drawn macro).
 
 .. list-table::
    :header-rows: 1
@@ -258,8 +261,11 @@ run outside the project).
        because the core's PMOS pair runs at 5.5 to 8.5 VT of VSD with L of 2 um. No row of the
        specification holds line regulation.
      - medium
-     - Planned with the reference's next drawing, with the other margins.
-     - Not covered yet.
+     - Mended with findings 30 and 33: M2, the leg copies and the forcing mirror's output are
+       held by cascodes, and no NMOS whose gate sits at vdd touches the core's or the leg's nodes
+       (design notes, "Line regulation").
+     - Row ``line_regulation`` at the three corners in both ranges, and the line bench at the
+       crossings of ``make crossings``.
    * - 26
      - A plain supply threshold cannot release the output stage: the input pair's VDS falls one
        for one with vdd and is only 0.15 to 0.18 V at ss, 1.08 V, 105 C in the low-noise range.
@@ -297,6 +303,53 @@ run outside the project).
        ranges is given).
      - Row ``ramp_range_peak``: a 1 ms ramp on which the range pin changes at 60 % of the supply,
        into the run's range from the other.
+   * - 30
+     - Holding M2's drain to track M1's VSD leaves no room at ss, 1.08 V, -40 C, and a check of
+       4 VT passes a cascoded forcing-mirror output left in triode, since MF runs in strong
+       inversion (VDSsat about 0.26 V cold and 0.37 V hot).
+     - high
+     - A stack budget for each branch at ss, 1.08 V, -40 and 105 C and at fast_hot, with each held
+       device at VDSsat + 2 VT from the model's own VDSsat. The measured operating point left
+       room for M2 after all (its VSG is 0.38 V there, not 0.53 V), so M2, the leg copies and
+       MF1 are held, by cascodes on one bias that rises with ngate at start-up.
+     - Row ``least_saturation`` (least VDS/VDSsat of the three held devices and their cascodes
+       over the tempco sweep) at the three corners; the crossings' tempco rows. At ss, 1.08 V,
+       105 C the two cascodes MCP and MFC are in saturation but under VDSsat + 2 VT (design
+       notes, "Stack budget").
+   * - 31
+     - A 20 us dip to 0.6 V with 1 us edges ends 118 mV above final at slow_cold in the low-power
+       range, because the output clamp has about 1 uA against the 4.8 to 7.2 uA that Cc needs.
+     - high
+     - Belongs to the current and area work, which comes next.
+     - Not covered yet.
+   * - 32
+     - The two ranges differ systematically by up to 4 mV, and on one die the step has a random
+       part of about 4.6 mV sigma, since the low-power range is one slice and the low-noise range
+       the mean of eight.
+     - high
+     - The systematic part was split by runs that removed one suspect at a time and mended where
+       it lay (design notes, "Ranges that agree"). The random part is measured and stated in the
+       datasheet. It falls only with a larger slice or a trim of each range.
+     - Row ``range_match`` at the three corners; ``signoff sim signoff/lento_peak.toml
+       range_change --corner typical --samples 50``, outside CI.
+   * - 33
+     - The line bench printed a signed end-to-end slope, which hides a slope that is not
+       monotonic, and the buffer's own share of -0.3 to -1.4 mV/V would stand near a 1 mV/V
+       row once the core is mended.
+     - medium
+     - The bench prints the largest magnitude of the slope between adjacent points and end to end,
+       for vout and for vraw. The buffer's share was found and mended (design notes, "Line
+       regulation").
+     - Row ``line_regulation``; the measurement tests of a falling and a bent curve.
+   * - 34
+     - A range toggle with 1 us edges at a print step of 2 us and a maximum step of 5 us stops on
+       'timestep too small' at the wake edge at slow_cold and sf, 1.08 V, -40 C.
+     - high
+     - The pull-up of the sequencer's late that the pin gates snapped late, and with it the drain
+       switches of seven slices, within nanoseconds midway through a slow edge. It is weak now,
+       so late ramps (design notes, "Range edges").
+     - Bench ``range_steps`` with rows ``range_steps_idle_excursion`` and
+       ``range_steps_wake_excursion`` at the three corners in CI; ``make range-grid`` outside CI.
 
 The reviewers also found sound: the supply current sums, the sign and size of the peaking loop gain,
 the absence of a zero-current state, filter settling at slow_cold, the on-resistance of the R and

@@ -140,13 +140,13 @@ def read_record(folder):
             raise DatasheetError(f"{path} is missing; run make datasheet")
         record[name] = path.read_text().strip()
     record["commands"] = record["commands"].splitlines()
-    if len(record["commands"]) != 2:
-        raise DatasheetError(f"{folder / 'commands'} must hold the two signoff sim commands")
+    if len(record["commands"]) != 3:
+        raise DatasheetError(f"{folder / 'commands'} must hold the three signoff sim commands")
     record["short"] = record["commit"][:7]
 
     # name the cells simulated from their schematics
     schematic = set()
-    for name in ("corners.log", "mismatch.log"):
+    for name in ("corners.log", "mismatch.log", "range.log"):
         path = folder / name
         if not path.is_file():
             raise DatasheetError(f"{path} is missing; run make datasheet")
@@ -582,6 +582,8 @@ def characteristics(runs, statistics, areas, rows):
         ("Settling within 1 % after en rises", "startup", "enable_ms", "startup.enable_ms",
          1, "ms", 2),
         ("Supply current", "settle", "idd_ua", "settle.idd_ua", 1, "uA", 1),
+        ("Least VDS/VDSsat of the held devices, -40 to 105 C", "tempco", "least_saturation",
+         "tempco.least_saturation", 1, "", 2),
         ("Supply rejection at 10 Hz", "psrr", "psrr_10hz_db", None, 1, "dB", 1),
         ("Supply rejection at 100 kHz", "psrr", "psrr_db", "psrr.psrr_db", 1, "dB", 1),
         ("Line regulation, largest slope from 1.08 to 1.32 V", "line", "line_mv_per_v",
@@ -704,6 +706,41 @@ def model_table(models, rows, record):
     return text + list_table("Model of vout(T) = A + B*T + C*T*ln(T), T in kelvin", header, table)
 
 
+def range_change(folder, rows):
+    """Figures of the range_change runs at the three corners, the ranges' difference first."""
+    figures = [
+        ("Difference between the ranges' settled vout", "range_match_mv", "mV", 2),
+        ("Largest excursion of vout after the idle edge", "idle_excursion_mv", "mV", 2),
+        ("Largest excursion of vout after the wake edge", "wake_excursion_mv", "mV", 2),
+        ("Back within 0.1 % of the new value, idle edge", "idle_settle_fine_us", "us", 1),
+        ("Back within 0.1 % of the new value, wake edge", "wake_settle_fine_us", "us", 1),
+        ("Largest start-up injector VSG, idle / wake edge", ("idle_injector_vsg_max_v",
+                                                            "wake_injector_vsg_max_v"), "mV", 1),
+        ("Peak of the power-up hold, idle / wake edge", ("idle_hold_peak_v", "wake_hold_peak_v"),
+         "mV", 1),
+    ]
+    runs = {}
+    for corner in CORNERS:
+        run_folder = folder / "range/spec/range_change" / corner
+        if not run_folder.is_dir():
+            raise DatasheetError(f"{run_folder}: the run is missing")
+        runs[corner] = Run(run_folder)
+    table = []
+    for title, names, unit, digits in figures:
+        if isinstance(names, tuple):
+            entries = [" / ".join(cell(runs[corner].figure(name) * 1e3, digits) for name in names)
+                       for corner in CORNERS]
+            limits = " / ".join(limit_text(rows, f"range_change.{name}", None, 1e3) or "none"
+                                for name in names)
+        else:
+            entries = [cell(runs[corner].figure(names), digits) for corner in CORNERS]
+            limits = limit_text(rows, f"range_change.{names}", None) or "none"
+        table.append([title, *entries, unit, limits])
+    header = ["Figure", *CORNERS, "Unit", "Limit"]
+    return list_table("Range change while running (range_change bench)", header, table,
+                      widths=[40, 10, 10, 10, 6, 20])
+
+
 def insert(path, name, lines):
     """Replace the generated block NAME of the datasheet, between its two marker comments."""
     begin, end = f".. begin generated {name}", f".. end generated {name}"
@@ -761,6 +798,7 @@ def main(argv=None):
         insert(sheet, "characteristics", run_text(record) + characteristics(runs, statistics, areas, rows))
         insert(sheet, "model", model_table(models, rows, record))
         insert(sheet, "power-up", power_up(runs, rows))
+        insert(sheet, "range", range_change(arguments.runs, rows))
     except (DatasheetError, MeasureError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1
