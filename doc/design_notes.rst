@@ -1915,3 +1915,259 @@ Design failure: a worst case written as a bound
 overshoot. It was the worst of the corners and crossings that had been run, and the review found
 138.6 mV at a crossing that had not. Cause: a figure was stretched beyond the runs that made it.
 Fix: the overshoot is removed, and figures now name the corners and crossings where they were run.
+
+Line regulation
+---------------
+
+The figure is the largest magnitude of vout's slope over the supply sweep of ``benches/line.sp``
+(1.08 to 1.32 V in 10 mV steps), between adjacent points or end to end, whichever is larger, with
+vraw's beside it (``python3 -m lento_peak.measure line``). The project's own row
+``line_regulation`` holds vout's figure to 1 mV/V at the three corners in both ranges. A signed
+end-to-end slope would pass a curve that bends, or that falls by more than the row allows.
+
+Cause
+~~~~~
+
+Before the change (``signoff sim signoff/lento_peak.toml line --corner typical,slow_cold,fast_hot
+--at low_power=0,1 --samples 0`` on revision e72508d, every block extracted) vout moved 3.39 /
+4.04 mV/V at typical, 2.88 / 3.30 at slow_cold and 8.01 / 9.39 at fast_hot, end to end, in the
+low-noise / low-power range. Scratch runs of the schematic at the three corners, with the nodes
+of slice 0 written out, split it up. At fast_hot in the low-noise range the drop across R rose by
+6.4 %/V and the leg's current by 2.0 %/V, the leg diode's VGS by 3.4 mV/V, vraw by 9.1 mV/V and
+vout by 8.3 mV/V. Each suspect was then removed in turn, with ideal holds (a voltage source that
+sets a drain at a chosen node and a current-controlled source that hands its current on) and with
+switches replaced by shorts:
+
+* Holding M2's drain at M1's VSD and MF1's drain at MF2's took the core current's slope from
+  6.4 to 0.8 %/V, but vraw still moved 9.9 mV/V. The leg diode's VGS moved 3.5 mV/V while the
+  copy's current moved only 2.2 %/V.
+* The rest was gate current. The kit's PSP model carries gate tunnelling current, and it grows
+  steeply with the gate-channel voltage. The R1 string switch SF (30/0.5 um, gate at vdd, channel
+  at the diode's 0.19 V) put 9 nA into the diode at 1.08 V and about 40 nA at 1.32 V at fast_hot,
+  against the leg's 1.6 uA. The link SG (gate at vdd, channel at vraw) added 0.64 mV/V at
+  fast_hot. The PMOS halves of the core's taps (gate at vss, channel at pmirror and pgate) added
+  1.2 mV/V at fast_hot. The NMOS halves see only one VSG from gate to channel and added nothing
+  measurable, nor did the drain switches SD, SE and SB.
+* With all three holds ideal and SF, SG and the taps' PMOS halves gone, vraw moved 0.02 to
+  0.11 mV/V at the three corners. Holding only MF1 and the copy, not M2, gave -0.09, 0.02 and
+  -0.11 mV/V, because a copy held at a fixed VSD cancels most of M2's share in the peaking law.
+  Holding the bias copies as well moved vout by less than 0.03 mV/V, so they are not held.
+
+Design
+~~~~~~
+
+The core and the leg were changed as follows (``cells/slices.py``):
+
+* M2 and the leg copy each get a PMOS cascode of 16/1 um (MCP, MCC) on one bias, pcas, so that
+  both hold their drains at the same VSD, and MF1 gets an NMOS cascode of 10/1 um (MFC) on ncas,
+  which holds its drain about 50 mV under MF2's.
+* pcas is vdd less the VSG of a 1/4 um PMOS diode (MBP) at half an MF current (MBS, 1/30 um on
+  ngate), and ncas is one MF diode at MF's density (MBF) plus a diode of a quarter of MFC's
+  density (MBN), fed by a copy of MBP (MBQ). Both come from ngate, so they rise as soon as the
+  start-up injects, and the core cannot wait on its own cascodes. The bias draws half an MF
+  current twice, about 1.6 uA at typical.
+* The leg's string switch SF is gone. MCC stops an off slice's leg by its gate, which two small
+  PMOS switch between pcas and vdd. The R1 string ends at the diode.
+* The links SG are PMOS with their gates at vss (off at vdd), and the taps are NMOS only. An off
+  link's gate still leaks into vraw from vdd, which raised the low-power range's slope at fast_hot,
+  so the links are 0.5/1 um, narrower than before.
+
+The bias copies MB stay unheld (above).
+
+Rows before and after
+~~~~~~~~~~~~~~~~~~~~~
+
+``signoff sim signoff/lento_peak.toml line --corner typical,slow_cold,fast_hot --at
+low_power=0,1 --samples 0``, every block extracted, vout's figure with vraw's in brackets, in
+mV/V, low-noise / low-power range:
+
+.. list-table:: Line regulation
+   :header-rows: 1
+
+   * - Revision
+     - typical
+     - slow_cold
+     - fast_hot
+   * - e72508d, end to end (the old figure)
+     - 3.39 / 4.04
+     - 2.88 / 3.30
+     - 8.01 / 9.39
+   * - 123d741, cascodes
+     - 0.59 (0.29) / 0.22 (0.39)
+     - 0.12 (0.33) / 0.46 (0.46)
+     - 0.84 (0.50) / 0.59 (0.24)
+   * - 42b6681, short NMOS disable pulls and a weak pull-up of late
+     - 0.59 (0.29) / 0.27 (0.44)
+     - 0.12 (0.33) / 0.44 (0.46)
+     - 0.76 (0.57) / 0.88 (0.79)
+   * - 5d1cfb5, narrow links
+     - 0.59 (0.30) / 0.23 (0.40)
+     - 0.13 (0.33) / 0.44 (0.46)
+     - 0.79 (0.53) / 0.76 (0.68)
+
+The figure is the steepest part of the sweep, which at fast_hot lies at its top, where the gate
+currents that remain grow fastest: the slope between adjacent points of vout rises from about
+-0.1 mV/V at 1.08 V to 0.9 mV/V at 1.32 V (42b6681, low-power range). The same deck with reltol
+tightened to 1e-6 gave the same figure within 0.004 mV/V, so it is not the solver's tolerance.
+
+The supply current at typical is 193.4 / 27.2 uA (192.9 / 26.2 before), the cascode bias's two
+half MF currents included. Noise in the low-noise range is 25.9, 21.9 and 31.0 uVrms at typical,
+slow_cold and fast_hot, phase margin at least 75.7 deg, gain margin at least 22.2 dB, supply
+rejection at 100 kHz at least 43.1 dB and at 10 Hz at least 65.2 dB, the tempco at most 96.8
+ppm/C and the model within 0.39 mV of the transistors (``signoff sim signoff/lento_peak.toml
+settle noise stability psrr startup model tempco --corner typical,slow_cold,fast_hot --at
+low_power=0,1 --samples 0`` on 123d741). The reference is 224.8 by 176.7 um (39,722 um2), within
+the project's own 40,000 um2.
+
+Stack budget
+~~~~~~~~~~~~
+
+The room comes from the operating point of the core before the change: at ss, 1.08 V, -40 C, the
+supply less vraw leaves 0.51 V for the copy and its cascode, and M2's drain sits on MF2's diode at
+0.47 V, which leaves 0.61 V for M2, its cascode and the drain switch. M1's own VSD is VSG2, about
+0.38 V there. Each held device must keep VDS at or above VDSsat + 2 VT at its own inversion
+coefficient, and each cascode must stay in saturation. The table gives the drawn sizes' operating
+points (scratch operating points of the schematic, slice 0, low-noise range; VDSsat is the PSP
+model's own ``vdss``).
+
+.. list-table:: Stack budget, VDS / VDSsat in V (VDSsat + 2 VT in brackets)
+   :header-rows: 1
+
+   * - Device
+     - ss, 1.08 V, -40 C
+     - ss, 1.08 V, 105 C
+     - fast_hot (1.32 V)
+   * - M2 (held)
+     - 0.128 / 0.081 (0.121)
+     - 0.238 / 0.132 (0.197)
+     - 0.234 / 0.132 (0.197)
+   * - MCP, M2's cascode
+     - 0.486 / 0.085
+     - 0.195 / 0.141 (0.206)
+     - 0.528 / 0.140
+   * - leg copy MC (held)
+     - 0.128 / 0.081 (0.121)
+     - 0.239 / 0.132 (0.197)
+     - 0.234 / 0.132 (0.197)
+   * - MCC, the copy's cascode
+     - 0.390 / 0.085
+     - 0.259 / 0.140
+     - 0.616 / 0.140
+   * - MF1 (held)
+     - 0.427 / 0.197 (0.237)
+     - 0.559 / 0.402 (0.467)
+     - 0.527 / 0.390 (0.455)
+   * - MFC, MF1's cascode
+     - 0.240 / 0.087
+     - 0.180 / 0.139 (0.204)
+     - 0.550 / 0.139
+
+Every held device keeps VDSsat + 2 VT, M2 and the copy by 7 mV at ss, 1.08 V, -40 C, where the
+difference between MBP's and the cascodes' VSG is least. At ss, 1.08 V, 105 C the two cascodes
+MCP and MFC stay in saturation (1.39 and 1.30 times VDSsat) but 11 and 24 mV under VDSsat + 2 VT,
+because MF2's diode then sits at 0.62 V. The row ``least_saturation`` reads the least VDS/VDSsat
+of the three held devices and the three cascodes over the tempco sweep, from replicas in the
+bench that sit at the drawn devices' terminal voltages (an extracted netlist names devices only
+by their nets).
+
+Ranges that agree
+-----------------
+
+The row ``range_match`` holds the difference between vout just before the idle edge (the
+low-noise range settled) and just before the wake edge (the low-power range settled) in one run
+of the range_change bench to 0.5 mV at the three corners. On revision e72508d it was 0.75 mV at
+typical, 0.46 mV at slow_cold and 3.68 mV at fast_hot (``signoff sim signoff/lento_peak.toml
+range_change --corner typical,slow_cold,fast_hot --samples 0``, every block extracted).
+
+Cause
+~~~~~
+
+The difference was split at fast_hot by scratch operating points of the schematic (matched to the
+extracted transient within 3 uV), each of which removed one suspect. Figures are the low-noise
+range less the low-power range, on the core of revision e72508d unless named.
+
+.. list-table:: Parts of the range difference, fast_hot, mV
+   :header-rows: 1
+
+   * - Run
+     - vraw
+     - vout
+   * - As built, vout = vraw + filter + buffer
+     - 2.79
+     - 3.86 = 2.79 - 0.34 + 1.41
+   * - Low-power range with only slice 0 kept (the off slices removed)
+     - 0.96
+     -
+   * - The same, and the vraw pull-down PV removed
+     - -0.11
+     -
+   * - Off PMOS tap halves removed
+     - moves the low-power vraw by +1.22
+     -
+   * - Off M2, MB and MC units removed
+     - +0.25, +0.25 and +0.36
+     -
+   * - Off links SG and bias switches SB removed
+     - 0.00
+     -
+   * - Buffer alone, vfilt and ibias ideal at each range's value
+     -
+     - offset +1.25 (low-noise), -0.15 (low-power)
+
+The leg diode's density and the switches' drops are not causes: with PV and every off-slice
+device removed, the core's part is -0.11 mV. Four parts remain:
+
+* Leakage of the off slices into the buses: the PMOS tap halves (gone with the line-regulation
+  change) and the gate current of the off PMOS units, whose gates stay on pgate and pmirror while
+  their drains rise to vdd (about 80 pA a unit at fast_hot).
+* The vraw pull-down PV, a 0.3/2 um NMOS that leaks 5.8 nA at fast_hot, into one leg in the
+  low-power range and into eight in the low-noise range. The kit's NMOS leaks less when short
+  (0.6 nA at 0.3/0.13 um), so PV, PB and NG are now 0.3/0.13 um.
+* The buffer's offset, which differs between the ranges because the first stage's drive node sits
+  59 mV above the mirror node in the low-noise range and 25 mV above it in the low-power range.
+* The filter: the buffer's input current through 2 MOhm, -0.34 mV.
+
+At typical and slow_cold the buffer's part dominates (0.70 and 0.49 mV).
+
+The random part
+~~~~~~~~~~~~~~~
+
+The low-power range is one slice and the low-noise range the mean of eight, so on one die the two
+ranges also differ by a random part, about sqrt(7/8) of the low-power range's own sigma. The
+datasheet states it from ``signoff sim signoff/lento_peak.toml range_change --corner typical
+--samples 50``. It is not mended here. It falls only with a larger slice or a trim of each range.
+
+Range edges
+-----------
+
+A range toggle run as an integrator runs it (supply ramp of 10 us, en tied to vdd through
+10 kOhm, low-noise range first, idle edge at 3 ms and wake edge at 6 ms with 1 us edges, print
+step 2 us and maximum step 5 us) stopped on 'timestep too small' about 0.3 us into the wake edge
+at slow_cold and at sf, 1.08 V, -40 C on revision e72508d.
+
+Cause
+~~~~~
+
+The stop was reproduced with a copy of the old ``benches/range_change.sp`` (blocks instantiated
+directly, estimated wire loads) and those steps and edges, at slow_cold on the extracted blocks.
+The same toggle through ``benches/top_wires.spice``, or with the run's end moved from 6.1 to
+6.0004 ms, completed, so whether a run stops is nearly chaotic and one completed run proves
+little. Records of the sequencer, the taps of slice 1 and the buffer's control nodes through the
+wake edge (scratch decks from the generated ones, slow_cold) showed:
+
+* Every stop came when the pin had fallen to 0.73 to 0.82 V (6.00029 ms with a 1 us edge, 6.0030
+  to 6.0032 ms with a 10 us edge), where IMP1, the 4/0.5 um pull-up of late that the pin gates,
+  leaves weak inversion.
+* Nothing ran away before the stop. The simulator had grown its step through the quiet part of
+  the edge, to 0.12 us with a 1 us edge and 1.25 us with a 10 us edge, and the next step had to
+  cross the whole switching of late: late rose from 6 mV to 1.01 V in about 60 ns, and all seven
+  off slices' M2 drains fell from 1.08 V to 0.05 V within 28 ns as their drain switches closed.
+  The Newton solve over that step produced a NaN that no smaller step cleared. The taps close
+  about 1.3 us later and take no part.
+
+Fix
+~~~
+
+IMP1 is now a weak 0.3/5 um device, the size of the sequencer's other slow devices, so late ramps
+over a fraction of a microsecond in place of snapping. Its DC state is unchanged, and it still
+rises before the taps close, because it loads about a tenth of the gate that on does.

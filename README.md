@@ -133,7 +133,7 @@ Both install the Python packages pinned in `requirements.txt`.
 |---|---|
 | `cells/` | One block a file. `startup.spice`, `ptat_core.spice` and `output_leg.spice` are typed out by `cells/slices.py` from its size tables, and the others are hand-written. `lento_peak.spice` joins the three blocks, as the macro's schematic for LVS. |
 | `benches/` | ngspice decks, one a bench, and `top_wires.spice`, the whole circuit with the capacitance of the tracks between its blocks, which the benches of the whole circuit load |
-| `lento_peak/measure.py` | Settling time, box tempco, phase margin and integrated noise, run as the post step of a bench |
+| `lento_peak/measure.py` | Settling time, box tempco, phase and gain margin, integrated noise, line regulation, and the figures of a range change and of a supply event, run as the post step of a bench |
 | `lento_peak/model.py` | The model of the output from block curves, its fit of A + B T + C T ln(T) and its noise sum |
 | `lento_peak/blocks.py`, `lento_peak/model_bench.py` | The model's block benches and the command bench `model` that compares it with the whole circuit |
 | `layout/` | The layout scripts of the reference, the noise filter, the buffer and the macro (with its LEF), and the script of their pictures |
@@ -146,7 +146,8 @@ Both install the Python packages pinned in `requirements.txt`.
 Other make targets run outside CI: `make datasheet` runs every bench at the three corners in both
 ranges and the mismatch bench at typical, and writes the datasheet's plots and tables from those
 runs. `make corners` runs every bench at the three corners, `make model` runs the model bench there,
-`make crossings` runs the settle, tempco, noise, stability, switches, startup, range_change,
-ramps and brownout benches at seven crossing corners (`python3 scripts/crossings_table.py` then
-prints their table),
-and `make noise-table` lists the output noise by device group.
+`make crossings` runs the settle, tempco, line, noise, stability, switches, startup, range_change,
+range_steps, ramps and brownout benches at eight crossing corners (`python3
+scripts/crossings_table.py` then prints their table), `make range-grid` runs the range toggle at
+three pairs of print and maximum steps with 1 and 10 us edges at the three corners and three cold
+crossings, and `make noise-table` lists the output noise by device group.
