@@ -29,41 +29,35 @@ XMTf tail bias vss vss sg13_lv_nmos w=4e-6 l=8e-6 ng=1 m=1
 XMTg tail bias vss vss sg13_lv_nmos w=4e-6 l=8e-6 ng=1 m=1
 XMTh tail bias vss vss sg13_lv_nmos w=4e-6 l=8e-6 ng=1 m=1
 
-* noise: ten 10/8 units a side give 800 um2 against 1/f noise
-* The units are 10/8 um rather than 20/4 um to halve the gate-drain overlap. Its tunnelling current
-* flows from drive, which follows vdd, into inp and out through the filter's 2 MOhm, which made vout
-* rise by up to 0.5 mV/V at fast_hot.
+* noise: ten 20/4 units a side give 800 um2 against 1/f noise
 * bandwidth: weak inversion, gm of the pair sets the unity-gain frequency
-XM1a mirror inn tail vss sg13_lv_nmos w=10e-6 l=8e-6 ng=1 m=1
-XM1b mirror inn tail vss sg13_lv_nmos w=10e-6 l=8e-6 ng=1 m=1
-XM1c mirror inn tail vss sg13_lv_nmos w=10e-6 l=8e-6 ng=1 m=1
-XM1d mirror inn tail vss sg13_lv_nmos w=10e-6 l=8e-6 ng=1 m=1
-XM1e mirror inn tail vss sg13_lv_nmos w=10e-6 l=8e-6 ng=1 m=1
-XM1f mirror inn tail vss sg13_lv_nmos w=10e-6 l=8e-6 ng=1 m=1
-XM1g mirror inn tail vss sg13_lv_nmos w=10e-6 l=8e-6 ng=1 m=1
-XM1h mirror inn tail vss sg13_lv_nmos w=10e-6 l=8e-6 ng=1 m=1
-XM1i mirror inn tail vss sg13_lv_nmos w=10e-6 l=8e-6 ng=1 m=1
-XM1j mirror inn tail vss sg13_lv_nmos w=10e-6 l=8e-6 ng=1 m=1
-XM2a drive inp tail vss sg13_lv_nmos w=10e-6 l=8e-6 ng=1 m=1
-XM2b drive inp tail vss sg13_lv_nmos w=10e-6 l=8e-6 ng=1 m=1
-XM2c drive inp tail vss sg13_lv_nmos w=10e-6 l=8e-6 ng=1 m=1
-XM2d drive inp tail vss sg13_lv_nmos w=10e-6 l=8e-6 ng=1 m=1
-XM2e drive inp tail vss sg13_lv_nmos w=10e-6 l=8e-6 ng=1 m=1
-XM2f drive inp tail vss sg13_lv_nmos w=10e-6 l=8e-6 ng=1 m=1
-XM2g drive inp tail vss sg13_lv_nmos w=10e-6 l=8e-6 ng=1 m=1
-XM2h drive inp tail vss sg13_lv_nmos w=10e-6 l=8e-6 ng=1 m=1
-XM2i drive inp tail vss sg13_lv_nmos w=10e-6 l=8e-6 ng=1 m=1
-XM2j drive inp tail vss sg13_lv_nmos w=10e-6 l=8e-6 ng=1 m=1
+XM1a mirror inn tail vss sg13_lv_nmos w=20e-6 l=4e-6 ng=1 m=1
+XM1b mirror inn tail vss sg13_lv_nmos w=20e-6 l=4e-6 ng=1 m=1
+XM1c mirror inn tail vss sg13_lv_nmos w=20e-6 l=4e-6 ng=1 m=1
+XM1d mirror inn tail vss sg13_lv_nmos w=20e-6 l=4e-6 ng=1 m=1
+XM1e mirror inn tail vss sg13_lv_nmos w=20e-6 l=4e-6 ng=1 m=1
+XM1f mirror inn tail vss sg13_lv_nmos w=20e-6 l=4e-6 ng=1 m=1
+XM1g mirror inn tail vss sg13_lv_nmos w=20e-6 l=4e-6 ng=1 m=1
+XM1h mirror inn tail vss sg13_lv_nmos w=20e-6 l=4e-6 ng=1 m=1
+XM1i mirror inn tail vss sg13_lv_nmos w=20e-6 l=4e-6 ng=1 m=1
+XM1j mirror inn tail vss sg13_lv_nmos w=20e-6 l=4e-6 ng=1 m=1
+XM2a drive inp tail vss sg13_lv_nmos w=20e-6 l=4e-6 ng=1 m=1
+XM2b drive inp tail vss sg13_lv_nmos w=20e-6 l=4e-6 ng=1 m=1
+XM2c drive inp tail vss sg13_lv_nmos w=20e-6 l=4e-6 ng=1 m=1
+XM2d drive inp tail vss sg13_lv_nmos w=20e-6 l=4e-6 ng=1 m=1
+XM2e drive inp tail vss sg13_lv_nmos w=20e-6 l=4e-6 ng=1 m=1
+XM2f drive inp tail vss sg13_lv_nmos w=20e-6 l=4e-6 ng=1 m=1
+XM2g drive inp tail vss sg13_lv_nmos w=20e-6 l=4e-6 ng=1 m=1
+XM2h drive inp tail vss sg13_lv_nmos w=20e-6 l=4e-6 ng=1 m=1
+XM2i drive inp tail vss sg13_lv_nmos w=20e-6 l=4e-6 ng=1 m=1
+XM2j drive inp tail vss sg13_lv_nmos w=20e-6 l=4e-6 ng=1 m=1
 
-* offset: a short load whose VSG follows M5's over the corners, so that drive sits at mirror
-* The pair's drain-voltage sensitivity turns any difference between drive and mirror into an
-* offset that moves with the supply. The 16/2 um load left drive 25 to 59 mV above mirror, which
-* gave up to 1.4 mV of offset and up to -1.3 mV/V. At 12/1 um the offset stays within 0.25 mV and
-* 0.15 mV/V at the three corners, and the load adds 4 uVrms less noise than at 10/0.75 um.
-XM3a mirror mirror vdd vdd sg13_lv_pmos w=12e-6 l=1e-6 ng=1 m=1
-XM3b mirror mirror vdd vdd sg13_lv_pmos w=12e-6 l=1e-6 ng=1 m=1
-XM4a drive mirror vdd vdd sg13_lv_pmos w=12e-6 l=1e-6 ng=1 m=1
-XM4b drive mirror vdd vdd sg13_lv_pmos w=12e-6 l=1e-6 ng=1 m=1
+* offset: load at the current density of the second stage, which gives both pair
+* devices the same drain voltage
+XM3a mirror mirror vdd vdd sg13_lv_pmos w=16e-6 l=2e-6 ng=2 m=1
+XM3b mirror mirror vdd vdd sg13_lv_pmos w=16e-6 l=2e-6 ng=2 m=1
+XM4a drive mirror vdd vdd sg13_lv_pmos w=16e-6 l=2e-6 ng=2 m=1
+XM4b drive mirror vdd vdd sg13_lv_pmos w=16e-6 l=2e-6 ng=2 m=1
 
 * second pole: short L keeps the drive node light for a given gm
 XM5a out drive vdd vdd sg13_lv_pmos w=20e-6 l=0.5e-6 ng=2 m=1
@@ -134,8 +128,8 @@ XMOFF3 out en_b vss vss sg13_lv_nmos w=1e-6 l=0.13e-6 ng=1 m=1
 * and an offset in its drain, so A loses its share of the tail once its drain-source voltage falls
 * to a few VT, the headroom that the real pair needs to keep the loop's sign. B's load is four
 * times as wide, which keeps B about 1.8 VT above A at any current, also with the bias collapsed.
-XMRA rdrain inp rtail vss sg13_lv_nmos w=10e-6 l=8e-6 ng=1 m=1
-XMRB rother inp rtail vss sg13_lv_nmos w=10e-6 l=8e-6 ng=1 m=1
+XMRA rdrain inp rtail vss sg13_lv_nmos w=20e-6 l=4e-6 ng=1 m=1
+XMRB rother inp rtail vss sg13_lv_nmos w=20e-6 l=4e-6 ng=1 m=1
 XMRT rtail bias vss vss sg13_lv_nmos w=4e-6 l=8e-6 ng=1 m=1
 XMRL rload rload vdd vdd sg13_lv_pmos w=4e-6 l=2e-6 ng=1 m=1
 XMRK rother rother vdd vdd sg13_lv_pmos w=16e-6 l=2e-6 ng=2 m=1
@@ -165,16 +159,14 @@ XMLN long_offset low_power_b lower_leak vss sg13_lv_nmos w=0.3e-6 l=1e-6 ng=1 m=
 XMLM lower_leak low_power_b vss vss sg13_lv_nmos w=0.3e-6 l=1e-6 ng=1 m=1
 XCL long_offset vdd cap_cmim w=50e-6 l=50e-6 m=1
 
-* compare three copies of A's current with a saturated copy of three quarters of the tail
-* While A carries more than about a quarter of the tail, sense sits near vdd and every clamp is
-* off. The ratio holds at any bias, so a dip of ibias at a range change moves neither side. The
-* copy's drain sits higher than the tail's, which adds about 10 % to its current.
-* A copy of the whole tail left sense 0.11 V under vdd at fast_hot, and the shortfall clamp then
-* fed 155 nA into drive, an offset of 0.4 mV in the low-noise range and 0.8 mV in the low-power one.
+* compare three copies of A's current with a saturated copy of the whole tail
+* While A carries more than a third of the tail, sense sits near vdd and every clamp is off. The
+* ratio holds at any bias, so a dip of ibias at a range change moves neither side. The copy's
+* drain sits higher than the tail's, which adds about 10 % to its current.
 XMRMa sense rload vdd vdd sg13_lv_pmos w=4e-6 l=2e-6 ng=1 m=1
 XMRMb sense rload vdd vdd sg13_lv_pmos w=4e-6 l=2e-6 ng=1 m=1
 XMRMc sense rload vdd vdd sg13_lv_pmos w=4e-6 l=2e-6 ng=1 m=1
-XMRS sense bias vss vss sg13_lv_nmos w=3e-6 l=8e-6 ng=1 m=1
+XMRS sense bias vss vss sg13_lv_nmos w=4e-6 l=8e-6 ng=1 m=1
 * keep the gates of the mirror at vdd while the replica carries no current
 XCR rload vdd cap_cmim w=15e-6 l=15e-6 m=1
 

@@ -1658,11 +1658,8 @@ since that drop is the bias current times an rppd resistor, which is PTAT. In th
 the current is an eighth, so a second segment of seven times the first adds in there. B's load is
 four times as wide as A's, which keeps B about 1.8 VT above A at any current, also while the bias
 collapses. When A's drain-source voltage falls to about 1 VT, A's share of the tail falls under a
-quarter. Three copies of A's current are compared with a saturated copy of three quarters of the
-tail: above a quarter, the comparison node sits near vdd and every clamp is off. (A copy of the
-whole tail, with a threshold of a third, left the comparison node 0.11 V under vdd at fast_hot in
-normal running, and the shortfall clamp then fed 155 nA into drive, an offset of 0.4 mV in the
-low-noise range and 0.8 mV in the low-power range.) Below, the rest of the copy's
+third. Three copies of A's current are compared with a saturated copy of the whole tail: above a
+third, the comparison node sits near vdd and every clamp is off. Below, the rest of the copy's
 current flows through a diode, and copies of it clamp: sixteen times it pulls drive to vdd, against
 up to the whole tail through M2, and twice it holds vout at vss. The ratio holds at any bias, so a
 dip of ibias at a range change moves neither side, and the clamps are currents with no voltage

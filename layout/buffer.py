@@ -247,9 +247,7 @@ def main():
     x = row(pmos, devices, LOAD, x, "vdd")
     x = dummy(draw, devices["M3a"], x, y, "vdd") + GAP
     pmos_end = row(pmos, devices, PMOS_REST, x, "vdd")
-    # reach over the devices' own N-wells, whose tops rise with the finger width
-    wells = db.Region(draw.top.begin_shapes_rec(draw.layers["NWell"])).bbox().to_dtype(draw.layout.dbu)
-    draw.box("NWell", -0.5, y + RAIL[0] - 0.5, pmos_end - GAP + 0.5, max(y + 11.0, wells.top))
+    draw.box("NWell", -0.5, y + RAIL[0] - 0.5, pmos_end - GAP + 0.5, y + 11.0)
     right = max(right, pmos_end, plate_end)
 
     # place the resistor column beyond the vss strap, its tops level with the PMOS tracks
