@@ -2129,6 +2129,47 @@ device removed, the core's part is -0.11 mV. Four parts remain:
 
 At typical and slow_cold the buffer's part dominates (0.70 and 0.49 mV).
 
+Attempts
+~~~~~~~~
+
+Each attempt below names the figure before and after it and the run that made it. The row stays in
+``signoff/pending`` with the kept design's figures.
+
+#. Cascodes on the core and the leg, the taps NMOS only (revision 123d741). The PMOS tap halves,
+   whose off leakage moved the low-power vraw by 1.22 mV, are gone. ``range_match`` went from
+   0.75 / 0.46 / 3.68 mV to 0.78 / 0.46 / 3.19 mV at typical / slow_cold / fast_hot
+   (``signoff sim signoff/lento_peak.toml range_change --corner typical,slow_cold,fast_hot
+   --samples 0`` on 1d82337).
+#. Short NMOS disable pulls PV, PB and NG, 0.3/0.13 um in place of 0.3/2 um (revision 338ab1b).
+   The difference of the settled vout of the settle bench went to 0.77 / 0.47 / 1.87 mV
+   (``signoff sim signoff/lento_peak.toml settle --corner typical,slow_cold,fast_hot --at
+   low_power=0,1 --samples 0`` on 42b6681). Kept.
+#. The gates of M1, M2 and the bias copy on each slice's own drain1 and rbottom nodes, so that an
+   off slice's units sit with their gates at vdd (drawn, then taken back). The core's part at
+   fast_hot fell from 1.22 to 0.49 mV (scratch operating points of the schematic), but the
+   floating nodes of the off slices raised the low-power range's line figure at fast_hot from
+   0.76 to 1.01 mV/V (``signoff sim signoff/lento_peak.toml line --corner fast_hot --at
+   low_power=0,1 --samples 0``), over its own row, so it was not kept.
+#. The buffer's load at 10/0.75 um and the replica's tail copy at 3/8 um, so that the drive node
+   sits at the mirror node in both ranges (a copy of revision 03c056a with attempt 2). The
+   settle bench gave 0.24 / 0.07 / 0.97 mV, but the buffer no longer cancelled the filter's share
+   of the line slope, and the low-power line figure at fast_hot rose from 0.59 to 1.41 mV/V.
+#. The same with the input pair as 10/8 um units, which halves the gate-drain tunnelling current
+   into the filter, and the load at 12/1 um (revision 7d2e1f5). The settle bench gave 0.15 /
+   0.08 / 0.52 mV and the line figure stayed at most 0.81 mV/V, with 39.6 uVrms of noise at
+   fast_hot and a phase margin of at least 69.5 deg (``signoff sim signoff/lento_peak.toml line
+   settle noise stability --corner typical,slow_cold,fast_hot --at low_power=0,1 --samples 0``).
+   But the brownout bench stopped on 'timestep too small' at slow_cold in the low-power range, at
+   the falling edge of the 0.8 V dip, with the replica's tail copy at 3/8 um and at 4/8 um alike,
+   and a copy of the tree without the weak pull-up of late stopped the range_change bench at the
+   wake edge at typical. The buffer went back to its 20/4 um pair and 16/2 um load (revision
+   dffc133).
+
+The core's part that remains at fast_hot is the off slices' gate current (attempt 3 would remove
+it at the cost of the line row), and the buffer's part needs a first stage whose offset does not
+depend on its bias, within the power-up control's dynamics. Both go with the buffer's next sizing
+(the current and area work), where its tail, sink and control are sized again.
+
 The random part
 ~~~~~~~~~~~~~~~
 
