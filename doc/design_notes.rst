@@ -2212,3 +2212,22 @@ Fix
 IMP1 is now a weak 0.3/5 um device, the size of the sequencer's other slow devices, so late ramps
 over a fraction of a microsecond in place of snapping. Its DC state is unchanged, and it still
 rises before the taps close, because it loads about a tenth of the gate that on does.
+
+Runs that complete
+~~~~~~~~~~~~~~~~~~
+
+The toggle was run at print / maximum steps of 2 / 5, 0.5 / 5 and 2 / 10 us with 1 and 10 us
+edges, as copies of the old range_change deck, on the core before its cascodes (revision 03c056a's
+reference with and without the fix, every block extracted). At slow_cold and at sf, 1.08 V, -40 C,
+4 of the 8 runs made before the fix completed, and all 12 after it. The wake excursion with a 1 us
+edge rose from 1.03 to 1.12 mV at slow_cold (2 / 10 us) and from 1.11 to 1.20 mV at sf, 1.08 V,
+-40 C (2 / 5 us). The runs at typical, fast_hot and the other cold crossings were not made, and
+``make range-grid``, which runs the whole grid on the sign-off's own toggle bench, was not run on
+the final revision. The same fix moved the 0.45 V dip's peak in the low-power range at slow_cold
+from 10.45 to 10.67 mV on that core, whose row was then listed; on the cascoded core the dip's
+peak is 0.0005 mV there (``signoff sim signoff/lento_peak.toml brownout --corner slow_cold
+--at low_power=1 --samples 0`` on dffc133), so its row is met and no longer listed.
+
+In CI the bench ``range_steps`` toggles the range with 1 us edges at a print step of 2 us and a
+maximum step of 5 us at the three corners, so that a stop fails the sign-off, and its rows hold
+each edge's excursion to 5 mV.
