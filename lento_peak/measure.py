@@ -280,20 +280,22 @@ def gain_margin(frequency, loop):
     return min(results)
 
 
+def _check_times(time, first, second, what):
+    """A record of at least three rising times, with first and second in order inside it."""
+    if len(time) < 3:
+        raise MeasureError(f"only {len(time)} time points")
+    _check_increasing(time, "time")
+    if not time[0] < first < second <= time[-1]:
+        raise MeasureError(f"{what} do not lie in order inside {time[0]:g} to {time[-1]:g} s")
+
+
 def range_edge(time, vout, hold, injector, ibias, edge, end):
     """Figures of one range edge at time edge, over the window up to end."""
     time = np.asarray(time, dtype=float)
     vout = np.asarray(vout, dtype=float)
 
     # Check the window
-    if len(time) < 3:
-        raise MeasureError(f"only {len(time)} time points")
-    _check_increasing(time, "time")
-    if not time[0] < edge < end <= time[-1]:
-        raise MeasureError(
-            f"edge at {edge:g} s and window end at {end:g} s do not lie in order inside "
-            f"{time[0]:g} to {time[-1]:g} s"
-        )
+    _check_times(time, edge, end, f"edge at {edge:g} s and window end at {end:g} s")
     inside = _points_between(time, edge, end, "s")
 
     # Excursion from the last sample before the edge
@@ -324,14 +326,7 @@ def range_match(time, vout, first, second):
     vout = np.asarray(vout, dtype=float)
 
     # Check the edges
-    if len(time) < 3:
-        raise MeasureError(f"only {len(time)} time points")
-    _check_increasing(time, "time")
-    if not time[0] < first < second <= time[-1]:
-        raise MeasureError(
-            f"edges at {first:g} s and {second:g} s do not lie in order inside "
-            f"{time[0]:g} to {time[-1]:g} s"
-        )
+    _check_times(time, first, second, f"edges at {first:g} s and {second:g} s")
 
     # Compare the last samples before each edge
     return abs(vout[time < second][-1] - vout[time < first][-1])
