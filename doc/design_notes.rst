@@ -2014,6 +2014,16 @@ currents that remain grow fastest: the slope between adjacent points of vout ris
 -0.1 mV/V at 1.08 V to 0.9 mV/V at 1.32 V (42b6681, low-power range). The same deck with reltol
 tightened to 1e-6 gave the same figure within 0.004 mV/V, so it is not the solver's tolerance.
 
+At the crossings (``signoff sim crossings/crossings.toml line --corner`` every crossing ``--at
+low_power=0,1 --samples 0`` on revision 8b40101) vraw stays within 0.86 mV/V, and vout within
+0.13 to 0.87 mV/V except at three, which stay listed in ``signoff/pending``. At ss, 1.08 V, 105 C
+with bcs passives in the low-noise range vout droops by 0.18 mV in the sweep's first 10 mV (18.3
+mV/V), where the buffer's first stage runs out of headroom at 1.08 V (design review 26), and falls
+by 1.3 mV/V at the top. At ff, 1.32 V, 105 C with wcs passives in the low-power range the gate
+currents at the top of the sweep give 1.55 mV/V, and at fs, 1.32 V, 105 C in the low-noise range
+the buffer's own slope gives 1.06 mV/V. The line bench sweeps the whole supply range at each
+crossing, so crossings that differ only in their supply give the same figures.
+
 The supply current at typical is 193.4 / 27.2 uA (192.9 / 26.2 before), the cascode bias's two
 half MF currents included. Noise in the low-noise range is 25.9, 21.9 and 31.0 uVrms at typical,
 slow_cold and fast_hot, phase margin at least 75.7 deg, gain margin at least 22.2 dB, supply
