@@ -2024,6 +2024,14 @@ currents at the top of the sweep give 1.55 mV/V, and at fs, 1.32 V, 105 C in the
 the buffer's own slope gives 1.06 mV/V. The line bench sweeps the whole supply range at each
 crossing, so crossings that differ only in their supply give the same figures.
 
+The extracted circuit now needs about ten Newton iterations a time point in the low-power range
+once settled, against four before the cascodes (a 10 us ramp at typical, 11,486 iterations for
+1,205 time points against 1,250 for 302 over its first 0.5 ms on e72508d's extraction). The
+schematic shows no such rise, and extra resistors of 1 GOhm on the off slices' floating nodes did
+not lower it, so its cause was not found. The ramps deck at fast_hot in the low-power range then
+ran past its 30 minutes on a loaded machine, and the ramps and brownout benches have longer
+time-outs (``minutes = 20``).
+
 The supply current at typical is 193.4 / 27.2 uA (192.9 / 26.2 before), the cascode bias's two
 half MF currents included. Noise in the low-noise range is 25.9, 21.9 and 31.0 uVrms at typical,
 slow_cold and fast_hot, phase margin at least 75.7 deg, gain margin at least 22.2 dB, supply
