@@ -2024,10 +2024,11 @@ currents at the top of the sweep give 1.55 mV/V, and at fs, 1.32 V, 105 C in the
 the buffer's own slope gives 1.06 mV/V. The line bench sweeps the whole supply range at each
 crossing, so crossings that differ only in their supply give the same figures.
 
-The extracted circuit now needs about ten Newton iterations a time point in the low-power range
-once settled, against four before the cascodes (a 10 us ramp at typical, 11,486 iterations for
-1,205 time points against 1,250 for 302 over its first 0.5 ms on e72508d's extraction). The
-schematic shows no such rise, and extra resistors of 1 GOhm on the off slices' floating nodes did
+The extracted circuit now runs slower in the low-power range once it has settled. On a 10 us ramp
+at typical (scratch copies of the ramps deck on the extractions of e72508d and 03c056a), the first
+0.5 ms took about three Newton iterations a time point on both (1,247 for 396 and 1,950 for 553),
+but the whole 2.51 ms took 51 s before the cascodes and 217 s after them, with 11,486 iterations
+for 1,205 time points, about ten a point. The schematic shows no such rise, and extra resistors of 1 GOhm on the off slices' floating nodes did
 not lower it, so its cause was not found. The ramps deck at fast_hot in the low-power range then
 ran past its 30 minutes on a loaded machine, and the ramps and brownout benches have longer
 time-outs (``minutes = 20``).
