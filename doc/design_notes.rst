@@ -2030,8 +2030,8 @@ at typical (scratch copies of the ramps deck on the extractions of e72508d and 0
 but the whole 2.51 ms took 51 s before the cascodes and 217 s after them, with 11,486 iterations
 for 1,205 time points, about ten a point. The schematic shows no such rise, and extra resistors of 1 GOhm on the off slices' floating nodes did
 not lower it, so its cause was not found. The ramps deck at fast_hot in the low-power range then
-ran past its 30 minutes on a loaded machine, and the ramps and brownout benches have longer
-time-outs (``minutes = 20``).
+ran past its 30 minutes on a loaded machine, and past 20 minutes at typical and fast_hot in a CI
+run on a clean clone of 286e91d, so the ramps and brownout benches have time-outs of 60 minutes.
 
 The supply current at typical is 193.4 / 27.2 uA (192.9 / 26.2 before), the cascode bias's two
 half MF currents included. Noise in the low-noise range is 25.9, 21.9 and 31.0 uVrms at typical,
