@@ -123,8 +123,8 @@ range-grid: gds
 	  cat $$out.log; \
 	done; \
 	runs=$$(cat build/range_grid/*.log | grep -Ec "^range_steps .*: "); \
-	done=$$(cat build/range_grid/*.log | grep -Ec "^range_steps .*: steps_idle_excursion_mv=$(FIGURES)"); \
-	echo "range-grid: $$done of $$runs runs completed"
+	completed=$$(cat build/range_grid/*.log | grep -Ec "^range_steps .*: steps_idle_excursion_mv=$(FIGURES)"); \
+	echo "range-grid: $$completed of $$runs runs completed"
 
 # noise of each device group, low-noise range at fast_hot
 noise-table: gds
