@@ -16,7 +16,7 @@ cells:
 
 # check that the committed cells are what the generator types
 check-cells: cells
-	git diff --exit-code -- cells/startup.spice cells/ptat_core.spice cells/output_leg.spice
+	git diff --exit-code -- cells/startup.spice cells/ptat_core.spice cells/output_leg.spice benches/switch_replicas.spice
 
 # draw the three blocks, then the macro and its LEF
 gds:

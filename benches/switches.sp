@@ -1,5 +1,7 @@
 * lento_peak switches bench
+* Every MOS switch that joins an rppd segment, as a resistance against its own segment.
 .include top_wires.spice
+.include switch_replicas.spice
 
 Vsupply supply 0 {vdd}
 Rsupply supply vdd 1
@@ -9,6 +11,103 @@ Ren vdd en 10k
 
 Xdut vdd 0 en low_power vout lento_peak
 Cload vout 0 10p
+
+* A switch that carries no DC current in use shows no drop across it, so each one is measured
+* on a replica drawn as in the reference (cells/slices.py types both). The replica's terminals
+* copy the drawn switch's terminal voltages through controlled sources, which load nothing, and
+* its drain is set 0.5 mV above and below the drawn drain's voltage. Its on-resistance is 1 mV
+* over the difference of the two currents, which the probe gives as voltages in microamperes.
+.subckt tap_probe node bus on off vdd vss above_ua below_ua
+Enode node_copy 0 node 0 1
+Ebus bus_copy 0 bus 0 1
+Eon on_copy 0 on 0 1
+Eoff off_copy 0 off 0 1
+Evdd vdd_copy 0 vdd 0 1
+Evss vss_copy 0 vss 0 1
+Vabove above node_copy 0.5m
+Vbelow below node_copy -0.5m
+Xabove above bus_copy on_copy off_copy vdd_copy vss_copy core_tap
+Xbelow below bus_copy on_copy off_copy vdd_copy vss_copy core_tap
+Habove above_ua 0 Vabove 1e6
+Hbelow below_ua 0 Vbelow 1e6
+.ends tap_probe
+
+.subckt link_probe top vraw on off vdd vss above_ua below_ua
+Etop top_copy 0 top 0 1
+Evraw vraw_copy 0 vraw 0 1
+Eon on_copy 0 on 0 1
+Eoff off_copy 0 off 0 1
+Evdd vdd_copy 0 vdd 0 1
+Evss vss_copy 0 vss 0 1
+Vabove above top_copy 0.5m
+Vbelow below top_copy -0.5m
+Xabove above vraw_copy on_copy off_copy vdd_copy vss_copy leg_link
+Xbelow below vraw_copy on_copy off_copy vdd_copy vss_copy leg_link
+Habove above_ua 0 Vabove 1e6
+Hbelow below_ua 0 Vbelow 1e6
+.ends link_probe
+
+* A segment's replica sits between its drawn ends' voltages and gives the segment's resistance
+* there as that span over its current.
+.subckt core_segment_probe top bottom vss ua
+Etop top_copy 0 top 0 1
+Ebottom bottom_copy 0 bottom 0 1
+Evss vss_copy 0 vss 0 1
+Vsense top_copy sensed 0
+Xsegment sensed bottom_copy vss_copy core_segment
+Hsense ua 0 Vsense 1e6
+.ends core_segment_probe
+
+.subckt leg_segment_probe top bottom vss ua
+Etop top_copy 0 top 0 1
+Ebottom bottom_copy 0 bottom 0 1
+Evss vss_copy 0 vss 0 1
+Vsense top_copy sensed 0
+Xsegment sensed bottom_copy vss_copy leg_segment
+Hsense ua 0 Vsense 1e6
+.ends leg_segment_probe
+
+* slice 0 is never switched off, and its switches' gates are tied to the rails
+Xsan_0 xdut.xref.xcore_drain1_0 xdut.xref.pmirror vdd 0 vdd 0 san_above_0 san_below_0 tap_probe
+Xsrn_0 xdut.xref.xcore_rbottom_0 xdut.xref.pgate vdd 0 vdd 0 srn_above_0 srn_below_0 tap_probe
+Xsg_0 xdut.xref.xleg_top_0 xdut.vraw vdd 0 vdd 0 sg_above_0 sg_below_0 link_probe
+Xr_0 xdut.xref.xcore_drain1_0 xdut.xref.xcore_rbottom_0 0 r_ua_0 core_segment_probe
+Xr1_0 xdut.xref.xleg_top_0 xdut.xref.xleg_diode_0 0 r1_ua_0 leg_segment_probe
+Xsan_1 xdut.xref.xcore_drain1_1 xdut.xref.pmirror xdut.xref.xcore_on xdut.xref.xcore_off vdd 0 san_above_1 san_below_1 tap_probe
+Xsrn_1 xdut.xref.xcore_rbottom_1 xdut.xref.pgate xdut.xref.xcore_on xdut.xref.xcore_off vdd 0 srn_above_1 srn_below_1 tap_probe
+Xsg_1 xdut.xref.xleg_top_1 xdut.vraw xdut.xref.xleg_on xdut.xref.xleg_off vdd 0 sg_above_1 sg_below_1 link_probe
+Xr_1 xdut.xref.xcore_drain1_1 xdut.xref.xcore_rbottom_1 0 r_ua_1 core_segment_probe
+Xr1_1 xdut.xref.xleg_top_1 xdut.xref.xleg_diode_1 0 r1_ua_1 leg_segment_probe
+Xsan_2 xdut.xref.xcore_drain1_2 xdut.xref.pmirror xdut.xref.xcore_on xdut.xref.xcore_off vdd 0 san_above_2 san_below_2 tap_probe
+Xsrn_2 xdut.xref.xcore_rbottom_2 xdut.xref.pgate xdut.xref.xcore_on xdut.xref.xcore_off vdd 0 srn_above_2 srn_below_2 tap_probe
+Xsg_2 xdut.xref.xleg_top_2 xdut.vraw xdut.xref.xleg_on xdut.xref.xleg_off vdd 0 sg_above_2 sg_below_2 link_probe
+Xr_2 xdut.xref.xcore_drain1_2 xdut.xref.xcore_rbottom_2 0 r_ua_2 core_segment_probe
+Xr1_2 xdut.xref.xleg_top_2 xdut.xref.xleg_diode_2 0 r1_ua_2 leg_segment_probe
+Xsan_3 xdut.xref.xcore_drain1_3 xdut.xref.pmirror xdut.xref.xcore_on xdut.xref.xcore_off vdd 0 san_above_3 san_below_3 tap_probe
+Xsrn_3 xdut.xref.xcore_rbottom_3 xdut.xref.pgate xdut.xref.xcore_on xdut.xref.xcore_off vdd 0 srn_above_3 srn_below_3 tap_probe
+Xsg_3 xdut.xref.xleg_top_3 xdut.vraw xdut.xref.xleg_on xdut.xref.xleg_off vdd 0 sg_above_3 sg_below_3 link_probe
+Xr_3 xdut.xref.xcore_drain1_3 xdut.xref.xcore_rbottom_3 0 r_ua_3 core_segment_probe
+Xr1_3 xdut.xref.xleg_top_3 xdut.xref.xleg_diode_3 0 r1_ua_3 leg_segment_probe
+Xsan_4 xdut.xref.xcore_drain1_4 xdut.xref.pmirror xdut.xref.xcore_on xdut.xref.xcore_off vdd 0 san_above_4 san_below_4 tap_probe
+Xsrn_4 xdut.xref.xcore_rbottom_4 xdut.xref.pgate xdut.xref.xcore_on xdut.xref.xcore_off vdd 0 srn_above_4 srn_below_4 tap_probe
+Xsg_4 xdut.xref.xleg_top_4 xdut.vraw xdut.xref.xleg_on xdut.xref.xleg_off vdd 0 sg_above_4 sg_below_4 link_probe
+Xr_4 xdut.xref.xcore_drain1_4 xdut.xref.xcore_rbottom_4 0 r_ua_4 core_segment_probe
+Xr1_4 xdut.xref.xleg_top_4 xdut.xref.xleg_diode_4 0 r1_ua_4 leg_segment_probe
+Xsan_5 xdut.xref.xcore_drain1_5 xdut.xref.pmirror xdut.xref.xcore_on xdut.xref.xcore_off vdd 0 san_above_5 san_below_5 tap_probe
+Xsrn_5 xdut.xref.xcore_rbottom_5 xdut.xref.pgate xdut.xref.xcore_on xdut.xref.xcore_off vdd 0 srn_above_5 srn_below_5 tap_probe
+Xsg_5 xdut.xref.xleg_top_5 xdut.vraw xdut.xref.xleg_on xdut.xref.xleg_off vdd 0 sg_above_5 sg_below_5 link_probe
+Xr_5 xdut.xref.xcore_drain1_5 xdut.xref.xcore_rbottom_5 0 r_ua_5 core_segment_probe
+Xr1_5 xdut.xref.xleg_top_5 xdut.xref.xleg_diode_5 0 r1_ua_5 leg_segment_probe
+Xsan_6 xdut.xref.xcore_drain1_6 xdut.xref.pmirror xdut.xref.xcore_on xdut.xref.xcore_off vdd 0 san_above_6 san_below_6 tap_probe
+Xsrn_6 xdut.xref.xcore_rbottom_6 xdut.xref.pgate xdut.xref.xcore_on xdut.xref.xcore_off vdd 0 srn_above_6 srn_below_6 tap_probe
+Xsg_6 xdut.xref.xleg_top_6 xdut.vraw xdut.xref.xleg_on xdut.xref.xleg_off vdd 0 sg_above_6 sg_below_6 link_probe
+Xr_6 xdut.xref.xcore_drain1_6 xdut.xref.xcore_rbottom_6 0 r_ua_6 core_segment_probe
+Xr1_6 xdut.xref.xleg_top_6 xdut.xref.xleg_diode_6 0 r1_ua_6 leg_segment_probe
+Xsan_7 xdut.xref.xcore_drain1_7 xdut.xref.pmirror xdut.xref.xcore_on xdut.xref.xcore_off vdd 0 san_above_7 san_below_7 tap_probe
+Xsrn_7 xdut.xref.xcore_rbottom_7 xdut.xref.pgate xdut.xref.xcore_on xdut.xref.xcore_off vdd 0 srn_above_7 srn_below_7 tap_probe
+Xsg_7 xdut.xref.xleg_top_7 xdut.vraw xdut.xref.xleg_on xdut.xref.xleg_off vdd 0 sg_above_7 sg_below_7 link_probe
+Xr_7 xdut.xref.xcore_drain1_7 xdut.xref.xcore_rbottom_7 0 r_ua_7 core_segment_probe
+Xr1_7 xdut.xref.xleg_top_7 xdut.xref.xleg_diode_7 0 r1_ua_7 leg_segment_probe
 
 * buffer's Rz2 switch: 1 uA through Rz2 and its switch, returned to the output
 * Rz2 carries no DC current in use. A second circuit held in the low-power range, where the
@@ -22,35 +121,46 @@ Itest_alone vout_alone xalone.xbuf.lower dc 1u
 op
 let worst = 0
 let weakest = 1
+let tap_worst = 0
+let link_worst = 0
 
-* compare each switch with its string, slice by slice
-* A core slice has a tap at each end of its R string, onto pmirror and pgate. The R1 string has
-* no switch, since its cascode stops the leg, but a string that carries nothing still voids the run.
 foreach slice 0 1 2 3 4 5 6 7
-  let string = v(xdut.xref.xcore_drain1_$slice)-v(xdut.xref.xcore_rbottom_$slice)
-  let switch = abs(v(xdut.xref.xcore_rbottom_$slice)-v(xdut.xref.pgate))
-  let weakest = min(weakest, string)
-  let worst = max(worst, 100*switch/string)
-  let switch = abs(v(xdut.xref.xcore_drain1_$slice)-v(xdut.xref.pmirror))
-  let worst = max(worst, 100*switch/string)
-  let string = v(xdut.xref.xleg_top_$slice)-v(xdut.xref.xleg_diode_$slice)
-  let weakest = min(weakest, string)
+  * segments, each at its drawn span; a segment under 1 mV carries no current worth judging
+  let span = v(xdut.xref.xcore_drain1_$slice)-v(xdut.xref.xcore_rbottom_$slice)
+  let weakest = min(weakest, span)
+  let segment = span/(1u*v(r_ua_$slice))
+  let span1 = v(xdut.xref.xleg_top_$slice)-v(xdut.xref.xleg_diode_$slice)
+  let weakest = min(weakest, span1)
+  let segment1 = span1/(1u*v(r1_ua_$slice))
+
+  * taps onto pmirror and pgate, and the leg's link onto vraw
+  let san = 1m/abs(1u*(v(san_above_$slice)-v(san_below_$slice)))
+  let srn = 1m/abs(1u*(v(srn_above_$slice)-v(srn_below_$slice)))
+  let sg = 1m/abs(1u*(v(sg_above_$slice)-v(sg_below_$slice)))
+  let san_pct = 100*san/segment
+  let srn_pct = 100*srn/segment
+  let sg_pct = 100*sg/segment1
+  echo "slice $slice: segment $&segment Ohm, tap at pmirror $&san Ohm ($&san_pct %), tap at pgate $&srn Ohm ($&srn_pct %); leg segment $&segment1 Ohm, link $&sg Ohm ($&sg_pct %)"
+  let tap_worst = max(tap_worst, max(san_pct, srn_pct))
+  let link_worst = max(link_worst, sg_pct)
 end
+echo "tap_pct = $&tap_worst"
+echo "link_pct = $&link_worst"
 
 * compare the Rz2 switch with Rz2
 let parallel = (v(xdut.xbuf.lower)-v(vout))/1u
-let segment = (v(xalone.xbuf.lower)-v(vout_alone))/1u
-let rz2_switch = 1/(1/parallel-1/segment)
-let rz2_share = 100*rz2_switch/segment
+let rz2 = (v(xalone.xbuf.lower)-v(vout_alone))/1u
+let rz2_switch = 1/(1/parallel-1/rz2)
+let rz2_share = 100*rz2_switch/rz2
 echo "rz2_switch_ohm = $&rz2_switch"
 echo "rz2_switch_pct = $&rz2_share"
-let worst = max(worst, rz2_share)
 
-* A string under 1 mV carries no current worth judging, so print no figure.
+* the worst share of any range switch
+let worst = max(max(tap_worst, link_worst), rz2_share)
 if weakest > 1m
   echo "ron_pct = $&worst"
 else
-  echo "a string carries only $&weakest V"
+  echo "a segment carries only $&weakest V"
 end
 .endc
 .end

@@ -144,8 +144,19 @@ def late_gates(k):
 # about one VSG.
 
 
+def core_tap(name, node, bus, on, off):
+    """Tap of a slice's string onto a bus, on while on is high."""
+    return [nmos(name, node, on, bus, "drain_n", "tap, VGS is one VSG at every corner")]
+
+
+def leg_link(name, top, on, off):
+    """Link of a leg slice's top onto vraw, on while on is high."""
+    return [pmos(name, top, off, "vraw", "link",
+                 "link, no DC current, gate at vss so that it leaks nothing that follows vdd")]
+
+
 def core_slice(k):
-    gate, _ = switch_gates(k)
+    gate, off = switch_gates(k)
     late, late_b = late_gates(k)
     ngate = "ngate" if k == 0 else f"ngate_{k}"
     lines = [f"* slice {k}"]
@@ -157,11 +168,9 @@ def core_slice(k):
     # peaking diode and its string, tapped onto the buses
     lines.append(pmos(f"M1_{k}", f"drain1_{k}", "pgate", "vdd", "unit",
                       "peaking diode unit, IC about 0.25"))
-    lines.append(nmos(f"SAN_{k}", f"drain1_{k}", gate, "pmirror", "drain_n",
-                      "tap, VGS is one VSG at every corner"))
+    lines += core_tap(f"SAN_{k}", f"drain1_{k}", "pmirror", gate, off)
     lines += string(f"R_{k}", f"drain1_{k}", f"rbottom_{k}", R_UNITS, "sets I = n VT ln3 / R")
-    lines.append(nmos(f"SRN_{k}", f"rbottom_{k}", gate, "pgate", "drain_n",
-                      "tap, VGS is one VSG at every corner"))
+    lines += core_tap(f"SRN_{k}", f"rbottom_{k}", "pgate", gate, off)
 
     # forcing mirror, its output held near the diode's VGS
     lines.append(nmos(f"MFC_{k}", f"rbottom_{k}", "ncas", f"held_{k}", "cascode_n",
@@ -210,8 +219,7 @@ def leg_slice(k):
     lines += string(f"R1_{k}", f"top_{k}", f"diode_{k}", R1_UNITS,
                     "R1/R cancels the diode's falling VGS")
     lines.append(nmos(f"MD_{k}", f"diode_{k}", f"diode_{k}", "vss", "diode", "leg diode unit"))
-    lines.append(pmos(f"SG_{k}", f"top_{k}", off, "vraw", "link",
-                      "link, no DC current, gate at vss so that it leaks nothing that follows vdd"))
+    lines += leg_link(f"SG_{k}", f"top_{k}", gate, off)
     return lines
 
 
@@ -323,9 +331,25 @@ def write_cell(name, body):
     (HERE / f"{name}.spice").write_text("\n".join(lines) + "\n")
 
 
+def switch_replicas():
+    """The range switches and their segments as cells of their own, for the switches bench."""
+    def cell(name, ports, body):
+        return [f".subckt {name} {ports}", *body, f".ends {name}", ""]
+    return [
+        "* range switches and their segments, each drawn as in the reference",
+        "* Typed out by cells/slices.py; edit there and run it again.",
+        "",
+        *cell("core_tap", "node bus on off vdd vss", core_tap("SW", "node", "bus", "on", "off")),
+        *cell("leg_link", "top vraw on off vdd vss", leg_link("SW", "top", "on", "off")),
+        *cell("core_segment", "top bottom vss", string("R", "top", "bottom", R_UNITS)),
+        *cell("leg_segment", "top bottom vss", string("R1", "top", "bottom", R1_UNITS)),
+    ]
+
+
 if __name__ == "__main__":
     check_fingers()
     write_cell("startup", startup_lines())
     write_cell("ptat_core", core_lines())
     write_cell("output_leg", leg_lines())
-    print("wrote startup.spice, ptat_core.spice and output_leg.spice")
+    (HERE.parent / "benches/switch_replicas.spice").write_text("\n".join(switch_replicas()))
+    print("wrote startup.spice, ptat_core.spice, output_leg.spice and the switches bench's replicas")
