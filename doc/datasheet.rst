@@ -114,6 +114,13 @@ results table gives this revision's figures, from the runs named in the design n
 regulation is now at most 0.79 mV/V, supply rejection at 10 Hz at least 65 dB, the supply current
 193.4 / 27.2 uA at typical and the integrated noise at most 31.0 uVrms.
 
+The range switches miss the specification's 1 % of their segments. In the low-noise range the
+leg's links onto vraw measure 158 %, 130 % and 144 % of R1 and the core's taps onto pmirror and
+pgate 58 %, 29 % and 139 % of R at typical, slow_cold and fast_hot; the buffer's Rz2 switch
+measures 0.29 %, 0.55 % and 0.33 % of Rz2 (``signoff sim signoff/lento_peak.toml switches
+--corner typical,slow_cold,fast_hot --at low_power=0 --samples 0`` on revision dd6d8ba, every
+block extracted).
+
 Typ is the typical corner. Min and Max are the least and greatest value over the three corners,
 so they can come from different corners. The Limit column gives the specification's row, or the
 project's own row for the area. A limit marked "at typical" applies at that corner alone, and a

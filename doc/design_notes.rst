@@ -72,10 +72,11 @@ Three details of the slices differ from the plan, each for a failure recorded be
   sink, fed from its own M2 units and forcing-mirror diode. Only the gates of M1 and M2 are on the
   pgate and pmirror buses, so no switch sits between the peaking pair and its bus. The slice's M1
   drain and the bottom of its R are tapped onto the pmirror and pgate nodes of slice 0 through
-  transmission gates, which carry only the mismatch between slices (design notes, "Range change
-  while running").
-* The taps are transmission gates, because these nodes sit near 0.55 V at slow_cold and near
-  1.1 V at fast_hot. The forcing-mirror drain switches are NMOS, on the low side.
+  taps, which carry only the mismatch between slices (design notes, "Range change while
+  running").
+* The taps are NMOS, whose gates at vdd put no current that follows vdd into the buses (design
+  notes, "Line regulation"); they conduct in weak inversion (design notes, "Range switch
+  resistance"). The forcing-mirror drain switches are NMOS, on the low side.
 * Every switch that is off sees a negative gate drive, which keeps the leakage of seven off slices
   off the buses at fast_hot.
 
@@ -2254,3 +2255,100 @@ peak is 0.0005 mV there (``signoff sim signoff/lento_peak.toml brownout --corner
 In CI the bench ``range_steps`` toggles the range with 1 us edges at a print step of 2 us and a
 maximum step of 5 us at the three corners, so that a stop fails the sign-off, and its rows hold
 each edge's excursion to 5 mV.
+
+Range switch resistance
+-----------------------
+
+The specification holds each MOS switch's on-resistance below 1 % of its segment at every corner.
+The switches that join rppd segments are the core's taps (SAN from a slice's M1 drain onto
+pmirror, SRN from the bottom of its R onto pgate, against R, 7 units), the leg's links (SG from a
+slice's top onto vraw, against R1, 38 units) and the buffer's Rz2 switch.
+
+Cause
+~~~~~
+
+The taps sit about one PMOS VSG under vdd (pmirror at 0.70, 0.90 and 1.13 V at slow_cold,
+typical and fast_hot, low-noise range), so an NMOS tap with its gate at vdd has 0.2 to 0.4 V of
+drive against a threshold that the body effect raises, and conducts in weak inversion. A link
+sees vraw (0.47 to 0.56 V) as its whole gate drive, with its body at vdd. Both were sized as
+joins that carry no DC current, with no budget for their resistance.
+
+The switches bench divided each tap's drop by its string's. The taps carry only the mismatch
+between slices and the links nothing, so that share read near zero whatever the resistance, and
+the links were not measured. The bench now measures each switch on a replica that
+``cells/slices.py`` types out with the cells: the replica sits at the drawn switch's terminal
+voltages, copied by controlled sources, with its drain 0.5 mV above and below, and 1 mV over the
+two currents' difference is its on-resistance, divided by its own segment's resistance at its
+drawn span. On the landed circuit (``signoff sim signoff/lento_peak.toml switches --corner
+typical,slow_cold,fast_hot --at low_power=0 --samples 0`` on dd6d8ba, every block extracted):
+
+.. list-table:: Range switches as drawn, share of their segments, low-noise range
+   :header-rows: 1
+
+   * - Corner
+     - Taps (worst slice)
+     - Links
+     - Rz2 switch
+   * - typical
+     - 58.1 % (21.2 kOhm at pmirror)
+     - 158.4 % (313 kOhm)
+     - 0.29 %
+   * - slow_cold
+     - 29.4 %
+     - 129.6 %
+     - 0.55 %
+   * - fast_hot
+     - 139.0 % (46.3 kOhm at pmirror)
+     - 143.9 %
+     - 0.33 %
+
+Scratch operating points of single devices at the same terminal voltages (plain ngspice on the
+kit's corner models) set the sizes that the attempts below use: a PMOS tap with its gate at vss
+needs about 60 um at L = 0.13 um, in fingers of 10 um at most, to stay under 1 % at slow_cold
+(333 Ohm at 60 um against 397 Ohm); it then draws 4.5 nA of gate current at fast_hot, about 15 nA/V as vdd moves;
+and an off PMOS tap at VSG = 0 leaks 114 nA (40 um) at fast_hot. A PMOS link of 40/0.13 um in an
+n-well of its own at vraw gives 969 Ohm at slow_cold against the 2.2 kOhm that 1 % of R1 allows.
+
+Attempts
+~~~~~~~~
+
+Each attempt ran on the schematic, in a scratch copy of the tree with its benches' probes renamed
+to the schematic's nets: ``signoff sim signoff/lento_peak.toml switches|line|settle --corner C
+--at low_power=X --samples 0 --schematic``. On the same footing the landed circuit gives
+0.62 mV/V of line regulation at fast_hot in the low-noise range.
+
+1. Taps SAN and SRN as PMOS 80/0.13 um (8 fingers) with their gates on ``off``; each M1's gate fed
+   from pgate through an NMOS pass of 0.5/0.5 um, with a PMOS pull-up that stops M1 when the slice
+   is off, because an off PMOS tap with M1's drain at vdd would leak; links as PMOS 40/0.13 um in
+   an n-well at vraw. switch_resistance: 0.95 % at slow_cold, 0.33 % at fast_hot (the taps 0.08 %,
+   the links 0.14 %), and at typical the operating point did not converge. Line regulation at
+   fast_hot: 6.18 mV/V in the low-noise range and 6.72 mV/V in the low-power range, against
+   1 mV/V. Splits of the same run at fast_hot, low-noise range: the links alone give 0.62 mV/V
+   (0.28 mV/V in the low-power range) and 0.45 % at slow_cold, so the links' change holds every
+   figure run; with the links changed too, the PMOS taps onto pgate alone give 0.65 mV/V, those
+   onto pmirror alone 3.49 mV/V, from their gate current, which M1's drain supplies instead of R,
+   and the NMOS pass of M1 with NMOS taps 2.99 mV/V, because its 0.24 V of drive at fast_hot cannot hold M1's gate against the
+   pull-up's leakage.
+2. The same, with the gates of the taps onto pmirror on a level two PMOS VSGs under vdd (two
+   1/4 um diodes from a 1/30 um sink on ngate), switched to vdd for the off slices, so that their
+   VSG and gate current hold as vdd moves, and M1's gate pass a PMOS of 0.3/2 um on ``off``.
+   switch_resistance is met: 0.29 %, 0.63 % and 0.33 % at typical, slow_cold and fast_hot, the
+   taps' worst 0.63 % at slow_cold and the links' 0.45 %. Line regulation at fast_hot: 0.42 mV/V
+   in the low-noise range, met, and 1.75 mV/V in the low-power range, missed. An off slice's M1,
+   stopped at VSG = 0, leaks 5.1 nA at fast_hot (scratch operating point of one 32/2 um unit),
+   and the off taps pass it to the buses: about 36 nA from seven slices, against the 1.1 uA of
+   slice 0.
+3. The same, with a PMOS of 40/0.13 um in each M1's source, on ``off``, so that an off M1 is a
+   stack of two off devices. switch_resistance: 0.29 %, 0.63 % and 0.33 %, met. Line regulation
+   at fast_hot: 0.77 mV/V in the low-noise range and 1.24 mV/V in the low-power range, missed.
+   vout after settling at fast_hot is 0.4715 V in the low-noise range and 0.4671 V in the
+   low-power range (settle bench), 4.4 mV apart against the 0.5 mV of ``range_match`` (2.01 mV on
+   the landed circuit). With the source switch and without M1's gate pass, the low-power line
+   sweep at fast_hot settled at the zero-current state.
+
+None of the attempts was drawn or run extracted, and none was landed: each misses a row that the
+landed circuit meets at fast_hot in the low-power range. Whether sixteen 80 um taps and eight
+links in their own n-well fit under the reference's own area row (39,722 of 40,000 um2) was not
+checked. The row stays listed in ``signoff/pending`` with its figures on the landed circuit and
+the best of the attempts. The links' change holds every figure that was run; the taps onto
+pmirror still need an off slice whose M1 leaks nothing into the buses at fast_hot.

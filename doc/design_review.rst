@@ -69,9 +69,9 @@ and 32 come from runs outside the project on the drawn macro).
        (design notes, "Supply rejection at 100 kHz"), and its switch sits on the output side of
        Cc, where VGS is at least 0.48 V at slow_cold, never at mid-rail.
      - Row ``phase_margin`` in both ranges at every corner, swept to 1 GHz. The switches bench reads
-       the R and R1 strings, prints no figure when a string carries under 1 mV, and reads the Rz2
-       switch with a test current of 1 uA against Rz2 alone in a second circuit held in the
-       low-power range (row ``switch_resistance``).
+       the Rz2 switch with a test current of 1 uA against Rz2 alone in a second circuit held in the
+       low-power range, and the core's taps and the leg's links on replicas (row
+       ``switch_resistance``, review row 35).
    * - 6
      - The mismatch budget had no low-power column, and one slice alone came out near 2.0 %.
      - medium
@@ -350,6 +350,12 @@ and 32 come from runs outside the project on the drawn macro).
        so late ramps (design notes, "Range edges").
      - Bench ``range_steps`` with rows ``range_steps_idle_excursion`` and
        ``range_steps_wake_excursion`` at the three corners in CI; ``make range-grid`` outside CI.
+   * - 35
+     - Measured as resistances, the core's taps and the leg's links are 29 to 158 % of their
+       segments; the switches bench had divided their near-zero drops by their strings'.
+     - high
+     - Not mended: three attempts miss other rows (design notes, "Range switch resistance").
+     - Row ``switch_resistance`` on replicas at the drawn voltages, listed in ``signoff/pending``.
 
 The reviewers also found sound: the supply current sums, the sign and size of the peaking loop gain,
 the absence of a zero-current state, filter settling at slow_cold, the on-resistance of the R and

@@ -63,7 +63,7 @@ only its last line of SIGNOFF PASS signs the design off.
 | Output after start-up at every corner, both ranges | 0.4 to 0.95 V | 0.467 to 0.562 V | fast_hot to slow_cold | met |
 | Settling after the end of a 1 ms supply ramp | at most 2 ms | 0.63 ms | slow_cold, low-power | met |
 | Settling after en rises again | at most 2 ms | 0.93 ms | slow_cold, low-power | met |
-| Range switch on-resistance, share of its segment | at most 1 % | 0.55 % | slow_cold | met |
+| Range switch on-resistance, share of its segment | at most 1 % | 158 %, the leg's links SG onto vraw (313 kOhm); the core's taps 139 % | typical for the links, fast_hot for the taps, low-noise (`signoff sim ... switches` on dd6d8ba) | missed, listed |
 | Model against transistors, -40 to 105 C, both ranges | at most 2 mV | 0.39 mV | fast_hot, low-power | met on 123d741; at fast_hot in the low-noise range the model's leg bench met a transient operating point in a CI run, listed |
 | Supply rejection at 100 kHz (stretch) | at least 40 dB | 43.1 dB | slow_cold, low-power | met |
 | Box tempco at typical, low-noise range (stretch) | at most 100 ppm/C | 46.6 ppm/C | typical | met |
