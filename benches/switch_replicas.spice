@@ -1,12 +1,12 @@
 * range switches and their segments, each drawn as in the reference
 * Typed out by cells/slices.py; edit there and run it again.
 
-.subckt core_tap node bus on off vdd vss
-XSW node on bus vss sg13_lv_nmos w=10u l=1u ng=1 m=1  $ tap, VGS is one VSG at every corner
+.subckt core_tap node bus gate vdd vss
+XSW node gate bus vss sg13_lv_nmos w=10u l=1u ng=1 m=1  $ tap, VGS is one VSG at every corner
 .ends core_tap
 
-.subckt leg_link top vraw on off vdd vss
-XSW top off vraw vdd sg13_lv_pmos w=0.5u l=1u ng=1 m=1  $ link, no DC current, gate at vss so that it leaks nothing that follows vdd
+.subckt leg_link top vraw gate vdd vss
+XSW top gate vraw vraw sg13_lv_pmos w=40u l=0.25u ng=8 m=1  $ link, body at vraw, no DC current
 .ends leg_link
 
 .subckt core_segment top bottom vss

@@ -59,7 +59,7 @@ XR1_0_35 r1_0_35 r1_0_36 vss rppd w=1u l=20u b=0 m=1
 XR1_0_36 r1_0_36 r1_0_37 vss rppd w=1u l=20u b=0 m=1
 XR1_0_37 r1_0_37 diode_0 vss rppd w=1u l=20u b=0 m=1
 XMD_0 diode_0 diode_0 vss vss sg13_lv_nmos w=8u l=0.15u ng=1 m=1  $ leg diode unit
-XSG_0 top_0 vss vraw vdd sg13_lv_pmos w=0.5u l=1u ng=1 m=1  $ link, no DC current, gate at vss so that it leaks nothing that follows vdd
+XSG_0 top_0 vss vraw vraw sg13_lv_pmos w=40u l=0.25u ng=8 m=1  $ link, body at vraw, no DC current
 
 * slice 1
 XMC_1_0 copy_1 pmirror vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=1  $ copy of an M2 unit, same size
@@ -107,7 +107,7 @@ XR1_1_35 r1_1_35 r1_1_36 vss rppd w=1u l=20u b=0 m=1
 XR1_1_36 r1_1_36 r1_1_37 vss rppd w=1u l=20u b=0 m=1
 XR1_1_37 r1_1_37 diode_1 vss rppd w=1u l=20u b=0 m=1
 XMD_1 diode_1 diode_1 vss vss sg13_lv_nmos w=8u l=0.15u ng=1 m=1  $ leg diode unit
-XSG_1 top_1 off vraw vdd sg13_lv_pmos w=0.5u l=1u ng=1 m=1  $ link, no DC current, gate at vss so that it leaks nothing that follows vdd
+XSG_1 top_1 off vraw vraw sg13_lv_pmos w=40u l=0.25u ng=8 m=1  $ link, body at vraw, no DC current
 
 * slice 2
 XMC_2_0 copy_2 pmirror vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=1  $ copy of an M2 unit, same size
@@ -155,7 +155,7 @@ XR1_2_35 r1_2_35 r1_2_36 vss rppd w=1u l=20u b=0 m=1
 XR1_2_36 r1_2_36 r1_2_37 vss rppd w=1u l=20u b=0 m=1
 XR1_2_37 r1_2_37 diode_2 vss rppd w=1u l=20u b=0 m=1
 XMD_2 diode_2 diode_2 vss vss sg13_lv_nmos w=8u l=0.15u ng=1 m=1  $ leg diode unit
-XSG_2 top_2 off vraw vdd sg13_lv_pmos w=0.5u l=1u ng=1 m=1  $ link, no DC current, gate at vss so that it leaks nothing that follows vdd
+XSG_2 top_2 off vraw vraw sg13_lv_pmos w=40u l=0.25u ng=8 m=1  $ link, body at vraw, no DC current
 
 * slice 3
 XMC_3_0 copy_3 pmirror vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=1  $ copy of an M2 unit, same size
@@ -203,7 +203,7 @@ XR1_3_35 r1_3_35 r1_3_36 vss rppd w=1u l=20u b=0 m=1
 XR1_3_36 r1_3_36 r1_3_37 vss rppd w=1u l=20u b=0 m=1
 XR1_3_37 r1_3_37 diode_3 vss rppd w=1u l=20u b=0 m=1
 XMD_3 diode_3 diode_3 vss vss sg13_lv_nmos w=8u l=0.15u ng=1 m=1  $ leg diode unit
-XSG_3 top_3 off vraw vdd sg13_lv_pmos w=0.5u l=1u ng=1 m=1  $ link, no DC current, gate at vss so that it leaks nothing that follows vdd
+XSG_3 top_3 off vraw vraw sg13_lv_pmos w=40u l=0.25u ng=8 m=1  $ link, body at vraw, no DC current
 
 * slice 4
 XMC_4_0 copy_4 pmirror vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=1  $ copy of an M2 unit, same size
@@ -251,7 +251,7 @@ XR1_4_35 r1_4_35 r1_4_36 vss rppd w=1u l=20u b=0 m=1
 XR1_4_36 r1_4_36 r1_4_37 vss rppd w=1u l=20u b=0 m=1
 XR1_4_37 r1_4_37 diode_4 vss rppd w=1u l=20u b=0 m=1
 XMD_4 diode_4 diode_4 vss vss sg13_lv_nmos w=8u l=0.15u ng=1 m=1  $ leg diode unit
-XSG_4 top_4 off vraw vdd sg13_lv_pmos w=0.5u l=1u ng=1 m=1  $ link, no DC current, gate at vss so that it leaks nothing that follows vdd
+XSG_4 top_4 off vraw vraw sg13_lv_pmos w=40u l=0.25u ng=8 m=1  $ link, body at vraw, no DC current
 
 * slice 5
 XMC_5_0 copy_5 pmirror vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=1  $ copy of an M2 unit, same size
@@ -299,7 +299,7 @@ XR1_5_35 r1_5_35 r1_5_36 vss rppd w=1u l=20u b=0 m=1
 XR1_5_36 r1_5_36 r1_5_37 vss rppd w=1u l=20u b=0 m=1
 XR1_5_37 r1_5_37 diode_5 vss rppd w=1u l=20u b=0 m=1
 XMD_5 diode_5 diode_5 vss vss sg13_lv_nmos w=8u l=0.15u ng=1 m=1  $ leg diode unit
-XSG_5 top_5 off vraw vdd sg13_lv_pmos w=0.5u l=1u ng=1 m=1  $ link, no DC current, gate at vss so that it leaks nothing that follows vdd
+XSG_5 top_5 off vraw vraw sg13_lv_pmos w=40u l=0.25u ng=8 m=1  $ link, body at vraw, no DC current
 
 * slice 6
 XMC_6_0 copy_6 pmirror vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=1  $ copy of an M2 unit, same size
@@ -347,7 +347,7 @@ XR1_6_35 r1_6_35 r1_6_36 vss rppd w=1u l=20u b=0 m=1
 XR1_6_36 r1_6_36 r1_6_37 vss rppd w=1u l=20u b=0 m=1
 XR1_6_37 r1_6_37 diode_6 vss rppd w=1u l=20u b=0 m=1
 XMD_6 diode_6 diode_6 vss vss sg13_lv_nmos w=8u l=0.15u ng=1 m=1  $ leg diode unit
-XSG_6 top_6 off vraw vdd sg13_lv_pmos w=0.5u l=1u ng=1 m=1  $ link, no DC current, gate at vss so that it leaks nothing that follows vdd
+XSG_6 top_6 off vraw vraw sg13_lv_pmos w=40u l=0.25u ng=8 m=1  $ link, body at vraw, no DC current
 
 * slice 7
 XMC_7_0 copy_7 pmirror vdd vdd sg13_lv_pmos w=32u l=2u ng=4 m=1  $ copy of an M2 unit, same size
@@ -395,6 +395,6 @@ XR1_7_35 r1_7_35 r1_7_36 vss rppd w=1u l=20u b=0 m=1
 XR1_7_36 r1_7_36 r1_7_37 vss rppd w=1u l=20u b=0 m=1
 XR1_7_37 r1_7_37 diode_7 vss rppd w=1u l=20u b=0 m=1
 XMD_7 diode_7 diode_7 vss vss sg13_lv_nmos w=8u l=0.15u ng=1 m=1  $ leg diode unit
-XSG_7 top_7 off vraw vdd sg13_lv_pmos w=0.5u l=1u ng=1 m=1  $ link, no DC current, gate at vss so that it leaks nothing that follows vdd
+XSG_7 top_7 off vraw vraw sg13_lv_pmos w=40u l=0.25u ng=8 m=1  $ link, body at vraw, no DC current
 
 .ends output_leg

@@ -43,8 +43,10 @@ MOS = {
     "drain_p": Mos(4, 2, 1),
     "drain_small": Mos(2, 0.5, 1),
 
-    # leg link with no DC current, narrow because an off link's gate leaks into vraw from vdd
-    "link": Mos(0.5, 1, 1),
+    # leg link in an N-well of its own at vraw, so that it has no body effect and vraw is its
+    # whole gate drive: 0.22 % of R1 at slow_cold (design notes, "Range switch resistance").
+    # At 0.25 um its fingers leave Metal2 room between the risers.
+    "link": Mos(40, 0.25, 8),
 
     # off-slice hold
     "hold": Mos(0.3, 1, 1),
@@ -92,16 +94,16 @@ def check_fingers():
             raise SystemExit(f"slices: {name} has {size.w / size.ng:g} um fingers")
 
 
-def mos(kind, name, d, g, s, size, note=""):
-    body = "vdd" if kind == "pmos" else "vss"
+def mos(kind, name, d, g, s, size, note="", body=None):
+    body = body or ("vdd" if kind == "pmos" else "vss")
     size = MOS[size]
     line = (f"X{name} {d} {g} {s} {body} sg13_lv_{kind} "
             f"w={um(size.w)} l={um(size.l)} ng={size.ng} m=1")
     return line + (f"  $ {note}" if note else "")
 
 
-def pmos(name, d, g, s, size, note=""):
-    return mos("pmos", name, d, g, s, size, note)
+def pmos(name, d, g, s, size, note="", body=None):
+    return mos("pmos", name, d, g, s, size, note, body)
 
 
 def nmos(name, d, g, s, size, note=""):
@@ -144,19 +146,19 @@ def late_gates(k):
 # about one VSG.
 
 
-def core_tap(name, node, bus, on, off):
-    """Tap of a slice's string onto a bus, on while on is high."""
-    return [nmos(name, node, on, bus, "drain_n", "tap, VGS is one VSG at every corner")]
+def core_tap(name, node, bus, gate):
+    """Tap of a slice's string onto a bus, on while its gate is high."""
+    return [nmos(name, node, gate, bus, "drain_n", "tap, VGS is one VSG at every corner")]
 
 
-def leg_link(name, top, on, off):
-    """Link of a leg slice's top onto vraw, on while on is high."""
-    return [pmos(name, top, off, "vraw", "link",
-                 "link, no DC current, gate at vss so that it leaks nothing that follows vdd")]
+def leg_link(name, top, gate):
+    """Link of a leg slice's top onto vraw, on while its gate is low."""
+    return [pmos(name, top, gate, "vraw", "link",
+                 "link, body at vraw, no DC current", body="vraw")]
 
 
 def core_slice(k):
-    gate, off = switch_gates(k)
+    gate, _ = switch_gates(k)
     late, late_b = late_gates(k)
     ngate = "ngate" if k == 0 else f"ngate_{k}"
     lines = [f"* slice {k}"]
@@ -168,9 +170,9 @@ def core_slice(k):
     # peaking diode and its string, tapped onto the buses
     lines.append(pmos(f"M1_{k}", f"drain1_{k}", "pgate", "vdd", "unit",
                       "peaking diode unit, IC about 0.25"))
-    lines += core_tap(f"SAN_{k}", f"drain1_{k}", "pmirror", gate, off)
+    lines += core_tap(f"SAN_{k}", f"drain1_{k}", "pmirror", gate)
     lines += string(f"R_{k}", f"drain1_{k}", f"rbottom_{k}", R_UNITS, "sets I = n VT ln3 / R")
-    lines += core_tap(f"SRN_{k}", f"rbottom_{k}", "pgate", gate, off)
+    lines += core_tap(f"SRN_{k}", f"rbottom_{k}", "pgate", gate)
 
     # forcing mirror, its output held near the diode's VGS
     lines.append(nmos(f"MFC_{k}", f"rbottom_{k}", "ncas", f"held_{k}", "cascode_n",
@@ -219,7 +221,7 @@ def leg_slice(k):
     lines += string(f"R1_{k}", f"top_{k}", f"diode_{k}", R1_UNITS,
                     "R1/R cancels the diode's falling VGS")
     lines.append(nmos(f"MD_{k}", f"diode_{k}", f"diode_{k}", "vss", "diode", "leg diode unit"))
-    lines += leg_link(f"SG_{k}", f"top_{k}", gate, off)
+    lines += leg_link(f"SG_{k}", f"top_{k}", off)
     return lines
 
 
@@ -339,8 +341,8 @@ def switch_replicas():
         "* range switches and their segments, each drawn as in the reference",
         "* Typed out by cells/slices.py; edit there and run it again.",
         "",
-        *cell("core_tap", "node bus on off vdd vss", core_tap("SW", "node", "bus", "on", "off")),
-        *cell("leg_link", "top vraw on off vdd vss", leg_link("SW", "top", "on", "off")),
+        *cell("core_tap", "node bus gate vdd vss", core_tap("SW", "node", "bus", "gate")),
+        *cell("leg_link", "top vraw gate vdd vss", leg_link("SW", "top", "gate")),
         *cell("core_segment", "top bottom vss", string("R", "top", "bottom", R_UNITS)),
         *cell("leg_segment", "top bottom vss", string("R1", "top", "bottom", R1_UNITS)),
     ]

@@ -2305,50 +2305,70 @@ typical,slow_cold,fast_hot --at low_power=0 --samples 0`` on dd6d8ba, every bloc
 Scratch operating points of single devices at the same terminal voltages (plain ngspice on the
 kit's corner models) set the sizes that the attempts below use: a PMOS tap with its gate at vss
 needs about 60 um at L = 0.13 um, in fingers of 10 um at most, to stay under 1 % at slow_cold
-(333 Ohm at 60 um against 397 Ohm); it then draws 4.5 nA of gate current at fast_hot, about 15 nA/V as vdd moves;
-and an off PMOS tap at VSG = 0 leaks 114 nA (40 um) at fast_hot. A PMOS link of 40/0.13 um in an
-n-well of its own at vraw gives 969 Ohm at slow_cold against the 2.2 kOhm that 1 % of R1 allows.
+(333 Ohm at 60 um against 397 Ohm); it then draws 4.5 nA of gate current at fast_hot, about
+15 nA/V as vdd moves; and an off PMOS tap at VSG = 0 leaks 114 nA (40 um) at fast_hot. A PMOS
+link in an n-well of its own at vraw has no body effect, and vraw is its whole gate drive.
 
-Attempts
-~~~~~~~~
+Fix of the links
+~~~~~~~~~~~~~~~~
+
+Each link SG is now a PMOS of 40/0.25 um (8 fingers) in an n-well of its own, tied to vraw by
+an ntap beside it, 1.8 um from the supply's wells; its gate is ``off`` as before. On the
+schematic 40/0.13 um gave 0.45 % at slow_cold and 60/0.25 um 0.22 %, the longer device being the
+better one at the kit's short-channel corner; at 0.13 um the fingers leave no Metal2 room between
+the risers. The off links' gates sit at vdd over a well at vraw, and their gate current enters
+vraw in the low-power range: at fast_hot the two ranges' outputs move apart by 0.29 mV with
+20/0.25 um links and 0.98 mV with 60/0.25 um (``range_change`` on the schematic, 2.37 mV with the
+old links), so the link is no wider than its margin needs. The figures with every block
+extracted are in the table below. The reference keeps its outline, 224.8 by 176.7 um.
+
+Attempts on the taps
+~~~~~~~~~~~~~~~~~~~~
 
 Each attempt ran on the schematic, in a scratch copy of the tree with its benches' probes renamed
-to the schematic's nets: ``signoff sim signoff/lento_peak.toml switches|line|settle --corner C
---at low_power=X --samples 0 --schematic``. On the same footing the landed circuit gives
-0.62 mV/V of line regulation at fast_hot in the low-noise range.
+to the schematic's nets: ``signoff sim signoff/lento_peak.toml BENCH --corner C --at
+low_power=X --samples 0 --schematic``. Each also held the links' change above. On the same
+footing the landed circuit gives 0.62 mV/V of line regulation at fast_hot in the low-noise range.
 
 1. Taps SAN and SRN as PMOS 80/0.13 um (8 fingers) with their gates on ``off``; each M1's gate fed
    from pgate through an NMOS pass of 0.5/0.5 um, with a PMOS pull-up that stops M1 when the slice
-   is off, because an off PMOS tap with M1's drain at vdd would leak; links as PMOS 40/0.13 um in
-   an n-well at vraw. switch_resistance: 0.95 % at slow_cold, 0.33 % at fast_hot (the taps 0.08 %,
-   the links 0.14 %), and at typical the operating point did not converge. Line regulation at
-   fast_hot: 6.18 mV/V in the low-noise range and 6.72 mV/V in the low-power range, against
-   1 mV/V. Splits of the same run at fast_hot, low-noise range: the links alone give 0.62 mV/V
-   (0.28 mV/V in the low-power range) and 0.45 % at slow_cold, so the links' change holds every
-   figure run; with the links changed too, the PMOS taps onto pgate alone give 0.65 mV/V, those
-   onto pmirror alone 3.49 mV/V, from their gate current, which M1's drain supplies instead of R,
-   and the NMOS pass of M1 with NMOS taps 2.99 mV/V, because its 0.24 V of drive at fast_hot cannot hold M1's gate against the
-   pull-up's leakage.
-2. The same, with the gates of the taps onto pmirror on a level two PMOS VSGs under vdd (two
-   1/4 um diodes from a 1/30 um sink on ngate), switched to vdd for the off slices, so that their
-   VSG and gate current hold as vdd moves, and M1's gate pass a PMOS of 0.3/2 um on ``off``.
-   switch_resistance is met: 0.29 %, 0.63 % and 0.33 % at typical, slow_cold and fast_hot, the
-   taps' worst 0.63 % at slow_cold and the links' 0.45 %. Line regulation at fast_hot: 0.42 mV/V
-   in the low-noise range, met, and 1.75 mV/V in the low-power range, missed. An off slice's M1,
-   stopped at VSG = 0, leaks 5.1 nA at fast_hot (scratch operating point of one 32/2 um unit),
-   and the off taps pass it to the buses: about 36 nA from seven slices, against the 1.1 uA of
-   slice 0.
-3. The same, with a PMOS of 40/0.13 um in each M1's source, on ``off``, so that an off M1 is a
-   stack of two off devices. switch_resistance: 0.29 %, 0.63 % and 0.33 %, met. Line regulation
-   at fast_hot: 0.77 mV/V in the low-noise range and 1.24 mV/V in the low-power range, missed.
-   vout after settling at fast_hot is 0.4715 V in the low-noise range and 0.4671 V in the
-   low-power range (settle bench), 4.4 mV apart against the 0.5 mV of ``range_match`` (2.01 mV on
-   the landed circuit). With the source switch and without M1's gate pass, the low-power line
-   sweep at fast_hot settled at the zero-current state.
+   is off, because an off PMOS tap with M1's drain at vdd would leak. switch_resistance: 0.95 %
+   at slow_cold, 0.33 % at fast_hot (the taps 0.08 %), and at typical the operating point did not
+   converge. Line regulation at fast_hot: 6.18 mV/V in the low-noise range and 6.72 mV/V in the
+   low-power range, against 1 mV/V. Splits at fast_hot, low-noise range: the PMOS taps onto pgate
+   alone give 0.65 mV/V, those onto pmirror alone 3.49 mV/V, from their gate current, which M1's
+   drain supplies instead of R, and the NMOS pass of M1 with NMOS taps 2.99 mV/V, because its
+   0.24 V of drive at fast_hot cannot hold M1's gate against the pull-up's leakage.
+2. The gates of the taps onto pmirror on a level two PMOS VSGs under vdd (two 1/4 um diodes from a
+   1/30 um sink on ngate), switched to vdd for the off slices, so that their VSG and gate current
+   hold as vdd moves, and M1's gate pass a PMOS of 0.3/2 um on ``off``. switch_resistance is met:
+   0.29 %, 0.63 % and 0.33 % at typical, slow_cold and fast_hot, the taps' worst 0.63 % at
+   slow_cold. Line regulation at fast_hot: 0.42 mV/V in the low-noise range, met, and 1.75 mV/V
+   in the low-power range, missed. An off slice's M1, stopped at VSG = 0, leaks 5.1 nA at
+   fast_hot (scratch operating point of one 32/2 um unit), and the off taps pass it to the
+   buses: about 36 nA from seven slices, against the 1.1 uA of slice 0.
+3. As 2, with a PMOS of 40/0.13 um in each M1's source, on ``off``, so that an off M1 is a stack
+   of two off devices. switch_resistance: 0.29 %, 0.63 % and 0.33 %, met. Line regulation at
+   fast_hot: 0.77 mV/V in the low-noise range and 1.24 mV/V in the low-power range, missed. vout
+   after settling at fast_hot is 0.4715 V in the low-noise range and 0.4671 V in the low-power
+   range (settle bench), 4.4 mV apart. With the source switch and without M1's gate pass, the
+   low-power line sweep at fast_hot settled at the zero-current state.
+4. As 3, with the taps onto pgate on the level too. switch_resistance: 0.29 %, 0.94 % and
+   0.33 %. Line regulation: 0.96 mV/V at fast_hot in the low-power range, but 1.05 mV/V at
+   typical in the low-noise range. Every bench but stability and model (whose probes the scratch
+   copy did not rename) was run at the three corners in both ranges, and the range change broke: the idle edge's excursion is 8.93 mV at fast_hot and 5.60 mV at typical
+   against 5 mV, the injector's VSG reaches 0.42 to 0.81 V against 0.1 V, and ``range_match`` is
+   0.52 mV at slow_cold. At each edge the gates of seven M1 units, parked at vdd, are joined to
+   pgate or pulled from it, and their charge moves pgate so far that the core's current falls
+   to 1 to 14 % of its value. Noise (32.1 uVrms at most) and tempco held.
+5. As 4, with the source switches' gates on the level as well, so that their resistance holds
+   as vdd moves. switch_resistance: 0.29 %, 0.94 % and 0.33 %. Line regulation: 0.98, 0.53 and
+   0.76 mV/V in the low-noise range and 0.38, 0.18 and 1.04 mV/V in the low-power range at
+   typical, slow_cold and fast_hot. The range change was not run; its edges are those of 4.
 
-None of the attempts was drawn or run extracted, and none was landed: each misses a row that the
-landed circuit meets at fast_hot in the low-power range. Whether sixteen 80 um taps and eight
-links in their own n-well fit under the reference's own area row (39,722 of 40,000 um2) was not
-checked. The row stays listed in ``signoff/pending`` with its figures on the landed circuit and
-the best of the attempts. The links' change holds every figure that was run; the taps onto
-pmirror still need an off slice whose M1 leaks nothing into the buses at fast_hot.
+The replicas of attempts 2 and 3 first held the gates of the taps onto pmirror at vss; run again
+with each replica's gate on its drawn switch's gate net, as the bench now does, they give the
+same worst shares. None of the tap attempts was drawn. Each misses a row that the landed circuit
+meets: the taps need an off slice that leaks nothing into the buses at fast_hot and whose M1
+gates do not move pgate at an edge, and neither was found. The taps stay NMOS, and
+``switch_resistance`` stays listed in ``signoff/pending`` with their figures.

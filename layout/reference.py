@@ -57,7 +57,11 @@ ROLE = {"A": ["M1_{k}"], "B": ["M2_{k}_0", "M2_{k}_1", "M2_{k}_2"],
         "C": ["MB_{k}_0", "MB_{k}_1", "MB_{k}_2"], "D": ["MC_{k}_0", "MC_{k}_1", "MC_{k}_2"]}
 
 # devices beside the PMOS row of a slice, left to right
-SLICE_PMOS = ["core.MCP_{k}", "leg.MCC_{k}", "leg.SCP_{k}", "leg.SCU_{k}", "leg.SG_{k}"]
+SLICE_PMOS = ["core.MCP_{k}", "leg.MCC_{k}", "leg.SCP_{k}", "leg.SCU_{k}"]
+
+# the leg's link sits in an N-well of its own at vraw, with its tie beside it; an N-well at
+# another potential keeps 1.8 um from the supply's
+WELL_SPACE = 1.8
 SLICE_NMOS = ["core.SAN_{k}", "core.SRN_{k}", "core.HNG_{k}", "core.SD_{k}", "core.SE_{k}",
               "core.SB_{k}", "core.MFC_{k}", "forcing", "leg.MD_{k}"]
 
@@ -262,12 +266,13 @@ class Mos:
         self.x_source, self.x_drain = xs[0], xs[1]
         sources, drains = self.strips[0::2], self.strips[1::2]
 
-        # gate strap across the poly ends, one contact a finger
-        x1, x2 = min(b.left for b in fingers), max(b.right for b in fingers)
+        # gate strap across the poly ends, one contact a finger, each enclosed by 0.07 um
+        contacts = [b.center().x for b in fingers]
+        x1 = min(min(b.left for b in fingers), min(contacts) - 0.15)
+        x2 = max(max(b.right for b in fingers), max(contacts) + 0.15)
         if x2 - x1 < 0.36:
             x1, x2 = (x1 + x2) / 2 - 0.18, (x1 + x2) / 2 + 0.18
         draw.box("GatPoly", x1, pt, x2, pt + 0.30)
-        contacts = [b.center().x for b in fingers]
         for cx in contacts:
             draw.box("Cont", cx - 0.08, pt + 0.07, cx + 0.08, pt + 0.23)
         if gate == "middle":
@@ -437,9 +442,10 @@ def slice_band(draw, devices, k, y, mirror):
     nwell(draw, 0.0, pmos_end - 0.8, y, BAND_PITCH if k != BAND_ORDER[-1] else 10.8)
     draw.box("pSD", -0.18, y - 0.3, (len(names) - 1) * UNIT_PITCH + 9.84, y + 8.3)
     band.rail("vdd", -1.0, pmos_end)
+    x = link_well(draw, band, devices, k, pmos_end - 0.3 + WELL_SPACE, y)
 
     # NMOS switches, forcing mirror and leg
-    x = pmos_end + 1.2
+    x = x + 1.2
     nmos_start = x
     for name in SLICE_NMOS:
         if name == "forcing":
@@ -449,6 +455,21 @@ def slice_band(draw, devices, k, y, mirror):
         x = mos.right + 0.8
     band.rail("vss", nmos_start - 0.4, x)
     return band, x
+
+
+def link_well(draw, band, devices, k, left, y):
+    """The link SG in an N-well from left, tied to vraw by an ntap on its right; returns the
+    well's right edge."""
+    link = band.mos(devices[f"leg.SG_{k}"], left + 0.31, 0.5)
+    tie_x = link.box.right + 0.6
+    draw.pcell("ntap1", {"w": "1u", "l": "1u"}, tie_x, y + 2.0)
+    band.starts.append(("vraw", tie_x + 0.5, y + 2.5))
+
+    # The rules add a buried layer under an N-well, 1 um inside its edge; the tie's own buried
+    # layer lies wholly within that, so that their union has no narrow part.
+    right = tie_x + 2.3
+    draw.box("NWell", left, y + 0.5 - 0.31, right, link.box.top)
+    return right
 
 
 def forcing_pair(draw, band, devices, k, x, y):
