@@ -578,7 +578,9 @@ during the 1 ms ramp), the range_change bench, which changes the range itself, a
 brownout benches of the power-up control, and the crossing fs, 1.32 V, 105 C with typical passives,
 where the review found the slow-ramp overshoot at its largest. The tempco sweep sets its own
 temperature, so crossings that differ only in temperature give the same tempco row. ``python3
-scripts/crossings_table.py`` prints the table from the logs in ``build/crossings``.
+scripts/crossings_table.py`` prints the table from the logs in ``build/crossings``. Its switches
+figures come from the switches bench before it measured the taps and links as resistances, and
+give the Rz2 switch alone (design notes, "Range switch resistance").
 
 The core has since been changed (cascodes, taps and links, "Line regulation" below), and ``make
 crossings``, which now also runs the line and range_steps benches and the crossing sf, 1.08 V,
@@ -2202,6 +2204,10 @@ ranges also differ by a random part, about sqrt(7/8) of the low-power range's ow
 datasheet states it from ``signoff sim signoff/lento_peak.toml range_change --corner typical
 --samples 50``. It is not mended here. It falls only with a larger slice or a trim of each range.
 
+On revision a37274b the leg's links sit in N-wells at vraw (design notes, "Range switch
+resistance"), and the off links' gates at vdd feed vraw in the low-power range: the differences
+are 0.76, 0.46 and 2.65 mV at typical, slow_cold and fast_hot.
+
 Range edges
 -----------
 
@@ -2319,8 +2325,36 @@ better one at the kit's short-channel corner; at 0.13 um the fingers leave no Me
 the risers. The off links' gates sit at vdd over a well at vraw, and their gate current enters
 vraw in the low-power range: at fast_hot the two ranges' outputs move apart by 0.29 mV with
 20/0.25 um links and 0.98 mV with 60/0.25 um (``range_change`` on the schematic, 2.37 mV with the
-old links), so the link is no wider than its margin needs. The figures with every block
-extracted are in the table below. The reference keeps its outline, 224.8 by 176.7 um.
+old links), so the link is no wider than its margin needs. The reference keeps its outline,
+224.8 by 176.7 um.
+
+.. list-table:: Range switches with the links in N-wells at vraw, share of their segments,
+   low-noise range (``signoff sim ... switches`` on a37274b, every block extracted)
+   :header-rows: 1
+
+   * - Corner
+     - Taps (worst slice)
+     - Links
+     - Rz2 switch
+   * - typical
+     - 58.1 %
+     - 0.32 %
+     - 0.29 %
+   * - slow_cold
+     - 29.4 %
+     - 0.34 %
+     - 0.55 %
+   * - fast_hot
+     - 139.0 %
+     - 0.27 %
+     - 0.33 %
+
+Every bench was run on a37274b at the three corners in both ranges (``signoff sim``, every block
+extracted). Every row is met but ``switch_resistance``, from the taps, and ``range_match`` at
+typical and fast_hot: 0.76, 0.46 and 2.65 mV at typical, slow_cold and fast_hot, against 0.77,
+0.47 and 2.01 mV with the old links. Line regulation is at most 0.82 mV/V (0.79 before), and the
+model now agrees within 0.20 mV at the three corners in both ranges, its leg bench at fast_hot in
+the low-noise range included. The README's table gives the rest.
 
 Attempts on the taps
 ~~~~~~~~~~~~~~~~~~~~

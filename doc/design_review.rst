@@ -354,7 +354,8 @@ and 32 come from runs outside the project on the drawn macro).
      - Measured as resistances, the core's taps and the leg's links are 29 to 158 % of their
        segments; the switches bench had divided their near-zero drops by their strings'.
      - high
-     - Not mended: three attempts miss other rows (design notes, "Range switch resistance").
+     - Links in N-wells at vraw. The taps are not mended: five attempts miss other rows (design
+       notes, "Range switch resistance").
      - Row ``switch_resistance`` on replicas at the drawn voltages, listed in ``signoff/pending``.
 
 The reviewers also found sound: the supply current sums, the sign and size of the peaking loop gain,
