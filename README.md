@@ -39,52 +39,55 @@ current densities and share one tempco.
 ## Results
 
 The table holds every row of the specification and the project's own rows. Its figures come from
-`signoff sim` runs of the benches at the typical, slow_cold and fast_hot corners in both ranges on
-the revisions of the cascoded core, 123d741 to dffc133, with the reference, the noise filter and
-the buffer extracted from their layouts and joined by the capacitance of the macro's tracks. The
-design notes name each run ("Line regulation", "Ranges that agree"). The rows marked (1) come from
-`make datasheet` on commit 6c05724, before the core's cascodes, and were not run again. `make
-datasheet` was not run on this revision, so the datasheet's generated tables still hold the
-figures of 6c05724. The sign-off itself, `signoff run` of every configuration, is run by CI, and
-only its last line of SIGNOFF PASS signs the design off.
+`signoff sim` runs of every bench at the typical, slow_cold and fast_hot corners in both ranges on
+revision a37274b (the circuit of this revision), with the reference, the noise filter and the
+buffer extracted from their layouts and joined by the capacitance of the macro's tracks. The rows
+marked (1) come from `make datasheet` on commit 6c05724, before the core's cascodes, and were not
+run again. `make datasheet` was not run on this revision, so the datasheet's generated tables
+still hold the figures of 6c05724. The sign-off itself, `signoff run` of every configuration, is
+run by CI, and only its last line of SIGNOFF PASS signs the design off.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
 | Integrated output noise, 10 Hz to 1 MHz, low-noise range | at most 50 uVrms | 31.0 uVrms | fast_hot | met |
-| Box tempco, -40 to 105 C, low-noise range | at most 200 ppm/C | 96.8 ppm/C | fast_hot | met |
-| Box tempco, -40 to 105 C, low-power range | at most 200 ppm/C | 59.4 ppm/C | fast_hot | met |
+| Box tempco, -40 to 105 C, low-noise range | at most 200 ppm/C | 99.1 ppm/C | fast_hot | met |
+| Box tempco, -40 to 105 C, low-power range | at most 200 ppm/C | 70.2 ppm/C | fast_hot | met |
 | Output sigma over mean, low-noise range, 50 seeds (1) | at most 1.5 % | 0.33 % | typical | met |
 | Output sigma over mean, low-power range, 50 seeds (1) | at most 1.5 % | 0.94 % | typical | met |
 | Buffer phase margin with 10 pF, both ranges | at least 55 deg | 75.7 deg | fast_hot, low-noise | met |
-| Settling after a 10 us supply ramp, both ranges | at most 2 ms | 0.93 ms | slow_cold, low-power | met |
+| Settling after a 10 us supply ramp, both ranges | at most 2 ms | 0.90 ms | slow_cold, low-power | met |
 | Supply current, low-noise range | at most 240 uA | 193.4 uA | typical | met |
 | Supply current, low-power range | at most 30 uA | 27.2 uA | typical | met |
 | Output after start-up at typical, both ranges | 0.45 to 0.9 V | 0.512 to 0.513 V | typical | met |
-| Output after start-up at every corner, both ranges | 0.4 to 0.95 V | 0.467 to 0.562 V | fast_hot to slow_cold | met |
-| Settling after the end of a 1 ms supply ramp | at most 2 ms | 0.63 ms | slow_cold, low-power | met |
-| Settling after en rises again | at most 2 ms | 0.93 ms | slow_cold, low-power | met |
-| Range switch on-resistance, share of its segment | at most 1 % | 158 %, the leg's links SG onto vraw (313 kOhm); the core's taps 139 % | typical for the links, fast_hot for the taps, low-noise (`signoff sim ... switches` on dd6d8ba) | missed, listed |
-| Model against transistors, -40 to 105 C, both ranges | at most 2 mV | 0.39 mV | fast_hot, low-power | met on 123d741; at fast_hot in the low-noise range the model's leg bench met a transient operating point in a CI run, listed |
-| Supply rejection at 100 kHz (stretch) | at least 40 dB | 43.1 dB | slow_cold, low-power | met |
-| Box tempco at typical, low-noise range (stretch) | at most 100 ppm/C | 46.6 ppm/C | typical | met |
-| Box tempco at typical, low-power range (stretch) | at most 100 ppm/C | 32.8 ppm/C | typical | met |
-| Line regulation, largest slope from 1.08 to 1.32 V, both ranges (own) | at most 1 mV/V | 0.79 mV/V | fast_hot, low-noise | met |
+| Output after start-up at every corner, both ranges | 0.4 to 0.95 V | 0.468 to 0.562 V | fast_hot to slow_cold | met |
+| Settling after the end of a 1 ms supply ramp | at most 2 ms | 0.55 ms | slow_cold, low-power | met |
+| Settling after en rises again | at most 2 ms | 0.90 ms | slow_cold, low-power | met |
+| Range switch on-resistance, share of its segment | at most 1 % | 139 %, the core's tap onto pmirror (46.3 kOhm); the leg's links at most 0.34 % | fast_hot for the taps, slow_cold for the links, low-noise | missed, listed |
+| Model against transistors, -40 to 105 C, both ranges | at most 2 mV | 0.20 mV | fast_hot, low-noise | met |
+| Supply rejection at 100 kHz (stretch) | at least 40 dB | 43.3 dB | slow_cold, low-power | met |
+| Box tempco at typical, low-noise range (stretch) | at most 100 ppm/C | 46.9 ppm/C | typical | met |
+| Box tempco at typical, low-power range (stretch) | at most 100 ppm/C | 33.5 ppm/C | typical | met |
+| Line regulation, largest slope from 1.08 to 1.32 V, both ranges (own) | at most 1 mV/V | 0.82 mV/V | fast_hot, low-noise | met |
 | Least VDS/VDSsat of the held devices over the sweep (own) | at least 1 | 1.35 | fast_hot | met |
-| Difference between the ranges' settled outputs (own) | at most 0.5 mV | 2.01 mV | fast_hot | missed at typical and fast_hot, listed |
+| Difference between the ranges' settled outputs (own) | at most 0.5 mV | 2.65 mV | fast_hot | missed at typical and fast_hot, listed |
 | Least VSD of M1 over the sweep (own) | at least 5 VT | 5.87 VT | fast_hot | met |
 | Least leg diode VGS over the sweep (own) | at least 0.16 V | 0.185 V | fast_hot | met |
 | Largest injector VSG over the sweep (own) | at most 0.1 V | 7.1 mV | fast_hot | met |
 | Injector VSG after settling (own) | at most 0.1 V | 4.0 mV | slow_cold | met |
 | Buffer gain margin with 10 pF (own) | at least 10 dB | 22.2 dB | fast_hot, low-noise | met |
 | Least drain-source voltage of the buffer input pair (own) | at least 0.1 V | 0.255 V | slow_cold | met |
-| Excursion of vout at a range change while running, both edges (own) | at most 5 mV | 2.75 mV | fast_hot, idle edge | met at the corners; the injector and the hold were missed at three crossings before the cascodes, listed |
-| Excursion of vout at a range toggle with 1 us edges at a 2 us print step and a 5 us maximum step (own) | at most 5 mV | 2.97 mV | fast_hot, idle edge | met |
-| Injector VSG and power-up hold at a range change (own) | at most 0.1 V | 18.7 mV and 54.8 mV | slow_cold | met at the corners |
-| Peak of vout above its final value on supply ramps of 10 us to 10 ms and a ramp with a range edge (own) | at most 10 mV | 0.33 mV | fast_hot, low-noise, 1 ms | met where run; the run at fast_hot in the low-power range did not finish in 30 minutes on a loaded machine |
-| Settling after each of those ramps (own) | at most 2 ms | 0.93 ms | slow_cold, low-power, 10 us | met where run |
-| Peak of vout above its final value after a 100 us dip to 0.8 V while running (own) | at most 10 mV | 3.23 mV | fast_hot, low-noise | met |
-| Peak of vout above its final value after a 100 us dip to 0.45 V while running (own) | at most 10 mV | 0.008 mV | fast_hot, low-power | met; 10.45 mV at slow_cold, low-power before the cascodes |
-| Settling after each dip (own) | at most 2 ms | 0.49 ms | slow_cold, low-power, 0.45 V | met |
+| Excursion of vout at a range change while running, both edges (own) | at most 5 mV | 2.65 mV | fast_hot, idle edge | met at the corners; the injector and the hold were missed at three crossings before the cascodes, listed |
+| Excursion of vout at a range toggle with 1 us edges at a 2 us print step and a 5 us maximum step (own) | at most 5 mV | 3.77 mV | fast_hot, idle edge | met |
+| Injector VSG and power-up hold at a range change (own) | at most 0.1 V | 17.9 mV and 54.7 mV | slow_cold | met at the corners |
+| Peak of vout above its final value on supply ramps of 10 us to 10 ms and a ramp with a range edge (own) | at most 10 mV | 0.43 mV | fast_hot, low-power, ramp with a range edge | met |
+| Settling after each of those ramps (own) | at most 2 ms | 0.90 ms | slow_cold, low-power, 10 us | met |
+| Peak of vout above its final value after a 100 us dip to 0.8 V while running (own) | at most 10 mV | 3.22 mV | fast_hot, low-noise | met |
+| Peak of vout above its final value after a 100 us dip to 0.45 V while running (own) | at most 10 mV | 0.0007 mV | fast_hot, low-power | met |
+| Settling after each dip (own) | at most 2 ms | 0.52 ms | slow_cold, low-power, 0.45 V | met |
+
+Each dip falls in 5 us, stays 100 us and returns in 5 us; a supply that returns within about 1 us
+lifts vout far above its final value for a few microseconds and fails (datasheet, "Power-up and
+brown-out").
 
 Each drawn block has its own sign-off of DRC, LVS, extraction and a row on the block alone:
 `signoff/reference.toml` (`reference_function`, vraw at the three corners in both ranges, 0.4 to
