@@ -44,7 +44,7 @@ MOS = {
     "drain_small": Mos(2, 0.5, 1),
 
     # leg link in an N-well of its own at vraw, so that it has no body effect and vraw is its
-    # whole gate drive: 0.22 % of R1 at slow_cold (design notes, "Range switch resistance").
+    # whole gate drive: 0.34 % of R1 at slow_cold (design notes, "Range switch resistance").
     # At 0.25 um its fingers leave Metal2 room between the risers.
     "link": Mos(40, 0.25, 8),
 

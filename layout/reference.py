@@ -58,12 +58,12 @@ ROLE = {"A": ["M1_{k}"], "B": ["M2_{k}_0", "M2_{k}_1", "M2_{k}_2"],
 
 # devices beside the PMOS row of a slice, left to right
 SLICE_PMOS = ["core.MCP_{k}", "leg.MCC_{k}", "leg.SCP_{k}", "leg.SCU_{k}"]
-
-# the leg's link sits in an N-well of its own at vraw, with its tie beside it; an N-well at
-# another potential keeps 1.8 um from the supply's
-WELL_SPACE = 1.8
 SLICE_NMOS = ["core.SAN_{k}", "core.SRN_{k}", "core.HNG_{k}", "core.SD_{k}", "core.SE_{k}",
               "core.SB_{k}", "core.MFC_{k}", "forcing", "leg.MD_{k}"]
+
+# between them the leg's link, in an N-well of its own at vraw with its tie beside it; an N-well
+# at another potential keeps 1.8 um from the supply's
+WELL_SPACE = 1.8
 
 # M3 tracks of a slice band, bottom to top; nets that share a row never overlap
 SLICE_TRACKS = [
