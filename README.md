@@ -41,19 +41,20 @@ current densities and share one tempco.
 The table holds every row of the specification and the project's own rows. Its figures come from
 `signoff sim` runs of every bench at the typical, slow_cold and fast_hot corners in both ranges on
 revision a37274b (the circuit of this revision), with the reference, the noise filter and the
-buffer extracted from their layouts and joined by the capacitance of the macro's tracks. The rows
-marked (1) come from `make datasheet` on commit 6c05724, before the core's cascodes, and were not
-run again. `make datasheet` was not run on this revision, so the datasheet's generated tables
-still hold the figures of 6c05724. The sign-off itself, `signoff run` of every configuration, is
-run by CI, and only its last line of SIGNOFF PASS signs the design off.
+buffer extracted from their layouts and joined by the capacitance of the macro's tracks. The
+sign-off report of `.ci/run` on a clean clone of f7c4d34, the same circuit, prints the same worst
+figures, and the two sigma rows come from that report (the mismatch bench on the schematic at
+typical, 50 fixed seeds). `make datasheet` was not run on this revision, so the datasheet's
+generated tables still hold the figures of 6c05724. The sign-off itself, `signoff run` of every
+configuration, is run by CI, and only its last line of SIGNOFF PASS signs the design off.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
 | Integrated output noise, 10 Hz to 1 MHz, low-noise range | at most 50 uVrms | 31.0 uVrms | fast_hot | met |
 | Box tempco, -40 to 105 C, low-noise range | at most 200 ppm/C | 99.1 ppm/C | fast_hot | met |
 | Box tempco, -40 to 105 C, low-power range | at most 200 ppm/C | 70.2 ppm/C | fast_hot | met |
-| Output sigma over mean, low-noise range, 50 seeds (1) | at most 1.5 % | 0.33 % | typical | met |
-| Output sigma over mean, low-power range, 50 seeds (1) | at most 1.5 % | 0.94 % | typical | met |
+| Output sigma over mean, low-noise range, 50 seeds | at most 1.5 % | 0.28 % | typical | met |
+| Output sigma over mean, low-power range, 50 seeds | at most 1.5 % | 0.79 % | typical | met |
 | Buffer phase margin with 10 pF, both ranges | at least 55 deg | 75.7 deg | fast_hot, low-noise | met |
 | Settling after a 10 us supply ramp, both ranges | at most 2 ms | 0.90 ms | slow_cold, low-power | met |
 | Supply current, low-noise range | at most 240 uA | 193.4 uA | typical | met |
