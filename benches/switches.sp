@@ -13,98 +13,53 @@ Xdut vdd 0 en low_power vout lento_peak
 Cload vout 0 10p
 
 * A switch that carries no DC current in use shows no drop across it, so each one is measured
-* on a replica drawn as in the reference (cells/slices.py types both). The replica's terminals
-* copy the drawn switch's terminal voltages through controlled sources, which load nothing, and
-* its drain is set 0.5 mV above and below the drawn drain's voltage. Its on-resistance is 1 mV
-* over the difference of the two currents, which the probe gives as voltages in microamperes.
-.subckt tap_probe node bus gate vdd vss above_ua below_ua
-Enode node_copy 0 node 0 1
-Ebus bus_copy 0 bus 0 1
-Egate gate_copy 0 gate 0 1
-Evdd vdd_copy 0 vdd 0 1
-Evss vss_copy 0 vss 0 1
-Vabove above node_copy 0.5m
-Vbelow below node_copy -0.5m
-Xabove above bus_copy gate_copy vdd_copy vss_copy core_tap
-Xbelow below bus_copy gate_copy vdd_copy vss_copy core_tap
-Habove above_ua 0 Vabove 1e6
-Hbelow below_ua 0 Vbelow 1e6
-.ends tap_probe
-
-.subckt link_probe top vraw gate vdd vss above_ua below_ua
-Etop top_copy 0 top 0 1
-Evraw vraw_copy 0 vraw 0 1
-Egate gate_copy 0 gate 0 1
-Evdd vdd_copy 0 vdd 0 1
-Evss vss_copy 0 vss 0 1
-Vabove above top_copy 0.5m
-Vbelow below top_copy -0.5m
-Xabove above vraw_copy gate_copy vdd_copy vss_copy leg_link
-Xbelow below vraw_copy gate_copy vdd_copy vss_copy leg_link
-Habove above_ua 0 Vabove 1e6
-Hbelow below_ua 0 Vbelow 1e6
-.ends link_probe
-
-* A segment's replica sits between its drawn ends' voltages and gives the segment's resistance
-* there as that span over its current.
-.subckt core_segment_probe top bottom vss ua
-Etop top_copy 0 top 0 1
-Ebottom bottom_copy 0 bottom 0 1
-Evss vss_copy 0 vss 0 1
-Vsense top_copy sensed 0
-Xsegment sensed bottom_copy vss_copy core_segment
-Hsense ua 0 Vsense 1e6
-.ends core_segment_probe
-
-.subckt leg_segment_probe top bottom vss ua
-Etop top_copy 0 top 0 1
-Ebottom bottom_copy 0 bottom 0 1
-Evss vss_copy 0 vss 0 1
-Vsense top_copy sensed 0
-Xsegment sensed bottom_copy vss_copy leg_segment
-Hsense ua 0 Vsense 1e6
-.ends leg_segment_probe
+* on a replica drawn as in the reference (cells/slices.py types the cells and their probes into
+* switch_replicas.spice). A probe copies the drawn switch's terminal voltages through controlled
+* sources, which load nothing, and sets its replica's drain 0.5 mV above and below the drawn
+* drain's voltage. Its on-resistance is 1 mV over the difference of the two currents, which the
+* probe gives as voltages in microamperes. A segment's probe sits between its drawn ends' voltages
+* and gives the segment's resistance there as that span over its current.
 
 * slice 0 is never switched off, and its switches' gates are tied to the rails; each replica's
 * gate is its drawn switch's gate net
-Xsan_0 xdut.xref.xcore_drain1_0 xdut.xref.pmirror vdd vdd 0 san_above_0 san_below_0 tap_probe
-Xsrn_0 xdut.xref.xcore_rbottom_0 xdut.xref.pgate vdd vdd 0 srn_above_0 srn_below_0 tap_probe
-Xsg_0 xdut.xref.xleg_top_0 xdut.vraw 0 vdd 0 sg_above_0 sg_below_0 link_probe
+Xsan_0 xdut.xref.xcore_drain1_0 xdut.xref.pmirror vdd vdd 0 san_above_0 san_below_0 core_tap_probe
+Xsrn_0 xdut.xref.xcore_rbottom_0 xdut.xref.pgate vdd vdd 0 srn_above_0 srn_below_0 core_tap_probe
+Xsg_0 xdut.xref.xleg_top_0 xdut.vraw 0 vdd 0 sg_above_0 sg_below_0 leg_link_probe
 Xr_0 xdut.xref.xcore_drain1_0 xdut.xref.xcore_rbottom_0 0 r_ua_0 core_segment_probe
 Xr1_0 xdut.xref.xleg_top_0 xdut.xref.xleg_diode_0 0 r1_ua_0 leg_segment_probe
-Xsan_1 xdut.xref.xcore_drain1_1 xdut.xref.pmirror xdut.xref.xcore_on vdd 0 san_above_1 san_below_1 tap_probe
-Xsrn_1 xdut.xref.xcore_rbottom_1 xdut.xref.pgate xdut.xref.xcore_on vdd 0 srn_above_1 srn_below_1 tap_probe
-Xsg_1 xdut.xref.xleg_top_1 xdut.vraw xdut.xref.xleg_off vdd 0 sg_above_1 sg_below_1 link_probe
+Xsan_1 xdut.xref.xcore_drain1_1 xdut.xref.pmirror xdut.xref.xcore_on vdd 0 san_above_1 san_below_1 core_tap_probe
+Xsrn_1 xdut.xref.xcore_rbottom_1 xdut.xref.pgate xdut.xref.xcore_on vdd 0 srn_above_1 srn_below_1 core_tap_probe
+Xsg_1 xdut.xref.xleg_top_1 xdut.vraw xdut.xref.xleg_off vdd 0 sg_above_1 sg_below_1 leg_link_probe
 Xr_1 xdut.xref.xcore_drain1_1 xdut.xref.xcore_rbottom_1 0 r_ua_1 core_segment_probe
 Xr1_1 xdut.xref.xleg_top_1 xdut.xref.xleg_diode_1 0 r1_ua_1 leg_segment_probe
-Xsan_2 xdut.xref.xcore_drain1_2 xdut.xref.pmirror xdut.xref.xcore_on vdd 0 san_above_2 san_below_2 tap_probe
-Xsrn_2 xdut.xref.xcore_rbottom_2 xdut.xref.pgate xdut.xref.xcore_on vdd 0 srn_above_2 srn_below_2 tap_probe
-Xsg_2 xdut.xref.xleg_top_2 xdut.vraw xdut.xref.xleg_off vdd 0 sg_above_2 sg_below_2 link_probe
+Xsan_2 xdut.xref.xcore_drain1_2 xdut.xref.pmirror xdut.xref.xcore_on vdd 0 san_above_2 san_below_2 core_tap_probe
+Xsrn_2 xdut.xref.xcore_rbottom_2 xdut.xref.pgate xdut.xref.xcore_on vdd 0 srn_above_2 srn_below_2 core_tap_probe
+Xsg_2 xdut.xref.xleg_top_2 xdut.vraw xdut.xref.xleg_off vdd 0 sg_above_2 sg_below_2 leg_link_probe
 Xr_2 xdut.xref.xcore_drain1_2 xdut.xref.xcore_rbottom_2 0 r_ua_2 core_segment_probe
 Xr1_2 xdut.xref.xleg_top_2 xdut.xref.xleg_diode_2 0 r1_ua_2 leg_segment_probe
-Xsan_3 xdut.xref.xcore_drain1_3 xdut.xref.pmirror xdut.xref.xcore_on vdd 0 san_above_3 san_below_3 tap_probe
-Xsrn_3 xdut.xref.xcore_rbottom_3 xdut.xref.pgate xdut.xref.xcore_on vdd 0 srn_above_3 srn_below_3 tap_probe
-Xsg_3 xdut.xref.xleg_top_3 xdut.vraw xdut.xref.xleg_off vdd 0 sg_above_3 sg_below_3 link_probe
+Xsan_3 xdut.xref.xcore_drain1_3 xdut.xref.pmirror xdut.xref.xcore_on vdd 0 san_above_3 san_below_3 core_tap_probe
+Xsrn_3 xdut.xref.xcore_rbottom_3 xdut.xref.pgate xdut.xref.xcore_on vdd 0 srn_above_3 srn_below_3 core_tap_probe
+Xsg_3 xdut.xref.xleg_top_3 xdut.vraw xdut.xref.xleg_off vdd 0 sg_above_3 sg_below_3 leg_link_probe
 Xr_3 xdut.xref.xcore_drain1_3 xdut.xref.xcore_rbottom_3 0 r_ua_3 core_segment_probe
 Xr1_3 xdut.xref.xleg_top_3 xdut.xref.xleg_diode_3 0 r1_ua_3 leg_segment_probe
-Xsan_4 xdut.xref.xcore_drain1_4 xdut.xref.pmirror xdut.xref.xcore_on vdd 0 san_above_4 san_below_4 tap_probe
-Xsrn_4 xdut.xref.xcore_rbottom_4 xdut.xref.pgate xdut.xref.xcore_on vdd 0 srn_above_4 srn_below_4 tap_probe
-Xsg_4 xdut.xref.xleg_top_4 xdut.vraw xdut.xref.xleg_off vdd 0 sg_above_4 sg_below_4 link_probe
+Xsan_4 xdut.xref.xcore_drain1_4 xdut.xref.pmirror xdut.xref.xcore_on vdd 0 san_above_4 san_below_4 core_tap_probe
+Xsrn_4 xdut.xref.xcore_rbottom_4 xdut.xref.pgate xdut.xref.xcore_on vdd 0 srn_above_4 srn_below_4 core_tap_probe
+Xsg_4 xdut.xref.xleg_top_4 xdut.vraw xdut.xref.xleg_off vdd 0 sg_above_4 sg_below_4 leg_link_probe
 Xr_4 xdut.xref.xcore_drain1_4 xdut.xref.xcore_rbottom_4 0 r_ua_4 core_segment_probe
 Xr1_4 xdut.xref.xleg_top_4 xdut.xref.xleg_diode_4 0 r1_ua_4 leg_segment_probe
-Xsan_5 xdut.xref.xcore_drain1_5 xdut.xref.pmirror xdut.xref.xcore_on vdd 0 san_above_5 san_below_5 tap_probe
-Xsrn_5 xdut.xref.xcore_rbottom_5 xdut.xref.pgate xdut.xref.xcore_on vdd 0 srn_above_5 srn_below_5 tap_probe
-Xsg_5 xdut.xref.xleg_top_5 xdut.vraw xdut.xref.xleg_off vdd 0 sg_above_5 sg_below_5 link_probe
+Xsan_5 xdut.xref.xcore_drain1_5 xdut.xref.pmirror xdut.xref.xcore_on vdd 0 san_above_5 san_below_5 core_tap_probe
+Xsrn_5 xdut.xref.xcore_rbottom_5 xdut.xref.pgate xdut.xref.xcore_on vdd 0 srn_above_5 srn_below_5 core_tap_probe
+Xsg_5 xdut.xref.xleg_top_5 xdut.vraw xdut.xref.xleg_off vdd 0 sg_above_5 sg_below_5 leg_link_probe
 Xr_5 xdut.xref.xcore_drain1_5 xdut.xref.xcore_rbottom_5 0 r_ua_5 core_segment_probe
 Xr1_5 xdut.xref.xleg_top_5 xdut.xref.xleg_diode_5 0 r1_ua_5 leg_segment_probe
-Xsan_6 xdut.xref.xcore_drain1_6 xdut.xref.pmirror xdut.xref.xcore_on vdd 0 san_above_6 san_below_6 tap_probe
-Xsrn_6 xdut.xref.xcore_rbottom_6 xdut.xref.pgate xdut.xref.xcore_on vdd 0 srn_above_6 srn_below_6 tap_probe
-Xsg_6 xdut.xref.xleg_top_6 xdut.vraw xdut.xref.xleg_off vdd 0 sg_above_6 sg_below_6 link_probe
+Xsan_6 xdut.xref.xcore_drain1_6 xdut.xref.pmirror xdut.xref.xcore_on vdd 0 san_above_6 san_below_6 core_tap_probe
+Xsrn_6 xdut.xref.xcore_rbottom_6 xdut.xref.pgate xdut.xref.xcore_on vdd 0 srn_above_6 srn_below_6 core_tap_probe
+Xsg_6 xdut.xref.xleg_top_6 xdut.vraw xdut.xref.xleg_off vdd 0 sg_above_6 sg_below_6 leg_link_probe
 Xr_6 xdut.xref.xcore_drain1_6 xdut.xref.xcore_rbottom_6 0 r_ua_6 core_segment_probe
 Xr1_6 xdut.xref.xleg_top_6 xdut.xref.xleg_diode_6 0 r1_ua_6 leg_segment_probe
-Xsan_7 xdut.xref.xcore_drain1_7 xdut.xref.pmirror xdut.xref.xcore_on vdd 0 san_above_7 san_below_7 tap_probe
-Xsrn_7 xdut.xref.xcore_rbottom_7 xdut.xref.pgate xdut.xref.xcore_on vdd 0 srn_above_7 srn_below_7 tap_probe
-Xsg_7 xdut.xref.xleg_top_7 xdut.vraw xdut.xref.xleg_off vdd 0 sg_above_7 sg_below_7 link_probe
+Xsan_7 xdut.xref.xcore_drain1_7 xdut.xref.pmirror xdut.xref.xcore_on vdd 0 san_above_7 san_below_7 core_tap_probe
+Xsrn_7 xdut.xref.xcore_rbottom_7 xdut.xref.pgate xdut.xref.xcore_on vdd 0 srn_above_7 srn_below_7 core_tap_probe
+Xsg_7 xdut.xref.xleg_top_7 xdut.vraw xdut.xref.xleg_off vdd 0 sg_above_7 sg_below_7 leg_link_probe
 Xr_7 xdut.xref.xcore_drain1_7 xdut.xref.xcore_rbottom_7 0 r_ua_7 core_segment_probe
 Xr1_7 xdut.xref.xleg_top_7 xdut.xref.xleg_diode_7 0 r1_ua_7 leg_segment_probe
 

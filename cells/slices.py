@@ -110,11 +110,11 @@ def nmos(name, d, g, s, size, note=""):
     return mos("nmos", name, d, g, s, size, note)
 
 
-def string(name, top, bottom, units, note=""):
+def string(name, top, bottom, units, note="", body="vss"):
     """Series string of rppd units, with its inner nodes named after the string."""
     nodes = [top] + [f"{name.lower()}_{unit}" for unit in range(1, units)] + [bottom]
     lines = [
-        f"X{name}_{unit} {nodes[unit]} {nodes[unit + 1]} vss rppd w={um(RES_W)} l={um(RES_L)} b=0 m=1"
+        f"X{name}_{unit} {nodes[unit]} {nodes[unit + 1]} {body} rppd w={um(RES_W)} l={um(RES_L)} b=0 m=1"
         for unit in range(units)
     ]
     if note:
@@ -151,10 +151,9 @@ def core_tap(name, node, bus, gate):
     return [nmos(name, node, gate, bus, "drain_n", "tap, VGS is one VSG at every corner")]
 
 
-def leg_link(name, top, gate):
+def leg_link(name, top, gate, vraw="vraw"):
     """Link of a leg slice's top onto vraw, on while its gate is low."""
-    return [pmos(name, top, gate, "vraw", "link",
-                 "link, body at vraw, no DC current", body="vraw")]
+    return [pmos(name, top, gate, vraw, "link", "link, body at vraw, no DC current", body=vraw)]
 
 
 def core_slice(k):
@@ -333,18 +332,54 @@ def write_cell(name, body):
     (HERE / f"{name}.spice").write_text("\n".join(lines) + "\n")
 
 
-def switch_replicas():
-    """The range switches and their segments as cells of their own, for the switches bench."""
-    def cell(name, ports, body):
-        return [f".subckt {name} {ports}", *body, f".ends {name}", ""]
+def switch_probe(name, switch):
+    """A switch's replica at the copied terminal voltages of the drawn one, its drain 0.5 mV above
+    and below; its two currents come out as voltages in microamperes."""
+    copies = [f"E{net} {net}_copy 0 {net} 0 1" for net in ("a", "b", "gate", "vdd", "vss")]
     return [
-        "* range switches and their segments, each drawn as in the reference",
+        f".subckt {name}_probe a b gate vdd vss above_ua below_ua",
+        *copies,
+        "Vabove above a_copy 0.5m",
+        "Vbelow below a_copy -0.5m",
+        *[f"X{side} {side} b_copy gate_copy vdd_copy vss_copy {name}_switch"
+          for side in ("above", "below")],
+        "Habove above_ua 0 Vabove 1e6",
+        "Hbelow below_ua 0 Vbelow 1e6",
+        f".ends {name}_probe",
+        f".subckt {name}_switch a b gate vdd vss",
+        *switch,
+        f".ends {name}_switch",
+        "",
+    ]
+
+
+def segment_probe(name, string_lines):
+    """A segment's replica between the copied voltages of the drawn one's ends; its current comes
+    out as a voltage in microamperes."""
+    return [
+        f".subckt {name}_probe top bottom vss ua",
+        *[f"E{net} {net}_copy 0 {net} 0 1" for net in ("top", "bottom", "vss")],
+        "Vsense top_copy sensed 0",
+        *string_lines,
+        "Hsense ua 0 Vsense 1e6",
+        f".ends {name}_probe",
+        "",
+    ]
+
+
+def switch_replicas():
+    """Probes of the range switches and of their segments, each drawn as in the reference, for
+    the switches bench."""
+    return [
+        "* probes of the range switches and of their segments, each drawn as in the reference",
         "* Typed out by cells/slices.py; edit there and run it again.",
         "",
-        *cell("core_tap", "node bus gate vdd vss", core_tap("SW", "node", "bus", "gate")),
-        *cell("leg_link", "top vraw gate vdd vss", leg_link("SW", "top", "gate")),
-        *cell("core_segment", "top bottom vss", string("R", "top", "bottom", R_UNITS)),
-        *cell("leg_segment", "top bottom vss", string("R1", "top", "bottom", R1_UNITS)),
+        *switch_probe("core_tap", core_tap("SW", "a", "b", "gate")),
+        *switch_probe("leg_link", leg_link("SW", "a", "gate", vraw="b")),
+        *segment_probe("core_segment",
+                       string("R", "sensed", "bottom_copy", R_UNITS, body="vss_copy")),
+        *segment_probe("leg_segment",
+                       string("R1", "sensed", "bottom_copy", R1_UNITS, body="vss_copy")),
     ]
 
 
@@ -354,4 +389,4 @@ if __name__ == "__main__":
     write_cell("ptat_core", core_lines())
     write_cell("output_leg", leg_lines())
     (HERE.parent / "benches/switch_replicas.spice").write_text("\n".join(switch_replicas()))
-    print("wrote startup.spice, ptat_core.spice, output_leg.spice and the switches bench's replicas")
+    print("wrote startup.spice, ptat_core.spice, output_leg.spice and the switches bench's probes")

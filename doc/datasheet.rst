@@ -455,10 +455,11 @@ Power-up and brown-out
 
 The buffer compares the headroom of its first stage with that of a replica of half the stage, as a
 ratio of currents. While the replica reports too little headroom, the control holds the output
-stage off and, on the ramps and dips of the table below, vout at or below its final value. Once the core's bias and the headroom are both
-there, it lets go, and vout follows vfilt. The control has no memory, so a dip of the supply while
-the IP runs engages it as well, within about a microsecond. It needs no action from you: tie en to
-vdd or drive it, and ramp the supply at any speed from 10 us to 10 ms.
+stage off and, on the ramps and dips of the table below, vout at or below its final value. Once
+the core's bias and the headroom are both there, it lets go, and vout follows vfilt. The control
+has no memory, so a dip of the supply while the IP runs engages it as well, within about a
+microsecond. It needs no action from you: tie en to vdd or drive it, and ramp the supply at any
+speed from 10 us to 10 ms.
 
 The table below comes from the ``make datasheet`` run named above (benches ``ramps``, ``brownout``
 and ``release``, 10 pF on vout, en tied to vdd through 10 kOhm). The release supply is the supply

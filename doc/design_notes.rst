@@ -2282,7 +2282,7 @@ joins that carry no DC current, with no budget for their resistance.
 The switches bench divided each tap's drop by its string's. The taps carry only the mismatch
 between slices and the links nothing, so that share read near zero whatever the resistance, and
 the links were not measured. The bench now measures each switch on a replica that
-``cells/slices.py`` types out with the cells: the replica sits at the drawn switch's terminal
+``cells/slices.py`` types out with the cells, inside a probe that it types too: the replica sits at the drawn switch's terminal
 voltages, copied by controlled sources, with its drain 0.5 mV above and below, and 1 mV over the
 two currents' difference is its on-resistance, divided by its own segment's resistance at its
 drawn span. On the landed circuit (``signoff sim signoff/lento_peak.toml switches --corner
@@ -2390,8 +2390,8 @@ footing the landed circuit gives 0.62 mV/V of line regulation at fast_hot in the
 4. As 3, with the taps onto pgate on the level too. switch_resistance: 0.29 %, 0.94 % and
    0.33 %. Line regulation: 0.96 mV/V at fast_hot in the low-power range, but 1.05 mV/V at
    typical in the low-noise range. Every bench but stability and model (whose probes the scratch
-   copy did not rename) was run at the three corners in both ranges, and the range change broke: the idle edge's excursion is 8.93 mV at fast_hot and 5.60 mV at typical
-   against 5 mV, the injector's VSG reaches 0.42 to 0.81 V against 0.1 V, and ``range_match`` is
+   copy did not rename) was run at the three corners in both ranges, and the range change broke:
+   the idle edge's excursion is 8.93 mV at fast_hot and 5.60 mV at typical against 5 mV, the injector's VSG reaches 0.42 to 0.81 V against 0.1 V, and ``range_match`` is
    0.52 mV at slow_cold. At each edge the gates of seven M1 units, parked at vdd, are joined to
    pgate or pulled from it, and their charge moves pgate so far that the core's current falls
    to 1 to 14 % of its value. Noise (32.1 uVrms at most) and tempco held.
