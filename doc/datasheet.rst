@@ -832,8 +832,9 @@ around one centre, then the row of bias units with MB at its centre, the input p
 common-centroid rows, and the PMOS row.
 
 Each block is drawn with the kit's PCells from its own netlist and has its own sign-off of DRC,
-LVS and extraction. The areas of the three cells are given in the table of electrical
-characteristics.
+LVS and extraction. The project's own script ``layout/metal_space.py`` also measures the kit's
+wide-metal spacing rules on each block and on the macro. The areas of the three cells are given in
+the table of electrical characteristics.
 
 Integration
 -----------

@@ -144,6 +144,9 @@ devices.
   band, and a Metal4 column for each net that leaves its band. A tap row under every band holds
   ntap1 ties in the N-well and ptap1 ties elsewhere, every 5 um, so each N+ area is within 20 um of
   a substrate tie.
+* The dummy bars at the left end of the resistor rows keep 0.3 um from the vdd strap, since both
+  are wider than 0.3 um and the kit's rule M1.e asks 0.22 um beside such a line
+  ("Space beside wide Metal1" under "Design failures").
 
 Extraction is capacitance only, so the script sums the metal and vias of each string's links at
 typical (110 mOhm/sq on Metal1, 88 mOhm/sq above, 9 Ohm a via, from the kit's extraction rules).
@@ -946,6 +949,16 @@ against the row's 0.1 V, while vout moves by 1.3 and 2.1 mV. ``signoff/pending``
 
 Design failures
 ---------------
+
+Space beside wide Metal1
+   Beside a Metal1 line wider than 0.3 um the kit asks 0.22 um over a run above 1 um (M1.e), and
+   likewise on the other metals (M1.f, Mn.e, Mn.f, TM2.bR). The kit's deck, which signoff's drc
+   runs, checks each layer against its own wide part with shielding: an edge of the layer that lies
+   on the wide part's own edge hides the space beyond it, so two wide lines 0.20 um apart pass it.
+   ``layout/metal_space.py`` measures these rules with no shielding, on the reference, the noise
+   filter, the buffer and the macro (``tests/test_layout.py``, with known answers on a cell of
+   cases), and the left dummy bars of the resistor rows keep 0.3 um from the vdd strap. The
+   row ``wide_metal_space`` of ``signoff/pending`` records the deck's gap.
 
 Wide single fingers
    A 32/2 um PMOS with one finger carried a quarter of the current of four 8 um fingers, and a

@@ -571,10 +571,11 @@ def resistor_rows(draw, devices, y0, first_group):
     count = RES_GROUPS_PER_ROW * GROUP + 2 * RES_DUMMIES
     xs = [place(slot) for slot in range(count)]
 
-    # dummies at each end, every head on vss
-    for slots, side in [(range(RES_DUMMIES), -0.6), (range(count - RES_DUMMIES, count), 0.6)]:
+    # dummies at each end, every head on vss; the left bar keeps 0.3 um from the vdd strap, as
+    # both are wider than 0.3 um (the kit's M1.e asks for 0.22 um)
+    for slots, side in [(range(RES_DUMMIES), -0.5), (range(count - RES_DUMMIES, count), 0.6)]:
         first, last = min(slots), max(slots)
-        outer = xs[first] - 0.6 if side < 0 else xs[last] + 1.6
+        outer = xs[first] + side if side < 0 else xs[last] + 1.0 + side
         for head in (bottom, top):
             draw.box("Metal1", min(xs[first] + 0.02, outer - 0.2), y0 + head - 0.15,
                      max(xs[last] + 0.98, outer + 0.2), y0 + head + 0.15)

@@ -1,5 +1,6 @@
 """Layout tests"""
 
+import importlib.util
 import re
 import subprocess
 import sys
@@ -12,6 +13,12 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "cells"))
 import slices  # noqa: E402
+
+# the wide-metal measurement, loaded from its file: with layout/ on the path, layout/lento_peak.py
+# would hide the package lento_peak from the other tests
+_spec = importlib.util.spec_from_file_location("metal_space", ROOT / "layout/metal_space.py")
+metal_space = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(metal_space)
 
 # rppd sheet resistance at typical (kit process specification)
 RPPD_OHM_SQ = 260.0
@@ -167,6 +174,42 @@ def test_star_ground_keeps_the_buffer_return_out_of_vout(macro):
     drop = float(found[0]) * BUFFER_RETURN
     print(f"layout: shared vss {found[0]} Ohm, {drop * 1e3:.4f} mV at {BUFFER_RETURN * 1e6:.0f} uA")
     assert drop < SHARED_DROP
+
+
+@pytest.mark.parametrize("cell", DRAWN + ["lento_peak"])
+def test_wide_metal_keeps_its_space(macro, cell):
+    """The kit's wide-metal spacing rules, measured by the project's own script."""
+    found = metal_space.misses(ROOT / f"build/gds/{cell}.gds")
+    for rule, x, y, distance in found:
+        print(f"layout: {cell}: {rule}: space {distance} um at ({x}, {y})")
+    assert not found
+
+
+# known answers of the wide-metal measurement: layer, boxes (um), the miss expected or None
+WIDE_CASES = [
+    ("Metal1", [(0, 0, 1, 20), (1.2, 0, 1.6, 10)], ("M1.e", 0.2)),        # two wide lines, 0.20 um
+    ("Metal1", [(20, 0, 20.3, 20), (20.5, 0, 20.8, 20)], None),          # 0.3 um is not wider
+    ("Metal1", [(40, 0, 41, 20), (41.22, 0, 42, 20)], None),             # the space asked for
+    ("Metal1", [(60, 0, 61, 5), (61.2, 4, 62, 5)], None),                # a run of 1.0 um
+    ("Metal2", [(80, 0, 80.4, 20), (80.63, 0, 81.03, 20)], ("M2.e", 0.23)),
+    ("Metal1", [(100, 0, 111, 12), (111.5, 0, 112, 12)], ("M1.f", 0.5)),  # wider and longer than 10 um
+    ("TopMetal2", [(130, 0, 136, 60), (140, 0, 142, 60)], ("TM2.bR", 4.0)),
+]
+
+
+def test_wide_metal_measurement_has_known_answers(tmp_path):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("cases")
+    for layer, boxes, _ in WIDE_CASES:
+        index = layout.layer(*metal_space.LAYERS[layer])
+        for box in boxes:
+            top.shapes(index).insert(db.DBox(*box))
+    path = tmp_path / "cases.gds"
+    layout.write(str(path))
+    found = sorted((rule, distance) for rule, x, y, distance in metal_space.misses(path))
+    print(f"layout: wide-metal cases: {found}")
+    assert found == sorted(miss for _, _, miss in WIDE_CASES if miss)
 
 
 def lef_rectangles(text, section):

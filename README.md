@@ -97,7 +97,10 @@ Each drawn block has its own sign-off of DRC, LVS, extraction and a row on the b
 ranges), each with an area row of its own and a planted layout fault. The macro's sign-off,
 `signoff/lento_peak_macro.toml`, runs DRC, LVS, extraction and the LEF check on the whole macro,
 and its row `macro_function` holds vout after a 10 us supply ramp to 0.4 to 0.95 V at the three
-corners in both ranges, on the macro extracted as one.
+corners in both ranges, on the macro extracted as one. The kit's wide-metal spacing rules (M1.e,
+M1.f, Mn.e, Mn.f and TM2.bR) are also measured by the project's own script, `layout/metal_space.py`,
+on each drawn block and the macro (`tests/test_layout.py`), since the kit's deck that signoff's drc
+runs lets an edge on a wide line's own edge hide a space below the rule's.
 
 What is not built yet, and every row not met, is listed in `signoff/pending`, which CI prints.
 
@@ -142,7 +145,7 @@ Both install the Python packages pinned in `requirements.txt`.
 | `lento_peak/measure.py` | Settling time, box tempco, phase and gain margin, integrated noise, line regulation, and the figures of a range change and of a supply event, run as the post step of a bench |
 | `lento_peak/model.py` | The model of the output from block curves, its fit of A + B T + C T ln(T) and its noise sum |
 | `lento_peak/blocks.py`, `lento_peak/model_bench.py` | The model's block benches and the command bench `model` that compares it with the whole circuit |
-| `layout/` | The layout scripts of the reference, the noise filter, the buffer and the macro (with its LEF), and the script of their pictures |
+| `layout/` | The layout scripts of the reference, the noise filter, the buffer and the macro (with its LEF), the script of their pictures, and `metal_space.py`, which measures the kit's wide-metal spacing rules |
 | `tests/` | pytest tests of the measurement code, the model and the layout, the inputs of the tests in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `scripts/` | The table of `make typical`, the datasheet's plots and tables (`make datasheet`), the crossings table of the design notes, the noise table by device group, and the wire loads between the blocks from the macro's extraction |
 | `signoff/` | The sign-off configurations of the whole circuit, of each drawn block and of the macro, the locked limits and the pending list |
