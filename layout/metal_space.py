@@ -3,10 +3,10 @@
 
 Each rule asks for a space beside a line wider than a width, where the two face each other over a
 run longer than a length (the kit's rules M1.e, M1.f, Mn.e, Mn.f and TM2.bR, which the product
-specification asks the project to measure itself). The wide part of a layer is what survives an opening by half
-that width. Every edge of the layer that faces an edge of a wide part closer than the space, over
-a projected run longer than the length, is a miss. No edge shields another: an edge of the layer
-that lies on the wide part's own edge must not hide the space beyond it.
+specification asks the project to measure itself). The wide part of a layer is what survives an
+opening by half that width. Every edge of the layer that faces an edge of a wide part closer than
+the space, over a projected run longer than the length, is a miss. No edge shields another: an
+edge of the layer that lies on the wide part's own edge must not hide the space beyond it.
 
     python3 layout/metal_space.py build/gds/reference.gds ...   prints each miss, exits 1 on any
 """
@@ -36,7 +36,7 @@ def layer_region(layout, cell, layer):
 
 
 def rule_misses(metal, dbu, width, run, space):
-    """Spaces below the rule's between the wide part of a layer and the layer itself, as (x, y, space) in um."""
+    """Spaces below the rule's between a layer's wide part and the layer, as (x, y, space) in um."""
     half = int(round(width / 2 / dbu))
     wide = metal.sized(-half).sized(half)
     pairs = metal.separation_check(wide, int(round(space / dbu)), False, db.Metrics.Euclidian, None,
